@@ -1,0 +1,67 @@
+* refbuf test-bus bench
+.param vin=1.2 cload=10p tramp=10u
+.param ratb=1k
+
+.include src/refbuf.spice
+
+* ramp the supply, drive the input and the idle selects
+Vdd vdd 0 PWL(0 0 1u {vdd})
+Vin_source vin_source 0 PWL(0 0 1n {vin})
+Vlow low 0 0
+
+* put the output on a 20 pF bus with a 10 MOhm meter
+Rin_out vin_source vin_out 5k
+Rsel_out sel_out atb_vout_out 100
+Vsel_out sel_out 0 PWL(0 0 4u 0 4.001u {vdd})
+Rsel_out_ib low atb_ibias_out 100
+Xout vdd 0 vin_out vout_out atb_out atb_vout_out atb_ibias_out refbuf
+Rline_out vout_out line_out 10
+Cload_out line_out 0 {cload}
+Cbus_out atb_out 0 20p
+Rmeter_out atb_out 0 10meg
+
+* source the bias current into a tester at 0.5 V
+Rin_ib vin_source vin_ib 5k
+Rsel_ib sel_ib atb_ibias_ib 100
+Vsel_ib sel_ib 0 PWL(0 0 4u 0 4.001u {vdd})
+Rsel_ib_out low atb_vout_ib 100
+Xib vdd 0 vin_ib vout_ib atb_ib atb_vout_ib atb_ibias_ib refbuf
+Rline_ib vout_ib line_ib 10
+Cload_ib line_ib 0 {cload}
+Vtester atb_ib 0 0.5
+
+* turn both gates off and drive the bus low, then high
+Rin_off vin_source vin_off 5k
+Rsel_off_out low atb_vout_off 100
+Rsel_off_ib low atb_ibias_off 100
+Xoff vdd 0 vin_off vout_off atb_off atb_vout_off atb_ibias_off refbuf
+Rline_off vout_off line_off 10
+Cload_off line_off 0 {cload}
+Vbus bus 0 PWL(0 0 15u 0 15.001u {vdd})
+Rbus bus atb_off {ratb}
+
+.save v(atb_out) v(vout_out) i(vtester) i(vbus)
+
+.control
+tran 2n 30u
+
+* measure the output error on the bus
+meas tran atb_end find v(atb_out) at=29.9u
+meas tran vout_end find v(vout_out) at=29.9u
+let vout_err_mv = abs(atb_end - vout_end)*1e3
+
+* read the tester current, positive out of the cell
+meas tran tester_end find i(vtester) at=29.9u
+let ibias_ua = tester_end*1e6
+
+* take the larger leakage of the low and the high bus
+let bus_current = abs(i(vbus))
+meas tran low_peak max bus_current from=10u to=15u
+meas tran high_peak max bus_current from=20u to=30u
+let leak_na = (low_peak + high_peak + abs(low_peak - high_peak))/2*1e9
+
+echo "vout_err_mv = $&vout_err_mv"
+echo "ibias_ua = $&ibias_ua"
+echo "leak_na = $&leak_na"
+.endc
+.end

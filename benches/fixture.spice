@@ -1,0 +1,15 @@
+* refbuf bench fixture
+
+* test bus off through real sources, bus load
+vatbv ATBV 0 0
+ratbv ATBV ATB_VOUT 100
+vatbi ATBI 0 0
+ratbi ATBI ATB_IBIAS 100
+cbus ATB 0 20p
+rbus ATB 0 10meg
+
+xdut VDD 0 VIN VOUT ATB ATB_VOUT ATB_IBIAS refbuf
+
+* load through 10 Ohm of line
+rline VOUT LOAD 10
+cl LOAD 0 {cload}

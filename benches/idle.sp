@@ -1,0 +1,21 @@
+* refbuf supply current
+.param vin=1.2 cload=10p tramp=10u
+.include src/refbuf.spice
+
+* supply from a 1 us ramp
+vdd VDD 0 pwl(0 0 1u {vdd})
+
+vsig SIG 0 {vin}
+rsig SIG VIN 5k
+
+* test bus off, load through 10 Ohm of line
+.include benches/fixture.spice
+
+.control
+save i(vdd)
+tran 10n 20u
+meas tran idd_avg avg i(vdd) from=15u to=20u
+let idd_ua = -idd_avg*1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""refbuf waveform measurements"""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) != columns:
+            raise MeasureError(f"{path}: expected {columns} columns, header has {len(header)}")
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise MeasureError(f"{path}:{number}: expected {columns} fields")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not finite")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return [list(column) for column in zip(*rows)]
+
+
+def value_at(times, values, when):
+    """Linear interpolation of a waveform at one time."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"time {when} outside the waveform")
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            span = times[index] - times[index - 1]
+            if span <= 0:
+                return values[index]
+            share = (when - times[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def last_entry(times, error, band, start, stop):
+    """Time at which abs(error) last falls inside band within [start, stop].
+
+    Returns start if the error stays inside the band over the whole window,
+    and None if it ends outside the band."""
+    inside = [abs(value) <= band for value in error]
+    window = [index for index, when in enumerate(times) if start <= when <= stop]
+    if not window:
+        raise MeasureError("empty window")
+    if not inside[window[-1]]:
+        return None
+    entry = start
+    for index in window[1:]:
+        if inside[index] and not inside[index - 1]:
+            before, after = abs(error[index - 1]), abs(error[index])
+            share = (before - band) / (before - after) if before != after else 1.0
+            entry = times[index - 1] + share * (times[index] - times[index - 1])
+    if not inside[window[0]] and entry == start:
+        entry = times[window[0]]
+    return entry
+
+
+def settle_time(times, output, edge, stop, band):
+    """Settling time from an input edge until the output last enters band of its final value."""
+    final = value_at(times, output, stop)
+    error = [value - final for value in output]
+    entry = last_entry(times, error, band, edge, stop)
+    # The final value is read at stop, so an output still moving there only enters the band at its end
+    if entry is None or entry > edge + 0.9 * (stop - edge):
+        raise MeasureError("output does not settle within the window")
+    return entry - edge
+
+
+def ready_time(times, output, reference, band, ramp):
+    """Last entry of the output into band of the reference, less the ramp, clamped at 0."""
+    error = [out - ref for out, ref in zip(output, reference)]
+    entry = last_entry(times, error, band, times[0], times[-1])
+    if entry is None:
+        return None
+    return max(0.0, entry - ramp)
+
+
+def worst_error(times, output, reference, instants):
+    """Largest abs(output - reference) at the given instants."""
+    return max(abs(value_at(times, output, when) - value_at(times, reference, when)) for when in instants)
+
+
+def loop_figures(frequency, real, imaginary):
+    """DC gain, unity-gain frequency and phase margin of a loop gain."""
+    magnitude = [math.hypot(re, im) for re, im in zip(real, imaginary)]
+    phase = []
+    for re, im in zip(real, imaginary):
+        angle = math.degrees(math.atan2(im, re))
+        if phase:
+            while angle - phase[-1] > 180:
+                angle -= 360
+            while angle - phase[-1] < -180:
+                angle += 360
+        phase.append(angle)
+    # Refer the unwrapped phase to the DC phase, which must be near 0 for negative feedback
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop gain phase {phase[0]:.1f} deg at the lowest frequency: feedback is not negative")
+    gain_db = 20 * math.log10(magnitude[0])
+    for index in range(1, len(frequency)):
+        if magnitude[index - 1] >= 1 > magnitude[index]:
+            low, high = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
+            share = low / (low - high)
+            log_f = math.log10(frequency[index - 1]) + share * (math.log10(frequency[index]) - math.log10(frequency[index - 1]))
+            ugf = 10 ** log_f
+            crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return gain_db, ugf, 180 + crossing_phase
+    raise MeasureError("loop gain never crosses unity")
+
+
+# Benches
+
+def bench_func(folder):
+    times, vout, vin = read_table(os.path.join(folder, "func.txt"), 3)
+    # 250 ns after each edge of the staircase
+    instants = [edge + 250e-9 for edge in (12e-6, 13e-6, 14e-6, 15e-6)]
+    return {"err_mv": 1e3 * worst_error(times, vout, vin, instants)}
+
+
+def bench_step(folder):
+    times, vout = read_table(os.path.join(folder, "step.txt"), 2)
+    # from the mid-edge of each 1 ns input edge to 100 uV of the final value
+    up = settle_time(times, vout, 8e-6 + 0.5e-9, 10e-6, 100e-6)
+    down = settle_time(times, vout, 10e-6 + 0.5e-9, 12e-6, 100e-6)
+    return {"settle_up_ns": up * 1e9, "settle_dn_ns": down * 1e9}
+
+
+def bench_startup(folder):
+    times, vout, vin, ramp = read_table(os.path.join(folder, "startup.txt"), 4)
+    ready = ready_time(times, vout, vin, 2e-3, ramp[-1])
+    if ready is None:
+        print("startup: the output ends outside 2 mV of the input, no figure", file=sys.stderr)
+        return {}
+    return {"t_ready_us": ready * 1e6}
+
+
+def bench_loop(folder):
+    frequency, real, imaginary = read_table(os.path.join(folder, "loop.txt"), 3)
+    gain_db, ugf, margin = loop_figures(frequency, real, imaginary)
+    return {"gain_db": gain_db, "ugf_mhz": ugf / 1e6, "pm_deg": margin}
+
+
+BENCHES = {"func": bench_func, "step": bench_step, "startup": bench_startup, "loop": bench_loop}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"measure: {argv[1]} in {folder}", file=sys.stderr)
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,21 @@
+* refbuf supply rejection
+.param vin=1.2 cload=10p tramp=10u
+.include src/refbuf.spice
+
+* unit ripple on the supply
+vdd VDD 0 dc {vdd} ac 1
+
+vsig SIG 0 {vin}
+rsig SIG VIN 5k
+
+* test bus off, load through 10 Ohm of line
+.include benches/fixture.spice
+
+.control
+save v(vout)
+ac dec 10 10k 1meg
+meas ac ripple find vdb(vout) at=100k
+let psrr_db = -ripple
+print psrr_db
+.endc
+.end

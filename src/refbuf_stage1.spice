@@ -1,0 +1,35 @@
+* refbuf first stage
+
+.subckt refbuf_stage1 VDD VSS INP INN X1 VBPF VBPC VBN VBNC
+
+* input pair, n-LVT so the tail keeps its headroom at VIN 1.1 V
+* M2 takes INP and folds into the X1 side, M1 takes INN and folds into the diode side
+* 40 um2 each for offset, near weak inversion for gm/Id about 20
+XM1 FA INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XM2 FB INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* tail, 6 units of VBN in unit fingers (30 uA)
+XM5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+
+* folding sources, 8 units of VBPF in unit fingers (40 uA); 0.3 V overdrive keeps gm near gm1, 108 um2 for offset
+XM3 FA VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=3 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9
+XM4 FB VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=3 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9
+
+* folding cascodes, low Vt: a standard-Vt PMOS needs VBPC below ground at 1.6 V, ss, -40 C
+XM3C MD VBPC FA VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM4C X1 VBPC FB VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* wide-swing cascode mirror, 25 uA each, 40 um2 for offset
+* wide cascodes keep VDS,sat small, since X1 = VGS8 is only about 0.6 V at ff_hot
+XM6C MD VBNC MS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM7C X1 VBNC XS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM6 MS MD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM7 XS MD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* wire loads
+Cwire_tail TAIL VSS 10f
+Cwire_fa FA VSS 20f
+Cwire_fb FB VSS 20f
+Cwire_md MD VSS 15f
+Cwire_x1 X1 VSS 20f
+.ends refbuf_stage1

@@ -1,0 +1,187 @@
+"""Known-answer tests of the waveform measurements"""
+
+import cmath
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def exponential_step(start, stop, edge, tau, points=4000, span=2e-6):
+    times = [edge - 0.2e-6 + span * index / points for index in range(points + 1)]
+    values = [start if t < edge else stop + (start - stop) * math.exp(-(t - edge) / tau) for t in times]
+    return times, values
+
+
+def two_pole_loop(gain, pole1, pole2):
+    frequency = [10 ** (index / 40) for index in range(0, 9 * 40 + 1)]
+    loop = [gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2)) for f in frequency]
+    return frequency, [value.real for value in loop], [value.imag for value in loop]
+
+
+def write_table(folder, name, header, columns):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" " + " ".join(header) + "\n")
+        for row in zip(*columns):
+            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+class SettleTime(unittest.TestCase):
+    def test_rising_step(self):
+        # ln(1000) tau to 0.1% of a 100 mV step
+        times, vout = exponential_step(1.1, 1.2, 1e-6, 20e-9)
+        settle = measure.settle_time(times, vout, 1e-6, times[-1], 100e-6)
+        self.assertAlmostEqual(settle, math.log(1000) * 20e-9, delta=1.5e-9)
+
+    def test_falling_step(self):
+        times, vout = exponential_step(1.2, 1.1, 1e-6, 40e-9)
+        settle = measure.settle_time(times, vout, 1e-6, times[-1], 100e-6)
+        self.assertAlmostEqual(settle, math.log(1000) * 40e-9, delta=2e-9)
+
+    def test_edge_is_subtracted(self):
+        times, vout = exponential_step(1.1, 1.2, 1e-6, 20e-9)
+        early = measure.settle_time(times, vout, 0.9e-6, times[-1], 100e-6)
+        self.assertAlmostEqual(early, math.log(1000) * 20e-9 + 0.1e-6, delta=1.5e-9)
+
+    def test_ringing_counts_the_last_entry(self):
+        times = [index * 1e-9 for index in range(2001)]
+        vout = [1.2 - 0.1 * math.exp(-t / 100e-9) * math.cos(2 * math.pi * t / 200e-9) for t in times]
+        settle = measure.settle_time(times, vout, 0.0, times[-1], 100e-6)
+        self.assertGreater(settle, 600e-9)
+        self.assertLess(settle, 700e-9)
+
+    def test_never_settles(self):
+        times = [index * 1e-9 for index in range(100)]
+        vout = [1.1 + 0.01 * (index % 2) for index in range(100)]
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(times, vout, 0.0, 98e-9, 100e-6)
+
+
+class ReadyTime(unittest.TestCase):
+    def setUp(self):
+        self.times = [index * 0.1e-6 for index in range(301)]
+        self.vin = [1.2] * len(self.times)
+
+    def test_entry_less_ramp(self):
+        vout = [1.2 if t >= 15e-6 else 0.0 for t in self.times]
+        ready = measure.ready_time(self.times, vout, self.vin, 2e-3, 10e-6)
+        self.assertAlmostEqual(ready, 5e-6, delta=0.11e-6)
+
+    def test_clamped_at_zero(self):
+        vout = [1.2 if t >= 5e-6 else 0.0 for t in self.times]
+        self.assertEqual(measure.ready_time(self.times, vout, self.vin, 2e-3, 10e-6), 0.0)
+
+    def test_last_entry_after_a_glitch(self):
+        vout = [1.0 if 20e-6 <= t < 22e-6 else 1.2 for t in self.times]
+        ready = measure.ready_time(self.times, vout, self.vin, 2e-3, 10e-6)
+        self.assertAlmostEqual(ready, 12e-6, delta=0.11e-6)
+
+    def test_ends_outside_band(self):
+        vout = [1.205] * len(self.times)
+        self.assertIsNone(measure.ready_time(self.times, vout, self.vin, 2e-3, 10e-6))
+
+
+class WorstError(unittest.TestCase):
+    def test_both_orders(self):
+        times = [0.0, 1.0, 2.0, 3.0]
+        reference = [1.0, 1.0, 1.0, 1.0]
+        first = [1.003, 0.999, 1.0, 1.0]
+        second = [1.001, 0.997, 1.0, 1.0]
+        self.assertAlmostEqual(measure.worst_error(times, first, reference, [0.0, 1.0]), 3e-3, places=9)
+        self.assertAlmostEqual(measure.worst_error(times, second, reference, [0.0, 1.0]), 3e-3, places=9)
+        self.assertAlmostEqual(measure.worst_error(times, second, reference, [0.0]), 1e-3, places=9)
+
+    def test_outside_waveform(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.worst_error([0.0, 1.0], [1.0, 1.0], [1.0, 1.0], [2.0])
+
+
+class LoopFigures(unittest.TestCase):
+    def test_two_pole_known_answer(self):
+        gain, pole1, pole2 = 1e4, 1e3, 20e6
+        frequency, real, imaginary = two_pole_loop(gain, pole1, pole2)
+        gain_db, ugf, margin = measure.loop_figures(frequency, real, imaginary)
+        # exact crossover of the two-pole loop
+        low, high = 1e6, 1e8
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            value = abs(gain / ((1 + 1j * middle / pole1) * (1 + 1j * middle / pole2)))
+            low, high = (middle, high) if value > 1 else (low, middle)
+        exact = math.sqrt(low * high)
+        self.assertAlmostEqual(gain_db, 80.0, delta=0.01)
+        self.assertAlmostEqual(ugf / exact, 1.0, delta=0.01)
+        expected = 180 - math.degrees(math.atan(exact / pole1) + math.atan(exact / pole2))
+        self.assertAlmostEqual(margin, expected, delta=0.5)
+        self.assertGreater(margin, 60)
+        self.assertLess(margin, 70)
+
+    def test_positive_feedback_fails(self):
+        frequency, real, imaginary = measure.read_table(os.path.join(CASES, "positive_feedback_loop.txt"), 3)
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_figures(frequency, real, imaginary)
+
+    def test_no_crossing_fails(self):
+        frequency, real, imaginary = two_pole_loop(0.5, 1e3, 1e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_figures(frequency, real, imaginary)
+
+
+class Inputs(unittest.TestCase):
+    def test_missing_file(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(os.path.join(CASES, "no_such_file.txt"), 2)
+
+    def test_garbled_number(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(os.path.join(CASES, "garbled_step.txt"), 2)
+
+    def test_short_row(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(os.path.join(CASES, "short_row_func.txt"), 3)
+
+    def test_main_fails_on_missing_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ["SIGNOFF_DIR"] = folder
+            with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()) as out:
+                status = measure.main(["measure.py", "step"])
+            del os.environ["SIGNOFF_DIR"]
+        self.assertNotEqual(status, 0)
+        self.assertEqual(out.getvalue(), "")
+
+    def test_main_prints_step_figures(self):
+        times = [7e-6 + index * 1e-9 for index in range(5001)]
+        vout = []
+        for t in times:
+            if t < 8e-6:
+                vout.append(1.1)
+            elif t < 10e-6:
+                vout.append(1.2 - 0.1 * math.exp(-(t - 8e-6) / 20e-9))
+            else:
+                vout.append(1.1 + 0.1 * math.exp(-(t - 10e-6) / 30e-9))
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "step.txt", ["time", "v(vout)"], [times, vout])
+            os.environ["SIGNOFF_DIR"] = folder
+            with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()) as out:
+                status = measure.main(["measure.py", "step"])
+            del os.environ["SIGNOFF_DIR"]
+        self.assertEqual(status, 0)
+        figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+        self.assertAlmostEqual(float(figures["settle_up_ns"]), math.log(1000) * 20, delta=2)
+        self.assertAlmostEqual(float(figures["settle_dn_ns"]), math.log(1000) * 30, delta=2)
+
+    def test_unknown_bench(self):
+        with redirect_stderr(io.StringIO()):
+            self.assertEqual(measure.main(["measure.py", "nokit"]), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
