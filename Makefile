@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := func startup idle loop step offset psrr atb
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all sim check test signoff pending optable
+.PHONY: all sim check test signoff pending optable results
 
 all: check
 
@@ -37,3 +37,7 @@ check: signoff pending test
 # Operating-point table of the documents, at every corner
 optable:
 	$(PYTHON) scripts/optable.py $(CORNERS)
+
+# Results table of README.md, from the last sign-off run
+results:
+	$(PYTHON) scripts/results.py

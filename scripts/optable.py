@@ -36,6 +36,10 @@ def figures(nodes, devices):
     def margin(name):
         return devices[name]["vds"] - devices[name]["vdsat"]
 
+    # Pelgrom threshold coefficients of the kit (mV um) and the gate areas (um2)
+    pair = 5.46 / (40 * 1) ** 0.5
+    folding = 5.86 / (36 * 3) ** 0.5
+    mirror = 3.36 / (20 * 2) ** 0.5
     gm1 = devices["xm2"]["gm"]
     gm8 = devices["xm8"]["gm"]
     rz = 1 / devices["xmz"]["gds"]
@@ -64,6 +68,13 @@ def figures(nodes, devices):
         "m5": margin("xm5"),
         "m9": margin("xm9"),
         "out_err_mv": 1e3 * (nodes["v(vout)"] - nodes["v(vin)"]),
+        # MZ stays in triode while the tail steers if VEFF,Z >= 2 ITAIL RZ
+        "veff_z": devices["xm12"]["vgs"] - devices["xm12"]["vth"],
+        "steer_v": 2 * devices["xm5"]["id"] * rz,
+        # input-referred threshold sigma in mV, one side of each pair
+        "sigma_pair": pair,
+        "sigma_folding": folding * devices["xm4"]["gm"] / gm1,
+        "sigma_mirror": mirror * devices["xm7"]["gm"] / gm1,
     }
 
 
@@ -117,6 +128,25 @@ def main(corners):
                      f"{high['wz_wu']:.2f}"])
     lines += table("Replica tracking: VA - V(X1) in mV and wz / wu at VIN 1.1 and 1.3 V",
                    ["Corner", "VA - X1 at 1.1", "VA - X1 at 1.3", "wz / wu at 1.1", "wz / wu at 1.3"], rows)
+
+    rows = []
+    for corner in corners:
+        value = results[corner, "1.2"]
+        rows.append([corner, f"{value['veff_z']:.3f}", f"{value['steer_v']:.3f}",
+                     f"{value['veff_z'] / value['steer_v']:.2f}"])
+    lines += table("MZ during slewing at VIN 1.2 V: VEFF,Z (from M12, which shares its gate and well) against 2 ITAIL RZ",
+                   ["Corner", "VEFF,Z (V)", "2 ITAIL RZ (V)", "Ratio"], rows)
+
+    rows = []
+    for corner in corners:
+        value = results[corner, "1.2"]
+        parts = [value["sigma_pair"], value["sigma_folding"], value["sigma_mirror"]]
+        total = (2 * sum(part ** 2 for part in parts)) ** 0.5
+        rows.append([corner] + [f"{part:.2f}" for part in parts] + [f"{total:.2f}"])
+    lines += ["Offset estimate at VIN 1.2 V, in mV: the threshold sigma of one device of each matched pair, referred to",
+              "the input through its gm / gm1, and the total sigma of all three pairs (an estimate from the operating",
+              "point and the kit's Pelgrom coefficients, not a simulation; the mismatch run itself is the row mc_offset)", ""]
+    lines += table("", ["Corner", "M1/M2", "M3/M4", "M6/M7", "Total sigma"], rows)[2:]
 
     items = [
         ("1, replica stack: M11 VSD - VSD,sat", "m11"),

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan of enkbuffer was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through the plan by hand and reported each fault with its failing case. A second review of the plan added
+two cases on the test bus and the test-mode register (C1 and C2). The table keeps each finding, its severity, the
+fix and the run that now covers it.
+
+Unless a row says otherwise, figures come from the schematic (junction areas and estimated wire loads) in the run
+``signoff run signoff/refbuf.toml`` whose results table is in the README, and from the operating-point table
+(``make optable``, written to ``doc/operating_point.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and the measured figure
+   * - R1
+     - At 1.6 V and ss_hot the constant-gm bias gives the PMOS its largest overdrive, so an M9 sized at ss_cold
+       leaves saturation at VOUT 1.3 V and stage 2 loses gain.
+     - blocks gain_dc
+     - M9 (and every VBP device) is sized for VSD,sat under 0.2 V at ss_hot (40 unit fingers of W 5 um, L 1 um).
+       Every headroom item is checked at all five corners.
+     - Operating-point table: M9 margin 0.104 V at ss_hot and VIN 1.3 V. Row gain_dc: worst 94.7 dB at ss_hot,
+       VIN 1.3 V. Row function: worst 0.022 mV (ss_hot).
+   * - R2
+     - With the zero at 1.2 wu, a 2 pF load settles slowest (a closed-loop pole at wu / (1 + k)) and misses
+       250 ns at ss_hot.
+     - close to blocking settle_up and settle_down
+     - The zero is placed near 2 wu (RZ gm8 of 4.5 by the replica sizes). CC is 3.6 pF, so gm1 / CC keeps the
+       crossover at 10 MHz or more into 10 pF at ss_cold.
+     - Operating-point table: wz / wu from 1.63 (ff_hot) to 2.26 (ss_cold), 1.91 at tt. Rows settle_up and
+       settle_down at 2 and 20 pF, every corner: worst 139.8 ns and 138.5 ns (ss_hot, 2 pF). Row pm_20p: 64.6
+       to 75.5 deg, a spread of 10.9 deg against the 10 deg stretch goal.
+   * - R3
+     - 40 uA folding sources at a small overdrive have a gm above gm1, so they and the mirror dominate the offset.
+     - can block mc_offset
+     - The folding sources have their own line VBPF at about 0.3 V of overdrive and 108 um2 each. The pair and
+       the mirror devices have 40 um2 each.
+     - Row mc_offset (30 samples, ss_cold): worst 5.39 mV, RMS 1.79 mV. The operating-point table gives the
+       breakdown: 0.86 mV for the pair, 0.46 mV for the folding sources and 0.54 mV for the mirror, one side
+       each, referred to the input.
+   * - R4
+     - The replica stack VGS13 + VGS12 + VSD,sat11 does not fit in 1.5 V at ss_cold with body effect on M12, so
+       M11 leaves saturation and RZ rises.
+     - loses margin, can break the zero
+     - M12 and MZ sit in one isolated p-well with its body at VA, in the first netlist. M12 is W/L 6 so its VEFF
+       stays small.
+     - Operating-point table: M11 margin 0.124 V at ss_cold and 0.107 V at ss_hot. Rows pm_2p and pm_20p at
+       ss_cold: 101.7 and 72.3 deg.
+   * - R5
+     - VA sits above V(X1) because M8 and M13 run at different VDS, so RZ comes out low and wz / wu moves with VIN.
+     - loses margin
+     - No change was needed: VA - V(X1) stays under 10 mV, so L8 and L13 keep 0.5 um.
+     - Operating-point table: VA - V(X1) from 2.6 mV (ff_cold, VIN 1.1 V) to 8.7 mV (ss_hot, VIN 1.3 V); wz / wu
+       moves by 0.06 at most over VIN. Row pm_20p_vin (20 pF, VIN 1.1 and 1.3 V, every corner): worst 64.2 deg
+       at ff_cold, VIN 1.3 V.
+   * - R6
+     - MZ leaves triode when the tail current steers through CC during slewing, so X1 takes an extra excursion
+       that differs for up and down steps.
+     - loses margin on settling and model_settling
+     - VEFF,Z is kept near 2 ITAIL RZ by the size of M12. At ss_cold it is 0.086 V against 0.091 V, 5% short of
+       the target. No further change was made, because a smaller M12 costs replica-stack margin at ss_hot, and
+       MZ still holds VDS at half its VEFF there.
+     - Operating-point table (ratio 0.95 at ss_cold, 1.09 to 1.27 elsewhere). Rows settle_up and settle_down at
+       ss_cold: 127.5 and 126.7 ns at 2 pF. model_settling is pending with the model.
+   * - R7
+     - On a 100 us ramp the buffer holds VIN before the ramp ends, so a start-up figure taken from the end of the
+       ramp goes negative.
+     - blocks startup
+     - t_ready_us is the last entry of VOUT into 2 mV of VIN less tramp, clamped at 0. The run lasts tramp + 20 us
+       and prints nothing if VOUT ends outside the band.
+     - Row startup at tramp 1 us and 100 us, every corner: 0 at 100 us, worst 1.83 us at ss_cold after a 1 us
+       ramp. The unit tests of benches/measure.py cover the clamp and the missing figure.
+   * - R8
+     - The 2 mV of the function rows is used up by the gain error over the input range plus the systematic offset.
+     - loses margin
+     - The loop gain is kept far above 60 dB.
+     - Row gain_dc: 94.7 dB or more. Rows function_tt and function: 0.007 mV at tt and 0.022 mV worst.
+   * - R9
+     - If the model reads RZ or the zero from the faulted core, the planted MZ gate fault moves the model and the
+       transistors together and goes unseen.
+     - fails the faults check
+     - The model will take RZ from the tracking law and only gm1, gm8, CC, C(X1), A0 and the currents from
+       simulation.
+     - Not built yet: the model and the fault are on the pending list (model, fault_mz_gate).
+   * - R10
+     - The function rows set no load, and the usual default of 10 pF would not test 20 pF.
+     - cosmetic
+     - The func bench keeps its own default of 20 pF.
+     - Row function_tt (benches/func.sp, cload 20p).
+   * - R11
+     - With the textbook naming the loop closes positive feedback and latches.
+     - blocks everything
+     - M2 takes INP and folds into the X1 side; M1 takes INN and folds into the mirror's diode side.
+     - Row function_tt met at tt. benches/measure.py refuses a loop gain whose low-frequency phase is not near 0,
+       so a swapped pair fails every loop row.
+   * - R12
+     - The work exceeds three sessions as first ordered.
+     - schedule
+     - The pocket, the zero and the bias lines were settled in the plan. Blocks went to helpers in parallel.
+     - Layout, model, register and flow are on the pending list.
+   * - C1
+     - No bench turned on a test-bus gate, so a swapped or dead gate passed every row. At 1.6 V, ss, -40 C with
+       VOUT at 1.2 V an NMOS pass device is off and a standard PMOS barely conducts.
+     - blocks the test bus
+     - TG_OUT uses a low-Vt PMOS (W 10 um, L 1 um) with a low-Vt NMOS. The project adds binding rows at every
+       corner: each control high in turn into a 20 pF bus, isolation with both low, and stability with the bus
+       switched onto the output.
+     - Rows atb_vout (worst 0.32 mV, ss_hot), atb_ibias_min and atb_ibias_max (3.44 uA at ss_cold to 6.98 uA
+       at ff_hot), atb_isolation (worst 56.5 nA, ff_hot) and pm_atb_20p (worst 69.0 deg, ff_cold).
+   * - C2
+     - The reset release is synchronised to sclk, so the first two sclk edges after rst_n rises only release the
+       reset. A tester that sends data on the first edge loses the two top bits it shifts in.
+     - blocks trim read-back and the bus select
+     - The register's description (doc/test_mode_register.rst) requires two sclk edges with sle low after reset
+       release before the first data bit, and the logic bench must use exactly that sequence.
+     - Not built yet: the register is on the pending list with this rule.

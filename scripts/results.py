@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Copy the results table of the last sign-off run into README.md"""
+
+import json
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RUN = os.path.join(ROOT, "build", "signoff", "refbuf")
+README = os.path.join(ROOT, "README.md")
+BEGIN = "<!-- results: written by scripts/results.py from the last signoff run; do not edit -->"
+END = "<!-- end of results -->"
+
+
+def row_names():
+    names = {}
+    for path in ("signoff/refbuf.limits.toml", "signoff/refbuf.toml"):
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                names[spec["about"]] = spec["name"]
+    return names
+
+
+def main():
+    table = os.path.join(RUN, "spec", "table.md")
+    report = os.path.join(RUN, "report.json")
+    for path in (table, report):
+        if not os.path.isfile(path):
+            sys.exit(f"results: {os.path.relpath(path, ROOT)} is missing; run make signoff first")
+    with open(report) as handle:
+        content = json.load(handle)
+    verdict = content["verdict"]
+    spread = content["figures"].get("pm_spread_20p_deg")
+    if spread is None:
+        sys.exit("results: the run has no figure pm_spread_20p_deg")
+    names = row_names()
+
+    lines = [BEGIN, "",
+             f"From `signoff run signoff/refbuf.toml` (verdict {verdict}). Every figure comes from the schematic,",
+             "with junction areas and estimated wire loads; nothing is extracted from a layout yet.", "",
+             "| Row | Limit | Worst | Unit | At | Status |", "|---|---|---|---|---|---|"]
+    with open(table) as handle:
+        rows = [line for line in handle if line.startswith("|")][2:]
+    if not rows:
+        sys.exit("results: the table has no rows")
+    for line in rows:
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        if len(cells) != 8:
+            sys.exit(f"results: unreadable table line: {line.strip()}")
+        about, limit, worst, unit, where, _, _, status = cells
+        name = names.get(about.replace("\\|", "|"))
+        if name is None:
+            sys.exit(f"results: no row of the configuration reads '{about}'")
+        lines.append(f"| {name} | {limit} | {worst or '-'} | {unit} | {where or '-'} | {status} |")
+    lines += ["", f"The stretch goal pm_spread_20p_deg (pm_20p_high - pm_20p) is {spread:.3g} deg, against at most 10 deg.",
+              "", END]
+
+    with open(README) as handle:
+        text = handle.read()
+    if BEGIN not in text or END not in text:
+        sys.exit("results: README.md has no results markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    with open(README, "w") as handle:
+        handle.write(head + "\n".join(lines) + tail)
+    print(f"results: {len(rows)} rows written to README.md")
+
+
+if __name__ == "__main__":
+    main()

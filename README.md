@@ -1,0 +1,120 @@
+# enkbuffer
+
+enkbuffer is a unity-gain reference buffer macro for SKY130 1.8 V devices. It copies a 1.1 to 1.3 V bandgap
+voltage onto a 2 to 20 pF reference line and settles to 0.1% of a 100 mV step within 250 ns, from 1.6 to 1.95 V
+and from -40 to 125 C, on less than 500 uA at the typical corner.
+
+The amplifier has two stages. A folded-cascode first stage with an n-LVT input pair drives an NMOS common-source
+second stage, compensated by a Miller capacitor in series with a triode NMOS nulling device (MZ). The gate of MZ
+comes from a replica of the second stage (M11, M12, M13), so its resistance tracks 1/gm of the second stage and the
+compensation zero stays near twice the unity-gain frequency over process, supply and temperature (Analog
+Microelectronics: Basic OpAmp Design and Compensation, section "Compensation Independent of Process and
+Temperature"). A constant-gm
+bias with a start-up circuit feeds both stages. Two transmission gates outside the feedback loop put either the
+output or a copy of the bias current on the chip's analog test bus (ATB).
+
+```
+               VBP VBPF VBPC VBN VBNC
+ +-------------+=====================+----------------------------------------------+
+ | refbuf_bias |                     | refbuf_core                                  |
+ | constant-gm |                     |  stage 1: M1/M2 n-LVT pair, M5 tail,         |
+ | + start-up  |                     |           M3/M4 folding sources, M3C/M4C,    |
+ +-------------+                     |           M6/M7 wide-swing mirror      -> X1 |
+        | VBP                        |  stage 2: M8 (gate X1), M9 load       -> OUT |
+        |                  VIN ----->| INP      MZ X1 to Z, CC Z to OUT             |
+        |                      +---->| INN      replica M11, M12, M13 sets VZ       |
+        |                      |     +----------------------------------------+-----+
+        |                      |          OUT                                 |
+        |                      +----------------------------------------------+---------> VOUT
+        |                                                                     |
+        |       +------------------------------+                              |
+        +------>| refbuf_atb  TG_OUT, TG_IB,   |<-----------------------------+
+                | bias-current tap             |-----> ATB
+  ATB_VOUT ---->|                              |
+  ATB_IBIAS --->|                              |
+                +------------------------------+
+```
+
+## Results
+
+<!-- results: written by scripts/results.py from the last signoff run; do not edit -->
+
+From `signoff run signoff/refbuf.toml` (verdict OPEN). Every figure comes from the schematic,
+with junction areas and estimated wire loads; nothing is extracted from a layout yet.
+
+| Row | Limit | Worst | Unit | At | Status |
+|---|---|---|---|---|---|
+| function_tt | at most 2 | 0.0073317 | mV | tt | met on the schematic |
+| function | at most 2 | 0.022426 | mV | ss_hot | met on the schematic |
+| startup | at most 10 | 1.8338 | us | ss_cold tramp=1u | met on the schematic |
+| supply_current | at most 500 | 321.27 | uA | tt | met on the schematic |
+| gain_dc | at least 60 | 94.672 | dB | ss_hot vin=1.3 | met on the schematic |
+| ugf_10p | at least 8 | 10.377 | MHz | ss_cold cload=10p | met on the schematic |
+| pm_2p | at least 55 | 98.981 | deg | ff_cold cload=2p | met on the schematic |
+| pm_20p | at least 55 | 64.617 | deg | ff_cold cload=20p | met on the schematic |
+| settle_up | at most 250 | 139.77 | ns | ss_hot cload=2p | met on the schematic |
+| settle_down | at most 250 | 138.52 | ns | ss_hot cload=2p | met on the schematic |
+| mc_pm_20p | at least 45 | 67.99 | deg | ss_cold cload=20p sample 28 | met on the schematic |
+| mc_offset | at most 10 | 5.386 | mV | ss_cold sample 1 | met on the schematic |
+| model_settling | at most 15 | - | % | - | not measured |
+| logic_bench | at most 0 | - |  | - | not measured |
+| logic_reset | at most 0 | - |  | - | not measured |
+| flow_violations | at most 0 | - |  | - | not measured |
+| flow_slack_slow | at least 0 | - | ns | - | not measured |
+| flow_slack_fast | at least 0 | - | ns | - | not measured |
+| psrr_100k | at least 35 | 71.59 | dB | ss_hot | met on the schematic (stretch) |
+| pm_20p_high | at most 180 | 75.468 | deg | ss_hot cload=20p | met on the schematic (stretch) |
+| atb_vout | at most 1 | 0.316 | mV | ss_hot | met on the schematic |
+| atb_ibias_min | at least 3 | 3.4388 | uA | ss_cold | met on the schematic |
+| atb_ibias_max | at most 8 | 6.9847 | uA | ff_hot | met on the schematic |
+| atb_isolation | at most 100 | 56.5 | nA | ff_hot | met on the schematic |
+| pm_atb_20p | at least 55 | 69.017 | deg | ff_cold atb_vout=1 cload=20p | met on the schematic |
+| pm_20p_vin | at least 55 | 64.16 | deg | ff_cold cload=20p vin=1.3 | met on the schematic |
+
+The stretch goal pm_spread_20p_deg (pm_20p_high - pm_20p) is 10.9 deg, against at most 10 deg.
+
+<!-- end of results -->
+
+The rows that are not measured yet belong to parts that are not built (the real-number model, the test-mode
+register and its flow). They stand in `signoff/pending` with their reasons, together with every other item still
+open.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.6 to 1.95 V |
+| VSS | supply | ground |
+| VIN | input | bandgap voltage, 1.1 to 1.3 V |
+| VOUT | output | buffered reference, 2 to 20 pF of load |
+| ATB | inout | chip's analog test bus |
+| ATB_VOUT | input | high connects VOUT to ATB (1.8 V logic from the test-mode register) |
+| ATB_IBIAS | input | high sources one bias unit current (about 5 uA at typical) into ATB |
+
+Hold ATB at 0.5 V while you read the bias current. At most one of ATB_VOUT and ATB_IBIAS may be high. Note that
+switching VOUT onto a discharged 20 pF bus pulls VOUT down by about 0.5 V for some 200 ns, because the output stage
+sources a fixed current.
+
+## Using the project
+
+You need `signoff`, the project's sign-off tool, as installed on this machine. Its last line is the verdict, and only
+`SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. You also
+need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or newer and GNU make.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs every bench once at the typical corner and prints its figures |
+| `make check` | runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests of the measurement code; this is the test command of CI |
+| `make optable` | writes the operating-point table `doc/operating_point.rst` at all five corners |
+| `make results` | copies the results table of the last `make check` into this file |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| src/ | hand-written SPICE subcircuits, one block a file |
+| benches/ | ngspice testbenches, one per figure group, and `measure.py`, which reads their waveforms |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | generators of the operating-point table and of the results table above |
+| tests/ | unit tests of the measurement code, their input cases and the planted faults |
+| doc/ | operating point, design review and design notes |
