@@ -44,24 +44,8 @@ Rbus bus atb_off {ratb}
 
 .control
 tran 2n 30u
-
-* measure the output error on the bus
-meas tran atb_end find v(atb_out) at=29.9u
-meas tran vout_end find v(vout_out) at=29.9u
-let vout_err_mv = abs(atb_end - vout_end)*1e3
-
-* read the tester current, positive out of the cell
-meas tran tester_end find i(vtester) at=29.9u
-let ibias_ua = tester_end*1e6
-
-* take the larger leakage of the low and the high bus
-let bus_current = abs(i(vbus))
-meas tran low_peak max bus_current from=10u to=15u
-meas tran high_peak max bus_current from=20u to=30u
-let leak_na = (low_peak + high_peak + abs(low_peak - high_peak))/2*1e9
-
-echo "vout_err_mv = $&vout_err_mv"
-echo "ibias_ua = $&ibias_ua"
-echo "leak_na = $&leak_na"
+set wr_singlescale
+set wr_vecnames
+wrdata atb.txt v(atb_out) v(vout_out) i(vtester) i(vbus)
 .endc
 .end

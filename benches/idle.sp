@@ -14,8 +14,8 @@ rsig SIG VIN 5k
 .control
 save i(vdd)
 tran 10n 20u
-meas tran idd_avg avg i(vdd) from=15u to=20u
-let idd_ua = -idd_avg*1e6
-print idd_ua
+set wr_singlescale
+set wr_vecnames
+wrdata idle.txt i(vdd)
 .endc
 .end

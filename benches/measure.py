@@ -37,10 +37,17 @@ def read_table(path, columns):
     return [list(column) for column in zip(*rows)]
 
 
+def inside_span(times, start, stop):
+    """True if [start, stop] lies within the waveform, allowing for rounding of the end points."""
+    slack = 1e-9 * (times[-1] - times[0])
+    return times[0] - slack <= start <= stop <= times[-1] + slack
+
+
 def value_at(times, values, when):
     """Linear interpolation of a waveform at one time."""
-    if not times[0] <= when <= times[-1]:
+    if not inside_span(times, when, when):
         raise MeasureError(f"time {when} outside the waveform")
+    when = min(max(when, times[0]), times[-1])
     for index in range(1, len(times)):
         if times[index] >= when:
             span = times[index] - times[index - 1]
@@ -91,6 +98,35 @@ def ready_time(times, output, reference, band, ramp):
     if entry is None:
         return None
     return max(0.0, entry - ramp)
+
+
+def window_mean(times, values, start, stop):
+    """Time-weighted mean of a waveform over [start, stop], by the trapezoid rule."""
+    if not (start < stop and inside_span(times, start, stop)):
+        raise MeasureError(f"window {start} to {stop} outside the waveform")
+    start, stop = max(start, times[0]), min(stop, times[-1])
+    points = [(start, value_at(times, values, start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def window_peak(times, values, start, stop):
+    """Largest absolute value of a waveform over [start, stop]."""
+    inside = [abs(v) for t, v in zip(times, values) if start <= t <= stop]
+    if not inside:
+        raise MeasureError(f"no point between {start} and {stop}")
+    return max(inside)
+
+
+def magnitude_db_at(frequency, real, imaginary, target):
+    """Magnitude in dB of a complex response at one frequency, interpolated in log frequency."""
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"frequency {target} outside the sweep")
+    decibels = [20 * math.log10(math.hypot(re, im)) for re, im in zip(real, imaginary)]
+    logs = [math.log10(f) for f in frequency]
+    return value_at(logs, decibels, math.log10(target))
 
 
 def worst_error(times, output, reference, instants):
@@ -157,7 +193,45 @@ def bench_loop(folder):
     return {"gain_db": gain_db, "ugf_mhz": ugf / 1e6, "pm_deg": margin}
 
 
-BENCHES = {"func": bench_func, "step": bench_step, "startup": bench_startup, "loop": bench_loop}
+def bench_idle(folder):
+    times, current = read_table(os.path.join(folder, "idle.txt"), 2)
+    # supply current flows out of the source's positive terminal
+    return {"idd_ua": -1e6 * window_mean(times, current, 15e-6, 20e-6)}
+
+
+def bench_offset(folder):
+    times, vout, vin = read_table(os.path.join(folder, "offset.txt"), 3)
+    return {"vos_abs_mv": 1e3 * worst_error(times, vout, vin, [times[-1]])}
+
+
+def bench_psrr(folder):
+    frequency, real, imaginary = read_table(os.path.join(folder, "psrr.txt"), 3)
+    # unit ripple on the supply, so the output is the supply gain
+    return {"psrr_db": -magnitude_db_at(frequency, real, imaginary, 100e3)}
+
+
+def bench_atb(folder):
+    times, bus, vout, tester, driven = read_table(os.path.join(folder, "atb.txt"), 5)
+    end = 29.9e-6
+    return {
+        "vout_err_mv": 1e3 * abs(value_at(times, bus, end) - value_at(times, vout, end)),
+        # the tester source's current is positive when the cell sources into the bus
+        "ibias_ua": 1e6 * value_at(times, tester, end),
+        # the bus is driven low from 10 to 15 us and high from 20 to 30 us
+        "leak_na": 1e9 * max(window_peak(times, driven, 10e-6, 15e-6), window_peak(times, driven, 20e-6, 30e-6)),
+    }
+
+
+BENCHES = {
+    "func": bench_func,
+    "step": bench_step,
+    "startup": bench_startup,
+    "loop": bench_loop,
+    "idle": bench_idle,
+    "offset": bench_offset,
+    "psrr": bench_psrr,
+    "atb": bench_atb,
+}
 
 
 def main(argv):

@@ -14,9 +14,8 @@ rsig SIG VIN 5k
 .control
 save v(vout) v(vin)
 tran 10n 12u
-meas tran vout_end find v(vout) at=12u
-meas tran vin_end find v(vin) at=12u
-let vos_abs_mv = abs(vout_end - vin_end)*1e3
-print vos_abs_mv
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt v(vout) v(vin)
 .endc
 .end

@@ -14,8 +14,8 @@ rsig SIG VIN 5k
 .control
 save v(vout)
 ac dec 10 10k 1meg
-meas ac ripple find vdb(vout) at=100k
-let psrr_db = -ripple
-print psrr_db
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt v(vout)
 .endc
 .end

@@ -135,6 +135,80 @@ class LoopFigures(unittest.TestCase):
             measure.loop_figures(frequency, real, imaginary)
 
 
+class Windows(unittest.TestCase):
+    def test_mean_of_a_ramp(self):
+        times = [index * 1e-6 for index in range(21)]
+        values = [-1e-6 * t / 1e-6 for t in times]
+        # mean of -t over 15 to 20 us, in amperes per microsecond of ramp
+        self.assertAlmostEqual(measure.window_mean(times, values, 15e-6, 20e-6), -17.5e-6, delta=1e-9)
+        self.assertAlmostEqual(measure.window_mean(times, values, 15.5e-6, 16.5e-6), -16e-6, delta=1e-9)
+
+    def test_mean_outside_waveform(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.window_mean([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+    def test_peak_both_orders(self):
+        times = [0.0, 1.0, 2.0, 3.0, 4.0]
+        self.assertEqual(measure.window_peak(times, [0.0, -5.0, 2.0, 0.0, 9.0], 0.0, 3.0), 5.0)
+        self.assertEqual(measure.window_peak(times, [0.0, 2.0, -5.0, 0.0, 9.0], 0.0, 3.0), 5.0)
+        self.assertEqual(measure.window_peak(times, [0.0, 2.0, -5.0, 0.0, 9.0], 3.5, 4.0), 9.0)
+
+    def test_magnitude_of_one_pole(self):
+        frequency = [10 ** (4 + index / 10) for index in range(21)]
+        response = [1e-3 / (1 + 1j * f / 1e5) for f in frequency]
+        decibels = measure.magnitude_db_at(frequency, [r.real for r in response], [r.imag for r in response], 1e5)
+        self.assertAlmostEqual(decibels, -60 - 10 * math.log10(2), delta=0.01)
+        between = measure.magnitude_db_at(frequency, [r.real for r in response], [r.imag for r in response], 3e4)
+        self.assertAlmostEqual(between, -60 - 10 * math.log10(1.09), delta=0.05)
+
+
+class Benches(unittest.TestCase):
+    def run_bench(self, bench, name, header, columns):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, name, header, columns)
+            os.environ["SIGNOFF_DIR"] = folder
+            with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()) as out:
+                status = measure.main(["measure.py", bench])
+            del os.environ["SIGNOFF_DIR"]
+        self.assertEqual(status, 0)
+        return {key: float(value) for key, value in (line.split(" = ") for line in out.getvalue().splitlines())}
+
+    def test_idle_current_is_positive(self):
+        times = [index / 1e6 for index in range(21)]
+        current = [-320e-6 if t >= 14.5e-6 else -5e-3 for t in times]
+        figures = self.run_bench("idle", "idle.txt", ["time", "i(vdd)"], [times, current])
+        self.assertAlmostEqual(figures["idd_ua"], 320.0, delta=0.01)
+
+    def test_offset_sign_does_not_matter(self):
+        times = [0.0, 6e-6, 12e-6]
+        low = self.run_bench("offset", "offset.txt", ["time", "v(vout)", "v(vin)"],
+                             [times, [0.0, 1.0, 1.1966], [1.2, 1.2, 1.2]])
+        high = self.run_bench("offset", "offset.txt", ["time", "v(vout)", "v(vin)"],
+                              [times, [0.0, 1.0, 1.2034], [1.2, 1.2, 1.2]])
+        self.assertAlmostEqual(low["vos_abs_mv"], 3.4, delta=1e-6)
+        self.assertAlmostEqual(high["vos_abs_mv"], 3.4, delta=1e-6)
+
+    def test_psrr_of_a_known_ripple(self):
+        frequency = [1e4, 3e4, 1e5, 3e5, 1e6]
+        ripple = [2e-4, 5e-4, 1e-3, 3e-3, 1e-2]
+        figures = self.run_bench("psrr", "psrr.txt", ["frequency", "v(vout)", "v(vout)"],
+                                 [frequency, [0.0] * 5, ripple])
+        self.assertAlmostEqual(figures["psrr_db"], 60.0, delta=1e-6)
+
+    def test_atb_figures(self):
+        times = [index / 1e7 for index in range(301)]
+        bus = [1.1995 for _ in times]
+        vout = [1.2 for _ in times]
+        tester = [4.9e-6 for _ in times]
+        # 40 nA while the bus is low, 70 nA of the other sign while it is high, a switching spike between
+        driven = [1e-3 if 15.5e-6 < t < 19.5e-6 else (-70e-9 if t >= 19.5e-6 else 40e-9) for t in times]
+        figures = self.run_bench("atb", "atb.txt", ["time", "v(atb_out)", "v(vout_out)", "i(vtester)", "i(vbus)"],
+                                 [times, bus, vout, tester, driven])
+        self.assertAlmostEqual(figures["vout_err_mv"], 0.5, delta=1e-6)
+        self.assertAlmostEqual(figures["ibias_ua"], 4.9, delta=1e-6)
+        self.assertAlmostEqual(figures["leak_na"], 70.0, delta=1e-6)
+
+
 class Inputs(unittest.TestCase):
     def test_missing_file(self):
         with self.assertRaises(measure.MeasureError):

@@ -55,7 +55,7 @@ with junction areas and estimated wire loads; nothing is extracted from a layout
 | settle_up | at most 250 | 139.77 | ns | ss_hot cload=2p | met on the schematic |
 | settle_down | at most 250 | 138.52 | ns | ss_hot cload=2p | met on the schematic |
 | mc_pm_20p | at least 45 | 67.99 | deg | ss_cold cload=20p sample 28 | met on the schematic |
-| mc_offset | at most 10 | 5.386 | mV | ss_cold sample 1 | met on the schematic |
+| mc_offset | at most 10 | 5.3866 | mV | ss_cold sample 1 | met on the schematic |
 | model_settling | at most 15 | - | % | - | not measured |
 | logic_bench | at most 0 | - |  | - | not measured |
 | logic_reset | at most 0 | - |  | - | not measured |
@@ -64,7 +64,7 @@ with junction areas and estimated wire loads; nothing is extracted from a layout
 | flow_slack_fast | at least 0 | - | ns | - | not measured |
 | psrr_100k | at least 35 | 71.59 | dB | ss_hot | met on the schematic (stretch) |
 | pm_20p_high | at most 180 | 75.468 | deg | ss_hot cload=20p | met on the schematic (stretch) |
-| atb_vout | at most 1 | 0.316 | mV | ss_hot | met on the schematic |
+| atb_vout | at most 1 | 0.31606 | mV | ss_hot | met on the schematic |
 | atb_ibias_min | at least 3 | 3.4388 | uA | ss_cold | met on the schematic |
 | atb_ibias_max | at most 8 | 6.9847 | uA | ff_hot | met on the schematic |
 | atb_isolation | at most 100 | 56.5 | nA | ff_hot | met on the schematic |
