@@ -102,7 +102,8 @@ Unless a row says otherwise, figures come from the schematic (junction areas and
    * - R12
      - The work exceeds three sessions as first ordered.
      - schedule
-     - The pocket, the zero and the bias lines were settled in the plan. Blocks went to helpers in parallel.
+     - The pocket, the zero and the bias lines were settled in the plan. The bias and test-bus cells were
+       designed in parallel with the core.
      - Layout, model, register and flow are on the pending list.
    * - C1
      - No bench turned on a test-bus gate, so a swapped or dead gate passed every row. At 1.6 V, ss, -40 C with
