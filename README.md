@@ -92,8 +92,8 @@ open.
 | ATB_IBIAS | input | high sources one bias unit current (about 5 uA at typical) into ATB |
 
 Hold ATB at 0.5 V while you read the bias current. At most one of ATB_VOUT and ATB_IBIAS may be high. Note that
-switching VOUT onto a discharged 20 pF bus pulls VOUT down by about 0.5 V for some 200 ns, because the output stage
-sources a fixed current.
+switching VOUT onto a discharged bus pulls VOUT down for a moment, because the output stage sources a fixed
+current, so let the bus settle before you read it.
 
 ## Using the project
 
