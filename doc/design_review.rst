@@ -114,8 +114,8 @@ Unless a row says otherwise, figures come from the schematic (junction areas and
        switched onto the output.
      - Rows atb_vout (worst 0.32 mV, ss_hot), atb_ibias_min and atb_ibias_max (3.44 uA at ss_cold to 6.98 uA
        at ff_hot), atb_isolation (worst 56.5 nA, ff_hot) and pm_atb_20p (worst 69.0 deg, ff_cold).
-       The planted fault atb_gate_swapped (TG_OUT's gate and complement swapped) fails atb_vout at every
-       corner (145 mV at tt); the bench also reads 230 uA through the deselected gate at tt.
+       The planted fault atb_gate_swapped (TG_OUT's gate and complement swapped) fails atb_vout
+       (145 mV at tt and at ss_cold); the bench also reads 230 uA through the deselected gate at tt.
    * - C2
      - The reset release is synchronised to sclk, so the first two sclk edges after rst_n rises only release the
        reset. A tester that sends data on the first edge loses the two top bits it shifts in.
