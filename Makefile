@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := func startup idle loop step offset psrr atb
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all sim check test signoff pending optable results
+.PHONY: all sim check test signoff pending optable results crossings
 
 all: check
 
@@ -41,3 +41,7 @@ optable:
 # Results table of README.md, from the last sign-off run
 results:
 	$(PYTHON) scripts/results.py
+
+# Crossings of the ranges, outside sign-off, into doc/crossings.rst
+crossings:
+	$(PYTHON) scripts/crossings.py
