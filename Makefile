@@ -2,16 +2,25 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := func startup idle loop step offset psrr atb
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all sim check test signoff pending optable results crossings
+.PHONY: all sim check test signoff pending optable results crossings layout layout-png
 
 all: check
 
+# Draw the amplifier core
+layout:
+	$(LAYOUT_PYTHON) scripts/layout_core.py build/gds/refbuf_core.gds
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	$(LAYOUT_PYTHON) scripts/layout_png.py build/gds/refbuf_core.gds doc/layout_core.png
+
 # Run every bench once at the typical corner and print its table
-sim:
+sim: layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		$(SIGNOFF) sim signoff/refbuf.toml $$bench --corner tt --samples 0 || exit 1; \
@@ -32,10 +41,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: signoff pending test
+check: layout signoff pending test
 
 # Operating-point table of the documents, at every corner
-optable:
+optable: layout
 	$(PYTHON) scripts/optable.py $(CORNERS)
 
 # Results table of README.md, from the last sign-off run
@@ -43,5 +52,5 @@ results:
 	$(PYTHON) scripts/results.py
 
 # Crossings of the ranges, outside sign-off, into doc/crossings.rst
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py

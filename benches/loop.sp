@@ -1,6 +1,10 @@
 * refbuf loop gain
 .param vin=1.2 cload=10p tramp=10u atb_vout=0
 
+* bias and test bus stay schematic when the core alone is listed
+.include src/refbuf_bias.spice
+.include src/refbuf_atb.spice
+
 vdd VDD 0 {vdd}
 vsig SIG 0 {vin}
 rsig SIG VIN 5k

@@ -11,7 +11,79 @@ INPUTS = ("1.1", "1.2", "1.3")
 OUTPUT = os.path.join(ROOT, "doc", "operating_point.rst")
 
 
-def read_run(folder):
+NETLIST = os.path.join(ROOT, "build", "signoff", "refbuf.sim.optable", "netlists", "refbuf_core.spice")
+PARAMETERS = ("id", "gm", "gds", "vds", "vdsat", "vgs", "vth")
+
+
+def net(name):
+    return name.lower().replace("xstage1_", "").replace("xnuller_", "")
+
+
+def role(drain, gate, source, model):
+    """The schematic device that an extracted finger belongs to, or None for a dummy"""
+    ends = {drain, source}
+    kind = model.replace("sky130_fd_pr__", "")
+    if drain == gate == source:
+        return None
+    rules = [
+        ("xm1", "nfet_01v8_lvt", "inn", None), ("xm2", "nfet_01v8_lvt", "inp", None),
+        ("xm8", "nfet_01v8_lvt", "x1", None), ("xm13", "nfet_01v8_lvt", "va", None),
+        ("xm12", "nfet_01v8_lvt", "vz", "vz"), ("xmz", "nfet_01v8_lvt", "vz", "x1"),
+        ("xm5", "nfet_01v8", "vbn", None), ("xm6", "nfet_01v8", "md", "ms"), ("xm7", "nfet_01v8", "md", "xs"),
+        ("xm6c", "nfet_01v8", "vbnc", "md"), ("xm7c", "nfet_01v8", "vbnc", "x1"),
+        ("xm3", "pfet_01v8", "vbpf", "fa"), ("xm4", "pfet_01v8", "vbpf", "fb"),
+        ("xm9", "pfet_01v8", "vbp", "out"), ("xm11", "pfet_01v8", "vbp", "vz"),
+        ("xm3c", "pfet_01v8_lvt", "vbpc", "md"), ("xm4c", "pfet_01v8_lvt", "vbpc", "x1"),
+    ]
+    for name, device, gate_net, end_net in rules:
+        if kind == device and gate == gate_net and (end_net is None or end_net in ends):
+            return name
+    raise SystemExit(f"optable: no schematic device fits the extracted finger {drain} {gate} {source} {model}")
+
+
+def read_netlist():
+    """Roles of the extracted core's fingers, and the wire capacitance on each net"""
+    if not os.path.isfile(NETLIST):
+        raise SystemExit(f"optable: {os.path.relpath(NETLIST, ROOT)} is missing")
+    roles, wiring = {}, {}
+    with open(NETLIST) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].startswith("X") and fields[5].startswith("sky130_fd_pr__") and "fet" in fields[5]:
+                roles[fields[0].lower()] = role(net(fields[1]), net(fields[2]), net(fields[3]), fields[5])
+            elif fields[0].startswith("Cw"):
+                for name in fields[1:3]:
+                    wiring[net(name)] = wiring.get(net(name), 0.0) + float(fields[3])
+    if len({name for name in roles.values() if name}) != 17:
+        raise SystemExit("optable: the extracted core does not hold all 17 schematic devices")
+    return roles, wiring
+
+
+def read_show(path):
+    """Operating points from ngspice's show command, one dictionary per instance"""
+    devices, names = {}, []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0] in ("BSIM4v5:", "device"):
+                continue
+            if fields[0] == "model":
+                names = [field.split(":")[0] for field in fields[1:]]
+                for name in names:
+                    devices[name] = {}
+            elif fields[0] in PARAMETERS:
+                if len(fields) != len(names) + 1:
+                    raise SystemExit(f"optable: {path}: unreadable line: {line.strip()}")
+                for name, value in zip(names, fields[1:]):
+                    devices[name][fields[0]] = float(value)
+            else:
+                raise SystemExit(f"optable: {path}: unexpected line: {line.strip()}")
+    return devices
+
+
+def read_run(folder, roles):
     with open(os.path.join(folder, "optable_nodes.txt")) as handle:
         names = handle.readline().split()
         last = None
@@ -20,15 +92,25 @@ def read_run(folder):
                 last = line.split()
     if last is None or len(last) != len(names):
         raise SystemExit(f"optable: {folder}: node table unreadable")
-    nodes = {name: float(value) for name, value in zip(names, last)}
+    nodes = {name.replace("xstage1_", "xstage1.").replace("xnuller_", "xnuller."): float(value)
+             for name, value in zip(names, last)}
+
+    # sum currents and conductances over the fingers of each schematic device
     devices = {}
-    with open(os.path.join(folder, "optable_devices.txt")) as handle:
-        keys = handle.readline().split()[1:]
-        for line in handle:
-            fields = line.split()
-            if len(fields) != len(keys) + 1:
-                raise SystemExit(f"optable: {folder}: device line unreadable: {line.strip()}")
-            devices[fields[0].split(".")[-1]] = {key: abs(float(value)) for key, value in zip(keys, fields[1:])}
+    for instance, values in read_show(os.path.join(folder, "optable_devices.txt")).items():
+        parts = instance.split(".")
+        if parts[:2] != ["xdut", "xcore"] or len(parts) != 3:
+            continue
+        name = roles.get(parts[2])
+        if name is None:
+            continue
+        if set(values) != set(PARAMETERS):
+            raise SystemExit(f"optable: {folder}: {instance} lacks some operating-point values")
+        device = devices.setdefault(name, {key: abs(values[key]) for key in PARAMETERS if key not in ("id", "gm", "gds")})
+        for key in ("id", "gm", "gds"):
+            device[key] = device.get(key, 0.0) + abs(values[key])
+    if len(devices) != 17:
+        raise SystemExit(f"optable: {folder}: found {len(devices)} of the 17 core devices")
     return nodes, devices
 
 
@@ -91,19 +173,21 @@ def main(corners):
     results = {}
     for corner in corners:
         print(f"optable: {corner}", flush=True)
-        command = ["signoff", "sim", "signoff/refbuf.toml", "optable", "--schematic", "--corner", corner,
+        command = ["signoff", "sim", "signoff/refbuf.toml", "optable", "--corner", corner,
                    "--at", "vin=" + ",".join(INPUTS)]
         subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+        roles, wiring = read_netlist()
         for vin in INPUTS:
-            nodes, devices = read_run(os.path.join(RUNS, f"{corner}_vin_{vin}"))
+            nodes, devices = read_run(os.path.join(RUNS, f"{corner}_vin_{vin}"), roles)
             results[corner, vin] = figures(nodes, devices)
 
     lines = ["..", "   Generated by scripts/optable.py from the bench optable (make optable); do not edit.", "",
              "Operating point", "===============", "",
-             "Every figure below comes from the schematic (junction areas and estimated wire loads), from the",
-             "last point of a 15 us transient of the bench optable after a 1 us supply ramp, run by",
-             "``make optable`` with ``signoff sim signoff/refbuf.toml optable --schematic`` at each corner.",
-             "Currents are in uA, voltages and margins in V.", ""]
+             "Every figure below comes from the extracted layout of the core (refbuf_core, capacitance only) with",
+             "the bias and test-bus cells as schematics, from the last point of a 15 us transient of the bench",
+             "optable after a 1 us supply ramp, run by ``make optable`` with ``signoff sim signoff/refbuf.toml",
+             "optable`` at each corner. The extracted fingers of each device are summed. Currents are in uA,",
+             "voltages and margins in V.", ""]
 
     rows = []
     for corner in corners:
@@ -167,6 +251,10 @@ def main(corners):
         rows.append(row)
     lines += table("Headroom margins in V, worst over VIN (the VIN in parentheses); each must be 0.1 V or more",
                    ["Item"] + list(corners), rows)
+
+    lines += ["Wire capacitance of the extracted core on its sensitive nets, in fF (all corners alike)", ""]
+    lines += table("", ["Net", "Wiring (fF)"], [[name.upper(), f"{1e15 * wiring.get(name, 0.0):.1f}"]
+                                                 for name in ("x1", "z", "fa", "fb", "md", "vz", "va", "out")])[2:]
 
     with open(OUTPUT, "w") as handle:
         handle.write("\n".join(lines))

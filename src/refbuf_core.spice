@@ -8,7 +8,4 @@ xnuller VDD VSS X1 Z VBP refbuf_nuller
 * Miller capacitor, 42 x 43 um MIM (3.6 pF): wu = gm1/CC near 14 MHz at tt
 * bottom plate (c1, metal 3) on OUT, where its substrate capacitance does no harm
 XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=42 l=43
-
-* wire loads; OUT adds the MIM bottom plate to substrate
-Cwire_out_cc OUT VSS 60f
 .ends refbuf_core

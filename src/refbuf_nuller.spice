@@ -15,9 +15,4 @@ XM12 VZ VZ VA VA sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.
 
 * triode nulling device at VDS 0; RZ gm8 = (50/12) sqrt(6/5) = 4.6 puts the zero near 2 wu
 XMZ X1 VZ Z VA sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-
-* wire loads; VA also carries the pocket's well capacitance
-Cwire_vz VZ VSS 10f
-Cwire_va VA VSS 30f
-Cwire_z Z VSS 20f
 .ends refbuf_nuller

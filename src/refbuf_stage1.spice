@@ -25,11 +25,4 @@ XM6C MD VBNC MS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.1
 XM7C X1 VBNC XS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM6 MS MD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XM7 XS MD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-
-* wire loads
-Cwire_tail TAIL VSS 10f
-Cwire_fa FA VSS 20f
-Cwire_fb FB VSS 20f
-Cwire_md MD VSS 15f
-Cwire_x1 X1 VSS 20f
 .ends refbuf_stage1

@@ -1,0 +1,553 @@
+#!/usr/bin/env python3
+"""refbuf_core layout"""
+
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+}
+LABEL_PURPOSE = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cut size, cut spacing, enclosure by the metals on every side and on two opposite sides
+CUTS = {
+    "licon": (0.17, 0.17, 0.0, 0.0),
+    "mcon": (0.17, 0.19, 0.03, 0.06),
+    "via1": (0.15, 0.17, 0.055, 0.085),
+    "via2": (0.20, 0.20, 0.065, 0.085),
+    "via3": (0.20, 0.20, 0.065, 0.09),
+}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+CUT_BETWEEN = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
+
+# device rules used below
+SD = 0.29            # contacted source or drain strip between gates
+LICON = 0.17
+BAR = 0.33           # gate contact bar (poly, li)
+BAR_GAP = 0.25       # diffusion edge to gate bar
+ENDCAP = 0.13
+TAP = 0.29           # tap ring stripe
+RING_GAP = 0.6       # devices and bars to the tap ring
+STRAP = 0.30         # metal 2 strap over the diffusion
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def dbu(value):
+    return int(round(value * 200)) * 5
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.label_index = {name: self.layout.layer(*spec) for name, spec in LABEL_PURPOSE.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((x1, x2))
+        bottom, top = sorted((y1, y2))
+        self.cell.shapes(self.index[layer]).insert(db.Box(dbu(left), dbu(bottom), dbu(right), dbu(top)))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.label_index[layer]).insert(db.Text(text, db.Trans(db.Vector(dbu(x), dbu(y)))))
+
+    def cut_array(self, cut, x1, y1, x2, y2, size=None, space=None):
+        """Fill a box with as many cuts as fit, centred"""
+        size = size or CUTS[cut][0]
+        space = space or CUTS[cut][1]
+        left, right = sorted((x1, x2))
+        bottom, top = sorted((y1, y2))
+        columns = max(1, int((right - left + space + 1e-9) // (size + space)))
+        rows = max(1, int((top - bottom + space + 1e-9) // (size + space)))
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        x0 = snap((left + right - width) / 2)
+        y0 = snap((bottom + top - height) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * (size + space)
+                y = y0 + row * (size + space)
+                self.box(cut, x, y, x + size, y + size)
+
+    def via(self, x1, y1, x2, y2, bottom, top):
+        """Cuts and landing pads from metal bottom up to metal top over a box"""
+        low, high = STACK.index(bottom), STACK.index(top)
+        for level in range(low, high):
+            cut = CUT_BETWEEN[(STACK[level], STACK[level + 1])]
+            size, _, every, opposite = CUTS[cut]
+            if x2 - x1 >= size + 2 * opposite - 1e-9 and y2 - y1 >= size + 2 * opposite - 1e-9:
+                margin_x = margin_y = opposite
+            elif x2 - x1 >= size + 2 * every - 1e-9 and y2 - y1 >= size + 2 * opposite - 1e-9:
+                margin_x, margin_y = every, opposite
+            elif y2 - y1 >= size + 2 * every - 1e-9 and x2 - x1 >= size + 2 * opposite - 1e-9:
+                margin_x, margin_y = opposite, every
+            else:
+                raise ValueError(f"{cut} does not fit in {x2 - x1:.3f} x {y2 - y1:.3f}")
+            self.cut_array(cut, x1 + margin_x, y1 + margin_y, x2 - margin_x, y2 - margin_y)
+        for level in range(low, high + 1):
+            self.box(STACK[level], x1, y1, x2, y2)
+
+    def wire(self, layer, points, width):
+        """A Manhattan path of boxes through the given corner points"""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
+                raise ValueError(f"wire segment {xa},{ya} to {xb},{yb} is not Manhattan")
+            self.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+class Row:
+    """Geometry of a drawn finger row, for the wiring around it"""
+
+    def __init__(self):
+        self.strip_x = []
+        self.strap_y = {}
+        self.bars = []
+        self.x1 = self.x2 = self.y1 = self.y2 = 0.0
+        self.bottom = self.top = 0.0
+
+
+def mos_row(d, x0, y0, device, width, length, strips, fingers, strap_nets=None):
+    """A row of fingers of one width and length on one diffusion.
+
+    strips names the net of each source or drain strip from the left; each finger is
+    (gate net, side of its contact bar, tie), where tie joins the gate to the strip on
+    that side in li1 (diode or dummy). Every strip net gets a metal 2 strap over the
+    diffusion unless strap_nets narrows the list.
+    """
+    if len(strips) != len(fingers) + 1:
+        raise ValueError("a row needs one strip more than fingers")
+    row = Row()
+    pitch = SD + length
+    row.x1, row.y1 = x0, y0
+    row.x2, row.y2 = snap(x0 + len(fingers) * pitch + SD), snap(y0 + width)
+    row.strip_x = [snap(x0 + index * pitch + SD / 2) for index in range(len(strips))]
+    n_type = device.startswith("nfet")
+
+    # diffusion and implants
+    d.box("diff", row.x1, row.y1, row.x2, row.y2)
+    d.box("nsdm" if n_type else "psdm", row.x1 - 0.125, row.y1 - 0.125, row.x2 + 0.125, row.y2 + 0.125)
+    if device.endswith("_lvt"):
+        d.box("lvtn", row.x1 - 0.18, row.y1 - 0.18, row.x2 + 0.18, row.y2 + 0.18)
+
+    # contacted strips
+    for x in row.strip_x:
+        d.cut_array("licon", x - 0.085, row.y1 + 0.06, x + 0.085, row.y2 - 0.06)
+        d.box("li", x - 0.085, row.y1 - 0.02, x + 0.085, row.y2 + 0.02)
+        d.cut_array("mcon", x - 0.085, row.y1 + 0.06, x + 0.085, row.y2 - 0.06)
+        d.box("met1", x - 0.13, row.y1, x + 0.13, row.y2)
+
+    # gate fingers and their contact bars
+    top_bar = (row.y2 + BAR_GAP, row.y2 + BAR_GAP + BAR)
+    bottom_bar = (row.y1 - BAR_GAP - BAR, row.y1 - BAR_GAP)
+    runs = []
+    for index, (net, side, tie) in enumerate(fingers):
+        px = snap(x0 + index * pitch + SD)
+        low = bottom_bar[0] if side == "bottom" else row.y1 - ENDCAP
+        high = top_bar[1] if side == "top" else row.y2 + ENDCAP
+        d.box("poly", px, low, px + length, high)
+        bar = top_bar if side == "top" else bottom_bar
+        if tie:
+            strip = row.strip_x[index] if tie == "left" else row.strip_x[index + 1]
+            d.box("poly", px, bar[0], px + length, bar[1])
+            d.cut_array("licon", px + 0.08, bar[0] + 0.08, px + length - 0.08, bar[1] - 0.08)
+            d.box("npc", min(strip - SD / 2, px) - 0.02, bar[0] - 0.02, max(strip + SD / 2, px + length) + 0.02,
+                  bar[1] + 0.02)
+            d.box("li", min(strip - 0.085, px), bar[0], max(strip + 0.085, px + length), bar[1])
+            if side == "top":
+                d.box("li", strip - 0.085, row.y2, strip + 0.085, bar[0])
+            else:
+                d.box("li", strip - 0.085, bar[1], strip + 0.085, row.y1)
+            continue
+        if runs and runs[-1]["net"] == net and runs[-1]["side"] == side and runs[-1]["last"] == index - 1:
+            runs[-1]["last"] = index
+            runs[-1]["x2"] = px + length
+        else:
+            runs.append({"net": net, "side": side, "first": index, "last": index, "x1": px, "x2": px + length})
+        d.cut_array("licon", px + 0.08, bar[0] + 0.08, px + length - 0.08, bar[1] - 0.08)
+
+    for run in runs:
+        bar = top_bar if run["side"] == "top" else bottom_bar
+        d.box("poly", run["x1"], bar[0], run["x2"], bar[1])
+        d.box("npc", run["x1"] - 0.02, bar[0] - 0.02, run["x2"] + 0.02, bar[1] + 0.02)
+        d.box("li", run["x1"], bar[0], run["x2"], bar[1])
+        d.cut_array("mcon", run["x1"] + 0.06, bar[0] + 0.06, run["x2"] - 0.06, bar[1] - 0.06)
+        d.box("met1", run["x1"], bar[0], run["x2"], bar[1])
+        row.bars.append({"net": run["net"], "side": run["side"], "x1": run["x1"], "x2": run["x2"],
+                         "y1": bar[0], "y2": bar[1]})
+
+    # join the bars of one net on one side in metal 1
+    for side in ("top", "bottom"):
+        bars = [bar for bar in row.bars if bar["side"] == side]
+        if len(bars) > 1 and len({bar["net"] for bar in bars}) == 1:
+            d.box("met1", bars[0]["x1"], bars[0]["y1"], bars[-1]["x2"], bars[0]["y2"])
+            row.bars = [bar for bar in row.bars if bar["side"] != side] + [
+                dict(bars[0], x2=bars[-1]["x2"])]
+
+    has_top = any(side == "top" for _, side, _ in fingers)
+    has_bottom = any(side == "bottom" for _, side, _ in fingers)
+    row.top = top_bar[1] if has_top else row.y2 + ENDCAP
+    row.bottom = bottom_bar[0] if has_bottom else row.y1 - ENDCAP
+
+    # metal 2 straps over the diffusion; a track may hold nets side by side
+    tracks = strap_nets if strap_nets is not None else [[net] for net in dict.fromkeys(strips)]
+    tracks = [track if isinstance(track, list) else [track] for track in tracks]
+    if tracks:
+        spare = width - 0.4 - len(tracks) * STRAP
+        space = spare / (len(tracks) - 1) if len(tracks) > 1 else 0
+        if len(tracks) > 1 and space < 0.3:
+            raise ValueError(f"{len(tracks)} straps do not fit over a {width} um finger")
+        for index, track in enumerate(tracks):
+            if len(tracks) > 1:
+                y = snap(row.y1 + 0.2 + index * (STRAP + space))
+            else:
+                y = snap(row.y1 + (width - STRAP) / 2)
+            for net in track:
+                xs = [x for x, strip_net in zip(row.strip_x, strips) if strip_net == net]
+                row.strap_y[net] = (y, y + STRAP)
+                row.strap_x = getattr(row, "strap_x", {})
+                row.strap_x[net] = (xs[0] - 0.16, xs[-1] + 0.16)
+                d.box("met2", xs[0] - 0.16, y, xs[-1] + 0.16, y + STRAP)
+                for x in xs:
+                    d.box("via1", x - 0.075, y + 0.075, x + 0.075, y + 0.225)
+    return row
+
+
+def tap_ring(d, x1, y1, x2, y2, kind):
+    """A closed tap ring in li1 and metal 1 around the clear box x1..x2, y1..y2"""
+    t = TAP
+    sides = [(x1 - t, y1 - t, x2 + t, y1), (x1 - t, y2, x2 + t, y2 + t),
+             (x1 - t, y1, x1, y2), (x2, y1, x2 + t, y2)]
+    implant = "psdm" if kind == "p" else "nsdm"
+    for index, (a, b, c, e) in enumerate(sides):
+        d.box("tap", a, b, c, e)
+        d.box(implant, a - 0.125, b - 0.125, c + 0.125, e + 0.125)
+        d.box("li", a, b, c, e)
+        d.box("met1", a, b, c, e)
+        if index < 2:
+            inner = (a + 0.2, b + 0.06, c - 0.2, e - 0.06)
+        else:
+            inner = (a + 0.06, b + 0.2, c - 0.06, e - 0.2)
+        d.cut_array("licon", *inner)
+        d.cut_array("mcon", *inner)
+    return (x1 - t, y1 - t, x2 + t, y2 + t)
+
+
+def pocket(d, x1, y1, x2, y2):
+    """Deep n-well pocket around the clear box: its p-well tap ring, the n-well ring on VDD.
+
+    Returns the p-well tap ring and the n-well tap ring boxes."""
+    p_ring = tap_ring(d, x1, y1, x2, y2, "p")
+    inner = (p_ring[0] - 0.6, p_ring[1] - 0.6, p_ring[2] + 0.6, p_ring[3] + 0.6)
+    outer = (inner[0] - 1.7, inner[1] - 1.7, inner[2] + 1.7, inner[3] + 1.7)
+    d.box("dnwell", inner[0] - 1.2, inner[1] - 1.2, inner[2] + 1.2, inner[3] + 1.2)
+    for a, b, c, e in [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+                       (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]:
+        d.box("nwell", a, b, c, e)
+    n_ring = tap_ring(d, inner[0] - 0.99, inner[1] - 0.99, inner[2] + 0.99, inner[3] + 0.99, "n")
+    return p_ring, n_ring, outer
+
+
+def mim(d, x1, y1, width, length, strip=3.0):
+    """cap_mim_m3_1: bottom plate in metal 3, top plate through via3 to a metal 4 cross"""
+    d.box("capm", x1, y1, x1 + width, y1 + length)
+    d.box("met3", x1 - 0.5, y1 - 0.5, x1 + width + 0.5, y1 + length + 0.5)
+    centre_x = snap(x1 + width / 2)
+    centre_y = snap(y1 + length / 2)
+    d.box("met4", centre_x - strip / 2, y1 + 0.2, centre_x + strip / 2, y1 + length - 0.2)
+    d.box("met4", x1 + 0.2, centre_y - strip / 2, x1 + width - 0.2, centre_y + strip / 2)
+
+    # via3 in the vertical strip and in both arms of the horizontal one
+    for a, b, c, e in [(centre_x - strip / 2, y1 + 0.2, centre_x + strip / 2, y1 + length - 0.2),
+                       (x1 + 0.2, centre_y - strip / 2, centre_x - strip / 2 - 0.4, centre_y + strip / 2),
+                       (centre_x + strip / 2 + 0.4, centre_y - strip / 2, x1 + width - 0.2, centre_y + strip / 2)]:
+        d.cut_array("via3", a + 0.1, b + 0.1, c - 0.1, e - 0.1, space=0.6)
+    return (x1 - 0.5, y1 - 0.5, x1 + width + 0.5, y1 + length + 0.5), centre_x
+
+def track_via(d, x, y):
+    """Via1 where a metal 2 wire meets a metal 1 track"""
+    d.via(x - 0.2, y - 0.2, x + 0.2, y + 0.2, "met1", "met2")
+
+
+def track(d, x, y1, y2):
+    d.box("met1", x - 0.15, min(y1, y2) - 0.2, x + 0.15, max(y1, y2) + 0.2)
+
+
+def strap_to(d, row, net, x):
+    """Run the strap of net out of its row in metal 2 to x"""
+    y1, y2 = row.strap_y[net]
+    left, right = row.strap_x[net]
+    d.box("met2", min(left, x - 0.2), y1, max(right, x + 0.2), y2)
+    return (y1 + y2) / 2
+
+
+def bar_to(d, bar, x, end):
+    """Lift a gate bar to metal 2 at one end and run it to x"""
+    if end == "left":
+        d.via(bar["x1"], bar["y1"], bar["x1"] + 0.4, bar["y2"], "met1", "met2")
+        d.box("met2", min(x - 0.2, bar["x1"]), bar["y1"], bar["x1"] + 0.4, bar["y2"])
+    else:
+        d.via(bar["x2"] - 0.4, bar["y1"], bar["x2"], bar["y2"], "met1", "met2")
+        d.box("met2", bar["x2"] - 0.4, bar["y1"], max(x + 0.2, bar["x2"]), bar["y2"])
+    return (bar["y1"] + bar["y2"]) / 2
+
+
+def ring_via(d, ring, side, position, top="met2", length=1.0):
+    """Via stack on one side of a tap ring, centred at position along that side"""
+    x1, y1, x2, y2 = ring
+    half = length / 2
+    wide = 0.4 if top in ("met3", "met4") else 0.29
+    if side == "left":
+        d.via(x1, position - half, x1 + wide, position + half, "met1", top)
+    elif side == "right":
+        d.via(x2 - wide, position - half, x2, position + half, "met1", top)
+    elif side == "bottom":
+        d.via(position - half, y1, position + half, y1 + wide, "met1", top)
+    else:
+        d.via(position - half, y2 - wide, position + half, y2, "met1", top)
+
+
+def bar(row, net, side=None):
+    found = [item for item in row.bars if item["net"] == net and (side is None or item["side"] == side)]
+    if len(found) != 1:
+        raise ValueError(f"row has {len(found)} bars of {net}")
+    return found[0]
+
+
+def units(pattern, drains, source):
+    """Strips of two-finger units sharing source strips: source, drain, source, ..."""
+    strips = [source]
+    for key in pattern:
+        strips += [drains[key], source]
+    return strips
+
+
+def draw():
+    d = Drawing("refbuf_core")
+    x0 = 12.0
+    m9_fingers = 46
+    m9_length = m9_fingers * 1.29 + SD
+    axis = snap(x0 + m9_length / 2)
+    bar_room = BAR_GAP + BAR
+    clear = RING_GAP + TAP
+
+    # pair and tail in one ring
+    tail_length = 8 * 2.29 + SD
+    tail = mos_row(d, snap(axis - tail_length / 2), 5.0, "nfet_01v8", 2, 2,
+                   ["VSS"] + units("AAA", {"A": "TAIL"}, "VSS") + ["VSS"],
+                   [("VSS", "bottom", "right")] + [("VBN", "top", None)] * 6 + [("VSS", "bottom", "left")],
+                   strap_nets=[["VSS"], ["TAIL"]])
+    pair_length = 10 * 1.29 + SD
+    pair_y = snap(tail.top + 1.0 + bar_room)
+    pair = mos_row(d, snap(axis - pair_length / 2), pair_y, "nfet_01v8_lvt", 10, 1,
+                   ["TAIL"] + units("ABBA", {"A": "FA", "B": "FB"}, "TAIL") + ["TAIL"],
+                   [("TAIL", "bottom", "right")] + [("INN", "top", None)] * 2 + [("INP", "bottom", None)] * 4
+                   + [("INN", "top", None)] * 2 + [("TAIL", "bottom", "left")],
+                   strap_nets=[["TAIL"], ["FA"], ["FB"]])
+    ring_pair = tap_ring(d, tail.x1 - clear + TAP, tail.bottom - RING_GAP, tail.x2 + RING_GAP, pair.top + RING_GAP, "p")
+
+    # tail current into the pair's source strips
+    jumper_x = pair.strip_x[9]
+    strap_to(d, tail, "TAIL", jumper_x)
+    d.box("met2", jumper_x - 0.15, tail.strap_y["TAIL"][0], jumper_x + 0.15, pair.strap_y["TAIL"][1])
+    strap_to(d, tail, "VSS", ring_pair[0])
+    strap_to(d, tail, "VSS", ring_pair[2])
+    ring_via(d, ring_pair, "right", sum(tail.strap_y["VSS"]) / 2)
+
+    # mirror: M6C and M7C above M6 and M7, in one ring
+    mirror_length = 6 * 2.29 + SD
+    mirror_y = snap(ring_pair[3] + 1.0 + clear + bar_room)
+    mirror = mos_row(d, snap(axis - mirror_length / 2), mirror_y, "nfet_01v8", 10, 2,
+                     ["VSS", "VSS", "MS", "VSS", "XS", "VSS", "VSS"],
+                     [("VSS", "bottom", "right")] + [("MD", "top", None)] * 4 + [("VSS", "bottom", "left")],
+                     strap_nets=[["VSS"], ["MS", "XS"]])
+    cascode_length = 4 * 1.29 + SD
+    cascode_y = snap(mirror.top + 1.0 + ENDCAP)
+    m6c = mos_row(d, snap(axis - 1.0 - cascode_length), cascode_y, "nfet_01v8", 5, 1,
+                  ["MS", "MD", "MS", "MD", "MS"], [("VBNC", "top", None)] * 4, strap_nets=[["MS"], ["MD"]])
+    m7c = mos_row(d, snap(axis + 1.0), cascode_y, "nfet_01v8", 5, 1,
+                  ["XS", "X1", "XS", "X1", "XS"], [("VBNC", "top", None)] * 4, strap_nets=[["XS"], ["X1"]])
+    ring_mirror = tap_ring(d, mirror.x1 - RING_GAP, mirror.bottom - RING_GAP, mirror.x2 + RING_GAP,
+                           m6c.top + RING_GAP, "p")
+    for net, row, x in (("MS", m6c, mirror.strip_x[2]), ("XS", m7c, mirror.strip_x[4])):
+        d.box("met2", x - 0.15, mirror.strap_y[net][0], x + 0.15, row.strap_y[net][1])
+    d.box("met1", bar(m6c, "VBNC")["x2"], bar(m6c, "VBNC")["y1"], bar(m7c, "VBNC")["x1"], bar(m6c, "VBNC")["y2"])
+    strap_to(d, mirror, "VSS", ring_mirror[0])
+    strap_to(d, mirror, "VSS", ring_mirror[2])
+    ring_via(d, ring_mirror, "right", sum(mirror.strap_y["VSS"]) / 2)
+
+    # folding cascodes, mirror images about the axis
+    well_y = snap(ring_mirror[3] + 1.25)
+    fold_cascode_y = snap(well_y + 0.18 + clear + ENDCAP)
+    m3c = mos_row(d, snap(axis - 1.0 - 2 * 1.29 - SD), fold_cascode_y, "pfet_01v8_lvt", 10, 1,
+                  ["FA", "MD", "FA"], [("VBPC", "top", None)] * 2, strap_nets=[["FA"], ["MD"]])
+    m4c = mos_row(d, snap(axis + 1.0), fold_cascode_y, "pfet_01v8_lvt", 10, 1,
+                  ["FB", "X1", "FB"], [("VBPC", "top", None)] * 2, strap_nets=[["FB"], ["X1"]])
+    ring_cascode = tap_ring(d, m3c.x1 - RING_GAP, m3c.bottom - RING_GAP, m4c.x2 + RING_GAP, m3c.top + RING_GAP, "n")
+    d.box("met1", bar(m3c, "VBPC")["x2"], bar(m3c, "VBPC")["y1"], bar(m4c, "VBPC")["x1"], bar(m3c, "VBPC")["y2"])
+
+    # folding sources, ABBA ABBA with a dummy at each end
+    source_length = 18 * 3.29 + SD
+    source_y = snap(ring_cascode[3] + 1.0 + clear + bar_room)
+    sources = mos_row(d, snap(axis - source_length / 2), source_y, "pfet_01v8", 4.5, 3,
+                      ["VDD"] + units("ABBAABBA", {"A": "FA", "B": "FB"}, "VDD") + ["VDD"],
+                      [("VDD", "bottom", "right")] + [("VBPF", "top", None)] * 16 + [("VDD", "bottom", "left")],
+                      strap_nets=[["VDD"], ["FA"], ["FB"]])
+    ring_sources = tap_ring(d, sources.x1 - RING_GAP, sources.bottom - RING_GAP, sources.x2 + RING_GAP,
+                            sources.top + RING_GAP, "n")
+
+    # second-stage load and replica current on one gate bar
+    load_y = snap(ring_sources[3] + 1.0 + clear + bar_room)
+    load = mos_row(d, x0, load_y, "pfet_01v8", 5, 1,
+                   ["VDD"] + units("A" * 20, {"A": "OUT"}, "VDD") + ["VZ", "VDD", "VZ", "VDD"] + ["VDD"],
+                   [("VDD", "bottom", "right")] + [("VBP", "top", None)] * 44 + [("VDD", "bottom", "left")],
+                   strap_nets=[["VDD"], ["OUT"], ["VZ"]])
+    ring_load = tap_ring(d, load.x1 - RING_GAP, load.bottom - RING_GAP, load.x2 + RING_GAP, load.top + RING_GAP, "n")
+    d.box("nwell", ring_load[0] - 0.18, ring_cascode[1] - 0.18, ring_load[2] + 0.18, ring_load[3] + 0.18)
+    for row, ring in ((sources, ring_sources), (load, ring_load)):
+        strap_to(d, row, "VDD", ring[0])
+        strap_to(d, row, "VDD", ring[2])
+        ring_via(d, ring, "left", sum(row.strap_y["VDD"]) / 2)
+
+    # channels beside the column: metal 1 tracks, metal 2 branches
+    x_md, x_fa = 6.0, 8.0
+    x_fb = snap(ring_load[2] + 1.5)
+    x_x1, x_vz = x_fb + 1.0, x_fb + 2.0
+    vdd_line = (x_vz + 1.5, x_vz + 3.5)
+    x_out = x_vz + 5.0
+    cap_x, cap_y = x_vz + 8.0, snap(ring_load[3] - 0.5 - 43)
+
+    fa = [strap_to(d, row, "FA", x_fa) for row in (pair, sources, m3c)]
+    md = [strap_to(d, row, "MD", x_md) for row in (m3c, m6c)] + [bar_to(d, bar(mirror, "MD"), x_md, "left")]
+    fb = [strap_to(d, row, "FB", x_fb) for row in (pair, sources, m4c)]
+    x1_wires = [strap_to(d, row, "X1", x_x1) for row in (m4c, m7c)]
+    vz = [strap_to(d, load, "VZ", x_vz)]
+
+    # bias and inputs to the left edge
+    ports = {}
+    for net, row, side in (("VBP", load, "top"), ("VBPF", sources, "top"), ("VBPC", m3c, "top"),
+                           ("VBNC", m6c, "top"), ("VBN", tail, "top"), ("INN", pair, "top"),
+                           ("INP", pair, "bottom")):
+        ports[net] = ("met2", 0.2, bar_to(d, bar(row, net, side), 0.0, "left"))
+
+    # Miller capacitor, bottom plate on OUT
+    plate, cap_centre = mim(d, cap_x, cap_y, 42, 43)
+    y_out = strap_to(d, load, "OUT", x_out)
+    d.via(x_out - 0.3, y_out - 0.3, x_out + 0.3, y_out + 0.3, "met2", "met3")
+    d.box("met3", x_out - 0.3, y_out - 0.3, plate[0], y_out + 0.3)
+    d.box("met3", plate[2], y_out - 0.3, plate[2] + 1.0, y_out + 0.3)
+    ports["OUT"] = ("met3", plate[2] + 0.8, y_out)
+
+    # nulling device and replica diode in the deep n-well pocket
+    pocket_y = 12.0
+    mz = mos_row(d, x_vz + 9.5, pocket_y, "nfet_01v8_lvt", 6, 1, ["Z", "X1", "Z"], [("VZ", "top", None)] * 2,
+                 strap_nets=[["Z"], ["X1"]])
+    m12 = mos_row(d, mz.x2 + 1.5, pocket_y, "nfet_01v8_lvt", 6, 1, ["VA", "VZ"], [("VZ", "bottom", "right")],
+                  strap_nets=[["VA"], ["VZ"]])
+    p_ring, n_ring, pocket_outer = pocket(d, mz.x1 - RING_GAP, m12.bottom - RING_GAP, m12.x2 + RING_GAP,
+                                          mz.top + RING_GAP)
+    vz.append(bar_to(d, bar(mz, "VZ"), x_vz, "left"))
+    gate = bar(mz, "VZ")
+    d.via(gate["x2"] - 0.4, gate["y1"], gate["x2"], gate["y2"], "met1", "met2")
+    d.box("met2", gate["x2"] - 0.4, gate["y1"], m12.strip_x[1] + 0.15, gate["y2"])
+    d.box("met2", m12.strip_x[1] - 0.15, m12.strap_y["VZ"][0], m12.strip_x[1] + 0.15, gate["y2"])
+    x1_wires.append(strap_to(d, mz, "X1", x_x1))
+    y_va = strap_to(d, m12, "VA", p_ring[2])
+    ring_via(d, p_ring, "right", y_va)
+
+    # Z from the nulling device up to the top plate in metal 4
+    x_z = pocket_outer[0] - 1.5
+    y_z = strap_to(d, mz, "Z", x_z)
+    d.via(x_z - 0.3, y_z - 0.3, x_z + 0.3, y_z + 0.3, "met2", "met4")
+    d.wire("met4", [(x_z, y_z), (x_z, cap_y - 1.5), (cap_centre, cap_y - 1.5), (cap_centre, cap_y + 1.0)], 0.6)
+
+    # second stage with the replica M13 as its eleventh finger
+    stage2_y = snap(pocket_outer[3] - 1.0)
+    m8 = mos_row(d, snap(pocket_outer[2] + 3.0), stage2_y, "nfet_01v8_lvt", 2.5, 0.5,
+                 ["VSS", "VSS"] + ["OUT", "VSS"] * 5 + ["VA", "VA"],
+                 [("VSS", "bottom", "right")] + [("X1", "top", None)] * 10
+                 + [("VA", "bottom", "right"), ("VA", "bottom", "left")],
+                 strap_nets=[["VSS"], ["OUT"], ["VA"]])
+    ring_m8 = tap_ring(d, m8.x1 - RING_GAP, m8.bottom - RING_GAP, m8.x2 + RING_GAP, m8.top + RING_GAP, "p")
+    strap_to(d, m8, "VSS", ring_m8[0])
+    strap_to(d, m8, "VSS", ring_m8[2])
+    ring_via(d, ring_m8, "left", sum(m8.strap_y["VSS"]) / 2)
+    ring_via(d, ring_m8, "right", sum(m8.strap_y["VSS"]) / 2)
+    x1_wires.append(bar_to(d, bar(m8, "X1"), x_x1, "left"))
+    x_out8 = ring_m8[2] + 1.0
+    y_out8 = strap_to(d, m8, "OUT", x_out8)
+    d.via(x_out8 - 0.3, y_out8 - 0.3, x_out8 + 0.3, y_out8 + 0.3, "met2", "met3")
+    d.box("met3", x_out8 - 0.3, y_out8 - 0.3, x_out8 + 0.3, plate[1] + 0.5)
+
+    # replica diode drain to the pocket's well tap
+    x_va = p_ring[2] - 0.15
+    y_va8 = strap_to(d, m8, "VA", ring_m8[0] - 1.0)
+    d.box("met2", x_va - 0.15, y_va8 - 0.15, ring_m8[0] - 0.8, y_va8 + 0.15)
+    d.box("met2", x_va - 0.15, p_ring[3] - 0.6, x_va + 0.15, y_va8 + 0.15)
+    d.via(p_ring[2] - 0.29, p_ring[3] - 0.6, p_ring[2], p_ring[3], "met1", "met2")
+
+    # channel tracks and their branches
+    for x, ys in ((x_fa, fa), (x_md, md), (x_fb, fb), (x_x1, x1_wires), (x_vz, vz)):
+        track(d, x, min(ys), max(ys))
+        for y in ys:
+            track_via(d, x, y)
+
+    # VSS: bottom rail and left spine in metal 3
+    right_edge = plate[2] + 1.0
+    d.box("met3", 0.0, 0.5, right_edge, 2.5)
+    d.box("met3", 0.0, 0.5, 2.0, ring_mirror[3])
+    for ring, row in ((ring_pair, tail), (ring_mirror, mirror)):
+        middle = sum(row.strap_y["VSS"]) / 2
+        ring_via(d, ring, "left", middle, "met3", length=0.6)
+        d.box("met3", 0.0, middle - 0.3, ring[0] + 0.4, middle + 0.3)
+    for ring, x in ((ring_pair, axis), (ring_m8, (ring_m8[0] + ring_m8[2]) / 2)):
+        ring_via(d, ring, "bottom", x, "met3", length=2.0)
+        d.box("met3", x - 1.0, 0.5, x + 1.0, ring[1] + 0.4)
+    ports["VSS"] = ("met3", 0.2, 1.5)
+
+    # VDD: top rail and a line down to the pocket in metal 3
+    top = ring_load[3]
+    d.box("met3", 0.0, top + 0.5, vdd_line[1], top + 2.5)
+    d.box("met3", vdd_line[0], n_ring[1] - 1.0, vdd_line[1], top + 2.5)
+    for x in (load.x1 + 5, axis, load.x2 - 5):
+        ring_via(d, ring_load, "top", x, "met3", length=2.0)
+        d.box("met3", x - 1.0, ring_load[3] - 0.4, x + 1.0, top + 0.5)
+    for ring, middle in ((ring_load, sum(load.strap_y["VDD"]) / 2), (ring_sources, sum(sources.strap_y["VDD"]) / 2),
+                         (ring_cascode, m3c.y1 - 0.7)):
+        ring_via(d, ring, "right", middle, "met3", length=0.6)
+        d.box("met3", ring[2] - 0.4, middle - 0.3, vdd_line[1], middle + 0.3)
+    ring_via(d, n_ring, "bottom", (n_ring[0] + n_ring[2]) / 2, "met3", length=2.0)
+    d.box("met3", vdd_line[0], n_ring[1] - 1.0, (n_ring[0] + n_ring[2]) / 2 + 1.0, n_ring[1] + 0.4)
+    ports["VDD"] = ("met3", 0.2, top + 1.5)
+
+    # port labels at the cell's edge
+    for net, (layer, x, y) in ports.items():
+        d.label(layer, net, x, y)
+
+    return d, locals()
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: layout_core.py OUTPUT.gds")
+    drawing, _ = draw()
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    drawing.write(sys.argv[1])
+    print(f"layout_core: wrote {sys.argv[1]}")
+
+
+if __name__ == "__main__":
+    main()
