@@ -51,3 +51,46 @@ Test-bus PMOS leakage
 
 A low-Vt PMOS of near minimum length in TG_OUT leaked about 3 uA at ff_hot (block-level transient of the cell). It is now L 1 um, which leaves 56.5 nA
 of off leakage at ff_hot (row atb_isolation).
+
+Layout of the core
+------------------
+
+The entries below were met while drawing refbuf_core with scripts/layout_core.py. Each DRC and LVS figure is from
+``signoff run signoff/refbuf_core.toml --only drc,lvs`` on the GDS of that moment, or, where it says so, on a small
+test layout drawn with the same functions before the core.
+
+Tap contacts at the ring corners (test layout). Magic's licon.7 asks for 0.12 um of tap beyond a contact in one
+direction. The top and bottom stripes of a tap ring first had their end contacts 0.06 um from the outer corner,
+which gave eight errors. The contacts now start 0.2 um from the ends of every stripe.
+
+Strap ends. A metal 2 strap that ended at the last strip left 0.07 um of metal 2 beyond the via1 of that strip,
+against 0.085 um on two adjacent edges (KLayout m2.5, Magic met2.5). Every strap now runs 0.16 um past its end
+strips.
+
+Implants of neighbouring rings. With 0.5 um between the tap rings of the pair and of the mirror, their p implants
+came 0.25 um apart against 0.38 um (psdm.1). The rings are now 1 um apart.
+
+Poly-contact implant of the diode ties. M13 and the dummy beyond it tie their gates to the VA strip between them,
+and their npc boxes came 0.25 um apart against 0.27 um (npc.2). The npc of a tie now covers the strip it ties
+to, so the two merge.
+
+VDD shorted to OUT. The first supply via stacks sat at the middle of the right side of each PMOS tap ring, where
+the OUT and VZ straps of the load row and the FB strap of the folding sources cross the ring in metal 2, and LVS
+reported VDD and OUT shorted. Each supply stack now sits at the height of its row's own supply strap, and the
+cascode ring's stack below the row.
+
+Two via stacks in one place. Where a metal 2 ring via and a metal 3 stack were placed at the same spot with pads
+of different sizes, their via1 arrays overlapped into cuts longer than 0.15 um (via.1a_b, 16 places). Only one
+stack is drawn at each spot now.
+
+Rows after extraction
+---------------------
+
+With the core extracted (capacitance only, 602 fF of wiring in all, 26 fF of it on X1), every transistor row of
+the whole buffer stays met (``signoff run signoff/refbuf.toml``). The figures that moved most, from the schematic
+with estimated wire loads to the extracted core: start-up at ss_cold from 1.83 to 2.02 us, the slowest step from
+139.8 ns (ss_hot, 2 pF, up) to 144.2 ns (ss_hot, 20 pF, down), the unity-gain frequency at ss_cold from 10.38 to
+10.07 MHz, and pm_20p at ff_cold from 64.6 to 64.2 deg, which widens the stretch spread pm_spread_20p_deg from 10.9
+to 11.8 deg. The worst offset of the mismatch run moved from 5.39 to 4.19 mV, because Magic extracts every finger
+as a device of its own, so each finger takes its own draw; the gate areas, and with them the expected sigma, are
+unchanged.

@@ -6,9 +6,11 @@ cases through the plan by hand and reported each fault with its failing case. A 
 two cases on the test bus and the test-mode register (C1 and C2). The table keeps each finding, its severity, the
 fix and the run that now covers it.
 
-Unless a row says otherwise, figures come from the schematic (junction areas and estimated wire loads) in the run
-``signoff run signoff/refbuf.toml`` whose results table is in the README, and from the operating-point table
-(``make optable``, written to ``doc/operating_point.rst``).
+Unless a row says otherwise, figures come from the run ``signoff run signoff/refbuf.toml`` whose results table is
+in the README, which simulates the core as extracted from its layout (capacitance only) with the bias and test-bus
+cells from their schematics, and from the operating-point table (``make optable``, written to
+``doc/operating_point.rst``), which is taken on the same netlists. The layout cases L1 to L5 come from a second
+review of the plan for the drawn core, the model, the register's benches and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -25,62 +27,62 @@ Unless a row says otherwise, figures come from the schematic (junction areas and
      - blocks gain_dc
      - M9 (and every VBP device) is sized for VSD,sat under 0.2 V at ss_hot (40 unit fingers of W 5 um, L 1 um).
        Every headroom item is checked at all five corners.
-     - Operating-point table: M9 margin 0.104 V at ss_hot and VIN 1.3 V. Row gain_dc: worst 94.7 dB at ss_hot,
-       VIN 1.3 V. Row function: worst 0.022 mV (ss_hot).
+     - Operating-point table: M9 margin 0.105 V at ss_hot and VIN 1.3 V. Row gain_dc: worst 94.6 dB at ss_hot,
+       VIN 1.3 V. Row function: worst 0.031 mV (ss_hot).
    * - R2
      - With the zero at 1.2 wu, a 2 pF load settles slowest (a closed-loop pole at wu / (1 + k)) and misses
        250 ns at ss_hot.
      - close to blocking settle_up and settle_down
      - The zero is placed near 2 wu (RZ gm8 of 4.5 by the replica sizes). CC is 3.6 pF, so gm1 / CC keeps the
        crossover at 10 MHz or more into 10 pF at ss_cold.
-     - Operating-point table: wz / wu from 1.63 (ff_hot) to 2.26 (ss_cold), 1.91 at tt. Rows settle_up and
-       settle_down at 2 and 20 pF, every corner: worst 139.8 ns and 138.5 ns (ss_hot, 2 pF). Row pm_20p: 64.6
-       to 75.5 deg, a spread of 10.9 deg against the 10 deg stretch goal.
+     - Operating-point table: wz / wu from 1.64 (ff_hot) to 2.24 (ss_cold), 1.91 at tt. Rows settle_up and
+       settle_down at 2 and 20 pF, every corner: worst 137.5 ns (ss_hot, 2 pF) and 144.2 ns (ss_hot, 20 pF).
+       Row pm_20p: 64.2 to 76.0 deg, a spread of 11.8 deg against the 10 deg stretch goal.
    * - R3
      - 40 uA folding sources at a small overdrive have a gm above gm1, so they and the mirror dominate the offset.
      - can block mc_offset
      - The folding sources have their own line VBPF at about 0.3 V of overdrive and 108 um2 each. The pair and
        the mirror devices have 40 um2 each.
-     - Row mc_offset (30 samples, ss_cold): worst 5.39 mV, RMS 1.79 mV. The operating-point table gives the
-       breakdown: 0.86 mV for the pair, 0.46 mV for the folding sources and 0.54 mV for the mirror, one side
-       each, referred to the input.
+     - Row mc_offset (30 samples, ss_cold): worst 4.19 mV, RMS 1.67 mV (from spec/values.csv of the run). The
+       operating-point table gives the breakdown at ss_cold: 0.86 mV for the pair, 0.47 mV for the folding
+       sources and 0.56 mV for the mirror, one side each, referred to the input.
    * - R4
      - The replica stack VGS13 + VGS12 + VSD,sat11 does not fit in 1.5 V at ss_cold with body effect on M12, so
        M11 leaves saturation and RZ rises.
      - loses margin, can break the zero
      - M12 and MZ sit in one isolated p-well with its body at VA, in the first netlist. M12 is W/L 6 so its VEFF
        stays small.
-     - Operating-point table: M11 margin 0.124 V at ss_cold and 0.107 V at ss_hot. Rows pm_2p and pm_20p at
-       ss_cold: 101.7 and 72.3 deg.
+     - Operating-point table: M11 margin 0.125 V at ss_cold and 0.108 V at ss_hot. Rows pm_2p and pm_20p at
+       ss_cold: 101.8 and 73.1 deg.
    * - R5
      - VA sits above V(X1) because M8 and M13 run at different VDS, so RZ comes out low and wz / wu moves with VIN.
      - loses margin
      - No change was needed: VA - V(X1) stays under 10 mV, so L8 and L13 keep 0.5 um.
-     - Operating-point table: VA - V(X1) from 2.6 mV (ff_cold, VIN 1.1 V) to 8.7 mV (ss_hot, VIN 1.3 V); wz / wu
-       moves by 0.06 at most over VIN. Row pm_20p_vin (20 pF, VIN 1.1 and 1.3 V, every corner): worst 64.2 deg
+     - Operating-point table: VA - V(X1) from 2.8 mV (ss_hot, VIN 1.1 V) to 7.9 mV (ff_hot, VIN 1.3 V); wz / wu
+       moves by 0.06 at most over VIN. Row pm_20p_vin (20 pF, VIN 1.1 and 1.3 V, every corner): worst 63.8 deg
        at ff_cold, VIN 1.3 V.
    * - R6
      - MZ leaves triode when the tail current steers through CC during slewing, so X1 takes an extra excursion
        that differs for up and down steps.
      - loses margin on settling and model_settling
-     - VEFF,Z is kept near 2 ITAIL RZ by the size of M12. At ss_cold it is 0.086 V against 0.091 V, 5% short of
+     - VEFF,Z is kept near 2 ITAIL RZ by the size of M12. At ss_cold it is 0.085 V against 0.091 V, 6% short of
        the target. No further change was made, because a smaller M12 costs replica-stack margin at ss_hot, and
        MZ still holds VDS at half its VEFF there.
-     - Operating-point table (ratio 0.95 at ss_cold, 1.09 to 1.27 elsewhere). Rows settle_up and settle_down at
-       ss_cold: 127.5 and 126.7 ns at 2 pF. model_settling is pending with the model.
+     - Operating-point table (ratio 0.94 at ss_cold, 1.09 to 1.27 elsewhere). Rows settle_up and settle_down at
+       ss_cold: 126.7 and 125.2 ns at 2 pF. model_settling is pending with the model.
    * - R7
      - On a 100 us ramp the buffer holds VIN before the ramp ends, so a start-up figure taken from the end of the
        ramp goes negative.
      - blocks startup
      - t_ready_us is the last entry of VOUT into 2 mV of VIN less tramp, clamped at 0. The run lasts tramp + 20 us
        and prints nothing if VOUT ends outside the band.
-     - Row startup at tramp 1 us and 100 us, every corner: 0 at 100 us, worst 1.83 us at ss_cold after a 1 us
+     - Row startup at tramp 1 us and 100 us, every corner: 0 at 100 us, worst 2.02 us at ss_cold after a 1 us
        ramp. The unit tests of benches/measure.py cover the clamp and the missing figure.
    * - R8
      - The 2 mV of the function rows is used up by the gain error over the input range plus the systematic offset.
      - loses margin
      - The loop gain is kept far above 60 dB.
-     - Row gain_dc: 94.7 dB or more. Rows function_tt and function: 0.007 mV at tt and 0.022 mV worst.
+     - Row gain_dc: 94.6 dB or more. Rows function_tt and function: 0.010 mV at tt and 0.031 mV worst.
    * - R9
      - If the model reads RZ or the zero from the faulted core, the planted MZ gate fault moves the model and the
        transistors together and goes unseen.
@@ -104,7 +106,7 @@ Unless a row says otherwise, figures come from the schematic (junction areas and
      - schedule
      - The pocket, the zero and the bias lines were settled in the plan. The bias and test-bus cells were
        designed in parallel with the core.
-     - Layout, model, register and flow are on the pending list.
+     - The core is drawn (L1 to L5 below). The model, register and flow are on the pending list.
    * - C1
      - No bench turned on a test-bus gate, so a swapped or dead gate passed every row. At 1.6 V, ss, -40 C with
        VOUT at 1.2 V an NMOS pass device is off and a standard PMOS barely conducts.
@@ -113,9 +115,9 @@ Unless a row says otherwise, figures come from the schematic (junction areas and
        corner: each control high in turn into a 20 pF bus, isolation with both low, and stability with the bus
        switched onto the output.
      - Rows atb_vout (worst 0.32 mV, ss_hot), atb_ibias_min and atb_ibias_max (3.44 uA at ss_cold to 6.98 uA
-       at ff_hot), atb_isolation (worst 56.5 nA, ff_hot) and pm_atb_20p (worst 69.0 deg, ff_cold).
+       at ff_hot), atb_isolation (worst 56.5 nA, ff_hot) and pm_atb_20p (worst 68.6 deg, ff_cold).
        The planted fault atb_gate_swapped (TG_OUT's gate and complement swapped) fails atb_vout
-       (145 mV at tt and at ss_cold); the bench also reads 230 uA through the deselected gate at tt.
+       (145 mV at ss_cold, 144.6 mV or more at every corner).
    * - C2
      - The reset release is synchronised to sclk, so the first two sclk edges after rst_n rises only release the
        reset. A tester that sends data on the first edge loses the two top bits it shifts in.
@@ -123,3 +125,40 @@ Unless a row says otherwise, figures come from the schematic (junction areas and
      - The register's description (doc/test_mode_register.rst) requires two sclk edges with sle low after reset
        release before the first data bit, and the logic bench must use exactly that sequence.
      - Not built yet: the register is on the pending list with this rule.
+   * - L1
+     - Tying MZ's gate to VDD removes the zero, and the faulted loop into 10 pF settles about as fast as the healthy
+       one, so a model fault built that way passes unseen and uses most of the 15% of model_settling.
+     - blocks the faults check
+     - The model gets one equivalent stage-1 pole from the block simulation, and its planted fault raises RZ
+       instead (MZ drawn as one 6 um finger, RZ gm8 near 9).
+     - Not built yet: the model and its fault are on the pending list (model, fault_mz_gate).
+   * - L2
+     - Once the core is extracted, a fault that patches only src/refbuf_nuller.spice changes nothing that the rows
+       simulate, and a patch to the layout script alone leaves the copied GDS as it was.
+     - blocks the faults check
+     - A fault on the drawn core patches scripts/layout_core.py (and the schematic where LVS must still match) and
+       has ``build = "make layout"``.
+     - The fault m8_gate_via_missing in signoff/refbuf_core.toml patches the layout script, draws the GDS again
+       and is caught by lvs (``signoff run signoff/refbuf_core.toml``: the gate of M8 is left on its own net).
+       The model's fault will use the same build step.
+   * - L3
+     - A dummy that shares a diffusion strip takes that strip's net on one terminal only, so LVS keeps it as an
+       extra device.
+     - blocks lvs
+     - The pair is drawn in two-finger units (TAIL FA TAIL FB TAIL FB TAIL FA TAIL) with TAIL dummies at both
+       ends, the dummy beyond M13 is tied to VA, and every other dummy sits on a rail strip and is tied to it.
+     - Row pm_core and the lvs check of ``signoff run signoff/refbuf_core.toml``: LVS matches, and the extracted
+       netlist holds the 12 dummies with gate, source and drain on one net (TAIL, VA, VDD or VSS).
+   * - L4
+     - A mixed-signal run at tt alone leaves the weakest test-bus gate (ss_cold) untested with the register
+       driving it.
+     - blocks a requirement
+     - The d_cosim bench runs at every corner with the bridges at {vdd}.
+     - Not built yet: the register and its mixed-signal bench are on the pending list (register).
+   * - L5
+     - The datasheet's maximum supply current would read the typical figure, because supply_current runs at tt
+       alone.
+     - cosmetic
+     - A project row for the supply current at every corner, and rows run at one corner labelled so.
+     - Not built yet: the datasheet is on the pending list. The operating-point table gives 467 uA at ff_hot
+       with the extracted core.

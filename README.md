@@ -39,39 +39,44 @@ output or a copy of the bias current on the chip's analog test bus (ATB).
 
 <!-- results: written by scripts/results.py from the last signoff run; do not edit -->
 
-From `signoff run signoff/refbuf.toml` (verdict OPEN). Every figure comes from the schematic,
-with junction areas and estimated wire loads; nothing is extracted from a layout yet.
+From `signoff run signoff/refbuf.toml` (verdict OPEN) and `signoff run signoff/refbuf_core.toml`
+(verdict PASS). Every row of the whole buffer simulates the core as extracted from its
+layout (capacitance only), with the bias and test-bus cells from their schematics (junction areas and
+estimated wire loads). The status reads "with the extracted core" for these rows; signoff itself calls them
+"on the schematic" because two of the three cells are not drawn.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 2 | 0.0073317 | mV | tt | met on the schematic |
-| function | at most 2 | 0.022426 | mV | ss_hot | met on the schematic |
-| startup | at most 10 | 1.8338 | us | ss_cold tramp=1u | met on the schematic |
-| supply_current | at most 500 | 321.27 | uA | tt | met on the schematic |
-| gain_dc | at least 60 | 94.672 | dB | ss_hot vin=1.3 | met on the schematic |
-| ugf_10p | at least 8 | 10.377 | MHz | ss_cold cload=10p | met on the schematic |
-| pm_2p | at least 55 | 98.981 | deg | ff_cold cload=2p | met on the schematic |
-| pm_20p | at least 55 | 64.617 | deg | ff_cold cload=20p | met on the schematic |
-| settle_up | at most 250 | 139.77 | ns | ss_hot cload=2p | met on the schematic |
-| settle_down | at most 250 | 138.52 | ns | ss_hot cload=2p | met on the schematic |
-| mc_pm_20p | at least 45 | 67.99 | deg | ss_cold cload=20p sample 28 | met on the schematic |
-| mc_offset | at most 10 | 5.3866 | mV | ss_cold sample 1 | met on the schematic |
+| function_tt | at most 2 | 0.010474 | mV | tt | met with the extracted core |
+| function | at most 2 | 0.031145 | mV | ss_hot | met with the extracted core |
+| startup | at most 10 | 2.0219 | us | ss_cold tramp=1u | met with the extracted core |
+| supply_current | at most 500 | 321.27 | uA | tt | met with the extracted core |
+| gain_dc | at least 60 | 94.611 | dB | ss_hot vin=1.3 | met with the extracted core |
+| ugf_10p | at least 8 | 10.07 | MHz | ss_cold cload=10p | met with the extracted core |
+| pm_2p | at least 55 | 98.028 | deg | ff_cold cload=2p | met with the extracted core |
+| pm_20p | at least 55 | 64.211 | deg | ff_cold cload=20p | met with the extracted core |
+| settle_up | at most 250 | 137.53 | ns | ss_hot cload=2p | met with the extracted core |
+| settle_down | at most 250 | 144.22 | ns | ss_hot cload=20p | met with the extracted core |
+| mc_pm_20p | at least 45 | 70.434 | deg | ss_cold cload=20p sample 15 | met with the extracted core |
+| mc_offset | at most 10 | 4.1859 | mV | ss_cold sample 19 | met with the extracted core |
 | model_settling | at most 15 | - | % | - | not measured |
 | logic_bench | at most 0 | - |  | - | not measured |
 | logic_reset | at most 0 | - |  | - | not measured |
 | flow_violations | at most 0 | - |  | - | not measured |
 | flow_slack_slow | at least 0 | - | ns | - | not measured |
 | flow_slack_fast | at least 0 | - | ns | - | not measured |
-| psrr_100k | at least 35 | 71.59 | dB | ss_hot | met on the schematic (stretch) |
-| pm_20p_high | at most 180 | 75.468 | deg | ss_hot cload=20p | met on the schematic (stretch) |
-| atb_vout | at most 1 | 0.31606 | mV | ss_hot | met on the schematic |
-| atb_ibias_min | at least 3 | 3.4388 | uA | ss_cold | met on the schematic |
-| atb_ibias_max | at most 8 | 6.9847 | uA | ff_hot | met on the schematic |
-| atb_isolation | at most 100 | 56.5 | nA | ff_hot | met on the schematic |
-| pm_atb_20p | at least 55 | 69.017 | deg | ff_cold atb_vout=1 cload=20p | met on the schematic |
-| pm_20p_vin | at least 55 | 64.16 | deg | ff_cold cload=20p vin=1.3 | met on the schematic |
+| psrr_100k | at least 35 | 71.372 | dB | ss_hot | met with the extracted core (stretch) |
+| pm_20p_high | at most 180 | 76.036 | deg | ss_hot cload=20p | met with the extracted core (stretch) |
+| atb_vout | at most 1 | 0.31606 | mV | ss_hot | met with the extracted core |
+| atb_ibias_min | at least 3 | 3.4388 | uA | ss_cold | met with the extracted core |
+| atb_ibias_max | at most 8 | 6.9847 | uA | ff_hot | met with the extracted core |
+| atb_isolation | at most 100 | 56.499 | nA | ff_hot | met with the extracted core |
+| pm_atb_20p | at least 55 | 68.576 | deg | ff_cold atb_vout=1 cload=20p | met with the extracted core |
+| pm_20p_vin | at least 55 | 63.758 | deg | ff_cold cload=20p vin=1.3 | met with the extracted core |
+| pm_core | at least 55 | 64.211 | deg | ff_cold cload=20p | met on the extracted core (refbuf_core.toml) |
 
-The stretch goal pm_spread_20p_deg (pm_20p_high - pm_20p) is 10.9 deg, against at most 10 deg.
+The drawn core covers 9525 um2 (refbuf_core.area_um2, DRC and LVS clean). The stretch goal
+pm_spread_20p_deg (pm_20p_high - pm_20p) is 11.8 deg, against at most 10 deg.
 
 <!-- end of results -->
 
