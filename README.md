@@ -84,6 +84,23 @@ The rows that are not measured yet belong to parts that are not built (the real-
 register and its flow). They stand in `signoff/pending` with their reasons, together with every other item still
 open.
 
+## Layout
+
+The amplifier core (both stages, the replica and nulling devices and the Miller capacitor) is drawn by
+`scripts/layout_core.py` with klayout.db, and `make layout` writes `build/gds/refbuf_core.gds`. The GDS is not kept
+in the repository; every `make check` draws it again. The input pair is a common centroid of two-finger units with
+TAIL dummies at both ends, the folding sources are interdigitated ABBA ABBA, M13 is the eleventh finger of the M8
+row, and M12 and MZ share one deep n-well pocket whose p-well is tied to VA. The core passes the kit's KLayout DRC
+deck and Magic's full rules and matches its schematic in LVS, and every row above simulates its extracted netlist.
+
+![Layout of refbuf_core](doc/layout_core.png)
+
+The picture is made by `make layout-png` (`scripts/layout_png.py`) from the built GDS.
+
+The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
+`make crossings`, outside CI. Every row that the start-up, loop and test-bus benches carry is met there; the figures
+are in `doc/crossings.rst`.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -104,13 +121,17 @@ current, so let the bus settle before you read it.
 
 You need `signoff`, the project's sign-off tool, as installed on this machine. Its last line is the verdict, and only
 `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. You also
-need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or newer and GNU make.
+need ngspice 45, Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), the sky130A PDK under
+`$PDK_ROOT`, Python 3.11 or newer with the klayout module (`$PYTHON_EXE` if set, else `python3`) and GNU make.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench once at the typical corner and prints its figures |
-| `make check` | runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests of the measurement code; this is the test command of CI |
+| `make check` | draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests of the measurement code; this is the test command of CI |
+| `make layout` | draws the core into `build/gds/refbuf_core.gds` |
+| `make layout-png` | draws the core and writes its picture `doc/layout_core.png` |
 | `make optable` | writes the operating-point table `doc/operating_point.rst` at all five corners |
+| `make crossings` | runs the crossing corners of `sweeps/crossings.toml` and writes `doc/crossings.rst` |
 | `make results` | copies the results table of the last `make check` into this file |
 
 ## Layout of the repository
@@ -120,6 +141,7 @@ need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or newer and GNU
 | src/ | hand-written SPICE subcircuits, one block a file |
 | benches/ | ngspice testbenches, one per figure group, and `measure.py`, which reads their waveforms |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| scripts/ | generators of the operating-point table and of the results table above |
+| scripts/ | the layout script of the core and its picture, and the generators of the operating-point, crossings and results tables |
+| sweeps/ | the crossing corners, a configuration outside sign-off |
 | tests/ | unit tests of the measurement code, their input cases and the planted faults |
-| doc/ | operating point, design review and design notes |
+| doc/ | operating point, crossings, design review, design notes and the layout picture |
