@@ -134,6 +134,9 @@ need ngspice 45, Magic, Netgen and KLayout (which signoff calls for DRC, LVS and
 | `make crossings` | runs the crossing corners of `sweeps/crossings.toml` and writes `doc/crossings.rst` |
 | `make results` | copies the results table of the last `make check` into this file |
 
+On a clean clone with an empty HOME, `.ci/run` (which calls `make check`) took 3 min 6 s of wall time on an 8-core
+machine, with both configurations, their planted faults and the unit tests.
+
 ## Layout of the repository
 
 | Folder | Contents |
