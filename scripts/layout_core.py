@@ -115,6 +115,7 @@ class Row:
     def __init__(self):
         self.strip_x = []
         self.strap_y = {}
+        self.strap_x = {}
         self.bars = []
         self.x1 = self.x2 = self.y1 = self.y2 = 0.0
         self.bottom = self.top = 0.0
@@ -218,7 +219,6 @@ def mos_row(d, x0, y0, device, width, length, strips, fingers, strap_nets=None):
             for net in track:
                 xs = [x for x, strip_net in zip(row.strip_x, strips) if strip_net == net]
                 row.strap_y[net] = (y, y + STRAP)
-                row.strap_x = getattr(row, "strap_x", {})
                 row.strap_x[net] = (xs[0] - 0.16, xs[-1] + 0.16)
                 d.box("met2", xs[0] - 0.16, y, xs[-1] + 0.16, y + STRAP)
                 for x in xs:
@@ -537,13 +537,13 @@ def draw():
     for net, (layer, x, y) in ports.items():
         d.label(layer, net, x, y)
 
-    return d, locals()
+    return d
 
 
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: layout_core.py OUTPUT.gds")
-    drawing, _ = draw()
+    drawing = draw()
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
     drawing.write(sys.argv[1])
     print(f"layout_core: wrote {sys.argv[1]}")
