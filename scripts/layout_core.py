@@ -127,7 +127,8 @@ def mos_row(d, x0, y0, device, width, length, strips, fingers, strap_nets=None):
     strips names the net of each source or drain strip from the left; each finger is
     (gate net, side of its contact bar, tie), where tie joins the gate to the strip on
     that side in li1 (diode or dummy). Every strip net gets a metal 2 strap over the
-    diffusion unless strap_nets narrows the list.
+    diffusion; strap_nets gives the tracks from the bottom, each a list of nets that
+    share it side by side.
     """
     if len(strips) != len(fingers) + 1:
         raise ValueError("a row needs one strip more than fingers")
