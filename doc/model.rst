@@ -1,0 +1,140 @@
+Real-number model
+=================
+
+``model/refbuf_model.sv`` (module ``refbuf_model``) is a real-number SystemVerilog model of the whole buffer for
+chip simulations. It integrates the two-stage small-signal circuit with a fixed time step and limits it where the
+transistors do: the tail current while the input pair steers, M8 cut off, and MZ as a triode channel. It compiles
+in Icarus Verilog with ``iverilog -g2012``, which accepts the real ports as declared.
+
+=========  =========  ============================================================
+Port       Direction  Description
+=========  =========  ============================================================
+vdd        input      supply (real, V)
+vin        input      input from the bandgap (real, V)
+vout       output     buffered output (real, V)
+atb_vout   input      high puts VOUT on the test bus
+atb_ibias  input      high puts the bias unit current on the test bus
+atb        output     test-bus voltage that the tester sees (real, V)
+=========  =========  ============================================================
+
+Equations
+---------
+
+Every step of ``DT`` (0.05 ns by default) the model evaluates the lines below in this order. Names are those of
+the parameters in the table further down, with ``rz = K / GM8``, ``g1 = GM1 / A1`` and ``g2 = GM8 / A2``::
+
+    ex    = max(VEFFZ - (v(X1) - VX1Q), 0)                  MZ channel at its X1 end
+    ez    = max(VEFFZ - (v(Z) - VX1Q), 0)                   MZ channel at its Z end
+    im    = (ez^2 - ex^2) / (2 rz VEFFZ)                    Miller current, X1 to Z
+    i8    = I9 (1 + GM8 (v(X1) - VX1Q) / (2 I9))^2, >= 0    M8
+    i9    = I9 - GM9 vbp                                    M9
+    vout  = (vload / RLINE + i9 - i8 + g2 VOUTQ + im) / (1 / RLINE + g2)
+    i1    = ITAIL tanh(GM1 (vin - vout - VOS) / ITAIL)      stage 1
+    d i1f / dt    = 2 pi P1F (i1 - i1f)                     folding nodes and mirror
+    CX1 d v(X1) / dt = -i1f - g1 (v(X1) - VX1Q) - im
+    CC d(v(Z) - vout) / dt = im
+    (CL + COUT) d vload / dt = (vout - vload) / RLINE
+    d vbp / dt    = HBP d vout / dt - vbp / TBP             VBP follows OUT
+
+Stage 1 delivers at most the tail current, so the output slews at ITAIL / CC, and M8 cannot sink less than
+nothing, so OUT rises no faster than I9 / (CL + CC). MZ has RZ = K / gm8 at rest, the tracking law with
+K = ((W/L)8 / (W/L)Z) sqrt((W/L)12 / (W/L)13) = (50 / 12) sqrt(6 / 5) = 4.56 from the drawn sizes of M8
+(25 / 0.5 um), MZ (12 / 1 um), M12 (6 / 1 um) and M13 (2.5 / 0.5 um). K is a constant of the model and is never
+read from a netlist. While the tail steers, X1 moves by about 40 mV and the MZ channel opens or closes with it,
+so RZ falls by about 15% in a rising step and rises in a falling one. OUT carries no state of its own, because
+the 10 Ohm line to the load is a time constant of a few ps, and its own capacitance COUT is lumped with the load.
+
+The bias line VBP is not stiff. A step on OUT couples onto VBP through the gate-drain capacitance of the 40
+fingers of M9 and recovers through the bias cell in about 60 ns. M9's current dips meanwhile, and the loop
+corrects that dip slowly, which leaves a tail of under 100 uV on the output. That tail moves the 0.1% settling
+time by about 10 ns into 10 pF, so the model carries it (the ``vbp`` line above). Holding the five bias lines of
+the extracted core with ideal sources in a one-off transient at tt (not a bench) gave 77.1 ns up and 87.6 ns
+down, against 66.4 ns and 76.9 ns with the bias cell.
+
+Above the supply's good level (1.4 V) the model runs as above. Below it, every state rests and ``vout`` and
+``atb`` are held at 0. After power-up the output slews from 0 V to the input.
+
+The test bus drives ``atb`` as the voltage that a tester with input resistance RTESTER reads. With ``atb_vout``
+high, ``atb = vout RTESTER / (RTESTER + RON)``. With ``atb_ibias`` high, ``atb = IBIAS RTESTER``. With both low,
+the bus is open and ``atb`` is 0. At most one select may be high; if both are, the model adds the two.
+
+Parameters
+----------
+
+The defaults are the values of the run at tt given below. The command bench ``model`` measures them again at the
+corner it runs, from the bias and test-bus schematics and the extracted core, and passes them to the model as
+defparams. Operating points come from the last 5 us of a 15 us transient after a 1 us supply ramp, never from a
+bare operating point. The AC runs use ngspice's own operating point, which the bench checks against that
+transient (X1 and OUT within 2 mV).
+
+=========  ==========  ===================================================================================
+Parameter  tt          Source
+=========  ==========  ===================================================================================
+GM1        308.9 uS    current into X1 held at AC ground, per volt at INN, at 1 Hz (loop broken at INN)
+P1F        78.4 MHz    the same response: least-squares fit of its phase from 1 to 30 MHz to one pole
+ITAIL      29.27 uA    drain current of M5 (``show`` table of the transient, summed over its fingers)
+A1         3009        GM1 over the conductance at X1 at 1 Hz, X1 driven with OUT at AC ground
+CX1        148.7 fF    capacitance at X1 from 1 to 30 MHz, X1 driven with OUT and Z at AC ground
+VX1Q       0.6764 V    V(X1) in the transient
+VEFFZ      123 mV      curvature of the extracted MZ fingers (DC sweep of X1 by 40 mV about its rest point,
+                       Z, VZ and VA held at their transient values), i = g0 (d - d^2 / (2 VEFFZ))
+CC         3.670 pF    the extracted MIM alone (AC) plus the extracted wiring between its plates
+GM8        2.114 mS    M8, ``show`` table
+A2         69.56       GM8 over gds of M8 and M9, ``show`` table
+I9         194.3 uA    drain current of M9, ``show`` table
+GM9        2.071 mS    M9, ``show`` table
+HBP, TBP   0.0171,     V(VBP) / V(OUT) with OUT driven and X1 at AC ground, least-squares fit to
+           61.3 ns     HBP s TBP / (1 + s TBP) from 100 kHz to 3 MHz
+COUT       319 fF      capacitance at OUT at 1 GHz, OUT driven without its load, X1 at AC ground
+VOUTQ      1.2000 V    V(OUT) in the transient
+VOS        4.1 uV      V(VIN) - V(OUT) in the transient
+IDD        321.3 uA    mean supply current in the transient, test bus off
+RON        2.267 kOhm  VOUT through TG_OUT into a 100 kOhm tester (a bias and test-bus copy in the transient)
+IBIAS      4.844 uA    the bias tap into a 100 kOhm tester (another copy in the transient)
+RTESTER    100 kOhm    tester input resistance
+CL, RLINE  10 pF,      load and line of the benches
+           10 Ohm
+DT         0.05 ns     integration step; 0.01 ns moves the settling times below by 0.6 ns at most
+=========  ==========  ===================================================================================
+
+Comparison with the transistors
+-------------------------------
+
+Run the comparison with::
+
+    make layout
+    signoff sim signoff/refbuf.toml model --corner tt
+
+The command ``benches/model.py`` runs the block simulations above, the transistor-level step of the bench
+``step`` into 10 pF (VIN from 1.1 to 1.2 V at 8 us and back at 10 us through 5 kOhm with 1 ns edges, test bus
+off, 10 Ohm of line), and the same steps on the model in Icarus (``model/refbuf_model_step.sv``). Both are
+measured by the settling measure of the bench ``step``: from the input's mid-edge until VOUT last enters 100 uV
+of its final value. It prints the parameters, the four settling times and ``settle_err_pct``, the worse of up
+and down of 100 abs(t_model - t_transistors) / t_transistors. The row model_settling holds it to the specification's
+15%. The whole command takes about 15 s at tt.
+
+The figures below come from that run at tt, with the core as extracted from its layout (capacitance only) and the
+bias and test-bus cells as schematics.
+
+==============================  ===========  =======  ========
+Figure                          Transistors  Model    Error
+==============================  ===========  =======  ========
+0.1% settling up, 10 pF         66.4 ns      68.8 ns  3.7%
+0.1% settling down, 10 pF       76.9 ns      79.1 ns  2.8%
+settle_err_pct                                        3.69%
+==============================  ===========  =======  ========
+
+The RZ gm8 of the extracted core, from the conductance at X1 with Z at AC ground, is 4.52 against the model's
+4.56.
+
+Fault
+-----
+
+The patch ``tests/faults/model_mz_one_finger.patch`` draws MZ as one 6 um finger instead of two, in
+``src/refbuf_nuller.spice`` and in ``scripts/layout_core.py`` alike, so the faulted core still passes LVS and DRC
+(``signoff run signoff/refbuf_core.toml --only lvs`` and ``--only drc`` in a patched copy). RZ gm8 of the
+extracted core becomes 9.04, the zero falls below the unity-gain frequency, and the transistors settle into
+10 pF in 126.8 ns up and 128.8 ns down. The model keeps K and gives 69.1 ns and 79.2 ns, so settle_err_pct is
+45.5%, and the row model_settling fails. These figures come from ``make layout`` and
+``signoff sim signoff/refbuf.toml model --corner tt`` in a copy of the project with the patch applied, with the
+extracted core.
