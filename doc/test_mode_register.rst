@@ -1,13 +1,26 @@
 Test-mode register
 ==================
 
-The test-mode register connects the analog test bus of enkbuffer. The production tester loads it serially. It
-is not built yet; this page gives the behaviour that the register and its testbench must have.
+The test-mode register connects the analog test bus of enkbuffer. The production tester loads it serially. It is
+written in synthesisable SystemVerilog in ``rtl/refbuf_tmr.sv`` (module ``refbuf_tmr``) and is placed and routed
+with the sky130_fd_sc_hd cells.
 
 Everything runs on one clock, ``sclk``, at up to 10 MHz, driven by the tester. At a rising edge of ``sclk`` with
 ``sle`` low, the shift register takes ``sdi``, most significant bit first. At a rising edge with ``sle`` high, the
 shift register holds and the shadow register that drives the gates loads it, so the bus does not toggle while
 bits shift. ``sdo`` is the last shift stage, for read-back and chaining.
+
+=========  =========  ============================================================
+Port       Direction  Description
+=========  =========  ============================================================
+rst_n      input      asynchronous reset, active low
+sclk       input      serial clock, up to 10 MHz
+sdi        input      serial data, taken at the rising edge of ``sclk``
+sle        input      load enable: high at a rising edge loads the shadow register
+sdo        output     last shift stage, for read-back and chaining
+atb_vout   output     high puts VOUT on ATB (to ATB_VOUT of the test bus)
+atb_ibias  output     high puts the bias current on ATB (to ATB_IBIAS)
+=========  =========  ============================================================
 
 =====  =========  ============================================================
 Bits   Name       Values
@@ -16,15 +29,57 @@ Bits   Name       Values
 7:2    spare      held and read back; reserved for the offset trim
 =====  =========  ============================================================
 
-At most one transmission gate is on in any state, reset included.
+At most one transmission gate is on in any state, reset included. The shadow register holds ``atb_sel`` already
+decoded, so ``atb_vout`` and ``atb_ibias`` come straight from flip-flops and never glitch. The spare bits drive
+nothing yet. They stay in the shift register, which holds them while ``sclk`` is idle or ``sle`` is high.
+
+Loading a word
+--------------
+
+Each bit takes one period of ``sclk`` that starts at a falling edge. The tester strobes ``sdo`` at that falling
+edge, changes ``sdi`` and ``sle`` within 20 ns after it, and the register acts at the rising edge in the middle
+of the period. At 10 MHz this gives ``sdi`` and ``sle`` at least 30 ns of setup and 50 ns of hold. To set a code:
+
+1. Pull ``rst_n`` low. Both registers clear and both gates are off.
+2. Release ``rst_n`` and give two rising edges of ``sclk`` with ``sle`` low.
+3. Shift the eight bits in with ``sle`` low, bit 7 first (00000001 puts VOUT on the bus, 00000010 the bias
+   current).
+4. Give one rising edge of ``sclk`` with ``sle`` high. The gates change at this edge.
+
+Steps 1 and 2 are needed once after power-up. Later words repeat steps 3 and 4 only.
+
+Reading a word back
+-------------------
+
+Bit 7 of a word is on ``sdo`` as soon as the word is shifted in, and each further rising edge with ``sle``
+low moves the next bit there. Strobe ``sdo`` at the falling edge that starts each of eight periods with ``sle``
+low, and the word comes out bit 7 first while the next word goes in. To read a word without changing it, shift
+the same word back in and give no edge with ``sle`` high: the shadow register keeps its value and the shift
+register ends as it started.
 
 Reset
 -----
 
 ``rst_n`` is asynchronous and active low, and clears both registers. Its release is synchronised to ``sclk`` by two
-flip-flops, so the register leaves reset only at the second rising edge of ``sclk`` after ``rst_n`` rises.
+flip-flops, so the register leaves reset only at the second rising edge of ``sclk`` after ``rst_n`` rises, and
+takes the first data bit at the third.
 
 After you release ``rst_n``, give two rising edges of ``sclk`` with ``sle`` low before the first data bit. The
 register ignores ``sdi`` on those two edges. A tester that sends data on the first edge loses the first two bits
 it shifts in (the trim bits 7:6 of a full word, or both ``atb_sel`` bits of a short one). The register's testbench
-must use exactly this sequence, and must also show that data sent without the two edges is lost.
+uses exactly this sequence, and also shows that data sent without the two edges is lost.
+
+Verification
+------------
+
+``signoff sim signoff/refbuf.toml logic`` runs two testbenches of the RTL in Icarus. The first drives the
+register with the sequence above around the real-number model of the buffer. It loads every ``atb_sel`` code
+with four spare patterns, reads each word back, resets in mid-shift with ``sclk`` low and high, checks the
+voltage on the model's ATB for each code, and checks at every edge of ``sclk`` that the two selects are never
+high together. The second holds ``rst_n`` low with ``sdi`` and ``sle`` unknown, releases it and counts the
+outputs still unknown after the two edges. That run printed failures = 0 and unknown_after_reset = 0.
+
+``signoff sim signoff/refbuf.toml flow`` takes the register through the stock OpenROAD flow on sky130hd, timed
+at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate and ``sclk`` at
+10 MHz. On the routed layout with the flow's own extraction it printed no routing, antenna, setup or hold
+violation, a worst slack of 1.464 ns at the slow corner and 0.151 ns at the fast one, both on hold checks.
