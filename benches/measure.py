@@ -134,9 +134,8 @@ def worst_error(times, output, reference, instants):
     return max(abs(value_at(times, output, when) - value_at(times, reference, when)) for when in instants)
 
 
-def loop_figures(frequency, real, imaginary):
-    """DC gain, unity-gain frequency and phase margin of a loop gain."""
-    magnitude = [math.hypot(re, im) for re, im in zip(real, imaginary)]
+def unwrapped_phase(real, imaginary):
+    """Phase in degrees, kept continuous from point to point."""
     phase = []
     for re, im in zip(real, imaginary):
         angle = math.degrees(math.atan2(im, re))
@@ -146,6 +145,13 @@ def loop_figures(frequency, real, imaginary):
             while angle - phase[-1] < -180:
                 angle += 360
         phase.append(angle)
+    return phase
+
+
+def loop_figures(frequency, real, imaginary):
+    """DC gain, unity-gain frequency and phase margin of a loop gain."""
+    magnitude = [math.hypot(re, im) for re, im in zip(real, imaginary)]
+    phase = unwrapped_phase(real, imaginary)
     # Refer the unwrapped phase to the DC phase, which must be near 0 for negative feedback
     if abs(phase[0]) > 90:
         raise MeasureError(f"loop gain phase {phase[0]:.1f} deg at the lowest frequency: feedback is not negative")
@@ -159,6 +165,37 @@ def loop_figures(frequency, real, imaginary):
             crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
             return gain_db, ugf, 180 + crossing_phase
     raise MeasureError("loop gain never crosses unity")
+
+
+def log_log_at(frequency, density, target):
+    """Noise density at one frequency, interpolated linearly in log density against log frequency."""
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"frequency {target} outside the sweep")
+    logs = [math.log10(f) for f in frequency]
+    return 10 ** value_at(logs, [math.log10(d) for d in density], math.log10(target))
+
+
+def integrated_noise(frequency, density, start, stop):
+    """RMS of a noise density (per root hertz) from start to stop.
+
+    Each interval between points is taken as a power law, which is exact for
+    white and 1/f noise and needs no fine grid."""
+    if not (start < stop and frequency[0] <= start and stop <= frequency[-1]):
+        raise MeasureError(f"band {start} to {stop} Hz outside the sweep")
+    points = [(start, log_log_at(frequency, density, start))]
+    points += [(f, d) for f, d in zip(frequency, density) if start < f < stop]
+    points.append((stop, log_log_at(frequency, density, stop)))
+    power = 0.0
+    for (f0, d0), (f1, d1) in zip(points, points[1:]):
+        if f1 <= f0:
+            continue
+        ratio = f1 / f0
+        slope = 2 * math.log(d1 / d0) / math.log(ratio) + 1
+        if abs(slope) < 1e-9:
+            power += d0 * d0 * f0 * math.log(ratio)
+        else:
+            power += d0 * d0 * f0 * (ratio ** slope - 1) / slope
+    return math.sqrt(power)
 
 
 # Benches
@@ -222,6 +259,49 @@ def bench_atb(folder):
     }
 
 
+def bench_noise(folder):
+    frequency, density, vout, vin = read_table(os.path.join(folder, "noise.txt"), 4)
+    if any(value <= 0 for value in density):
+        raise MeasureError("noise density not positive")
+    # .noise linearises about the operating point, which must be the buffer's and not a stalled bias
+    if abs(vout[0] - vin[0]) > 10e-3:
+        raise MeasureError(f"operating point VOUT {vout[0]:.4f} V against VIN {vin[0]:.4f} V")
+    return {
+        "density_1k_nv": 1e9 * log_log_at(frequency, density, 1e3),
+        "density_100k_nv": 1e9 * log_log_at(frequency, density, 100e3),
+        "integrated_uv": 1e6 * integrated_noise(frequency, density, 10.0, 1e6),
+    }
+
+
+def bench_glitch(folder):
+    times, vout, bus, edge_node = read_table(os.path.join(folder, "glitch.txt"), 4)
+    edge = edge_node[0]
+    stop = times[-1]
+    if not inside_span(times, edge - 1e-6, edge + 1e-6):
+        raise MeasureError(f"select edge at {edge} s leaves no microsecond either side")
+    before = value_at(times, vout, edge)
+    # the buffer must be settled before the select, or the dip is not the bus's
+    settled = [value for when, value in zip(times, vout) if edge - 1e-6 <= when <= edge]
+    if max(abs(value - before) for value in settled) > 1e-3:
+        raise MeasureError("VOUT moves by more than 1 mV in the microsecond before the select")
+    if abs(value_at(times, bus, stop) - value_at(times, vout, stop)) > 10e-3:
+        raise MeasureError("the bus does not follow VOUT at the end of the run")
+    lowest = min(value for when, value in zip(times, vout) if when >= edge)
+    return {
+        "dip_mv": 1e3 * (before - lowest),
+        "recovery_ns": 1e9 * settle_time(times, vout, edge, stop, 1e-3),
+    }
+
+
+def bench_mixed(folder):
+    times, vout, bus, tester, _, _, _ = read_table(os.path.join(folder, "mixed.txt"), 7)
+    # word 01 is loaded at 9.05 us and word 10 at 15.05 us; the tester's relay forces the bus from 15.2 us
+    return {
+        "vout_err_mv": 1e3 * abs(value_at(times, bus, 14.9e-6) - value_at(times, vout, 14.9e-6)),
+        "ibias_ua": 1e6 * value_at(times, tester, 19.9e-6),
+    }
+
+
 BENCHES = {
     "func": bench_func,
     "step": bench_step,
@@ -231,6 +311,9 @@ BENCHES = {
     "offset": bench_offset,
     "psrr": bench_psrr,
     "atb": bench_atb,
+    "noise": bench_noise,
+    "glitch": bench_glitch,
+    "mixed": bench_mixed,
 }
 
 

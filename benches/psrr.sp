@@ -13,7 +13,7 @@ rsig SIG VIN 5k
 
 .control
 save v(vout)
-ac dec 10 10k 1meg
+ac dec 20 10 100meg
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.txt v(vout)

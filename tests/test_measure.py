@@ -164,14 +164,7 @@ class Windows(unittest.TestCase):
 
 class Benches(unittest.TestCase):
     def run_bench(self, bench, name, header, columns):
-        with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, name, header, columns)
-            os.environ["SIGNOFF_DIR"] = folder
-            with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()) as out:
-                status = measure.main(["measure.py", bench])
-            del os.environ["SIGNOFF_DIR"]
-        self.assertEqual(status, 0)
-        return {key: float(value) for key, value in (line.split(" = ") for line in out.getvalue().splitlines())}
+        return run_main(self, bench, name, header, columns)
 
     def test_idle_current_is_positive(self):
         times = [index / 1e6 for index in range(21)]
@@ -207,6 +200,178 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(figures["vout_err_mv"], 0.5, delta=1e-6)
         self.assertAlmostEqual(figures["ibias_ua"], 4.9, delta=1e-6)
         self.assertAlmostEqual(figures["leak_na"], 70.0, delta=1e-6)
+
+    def test_mixed_figures(self):
+        times = [index / 1e7 for index in range(201)]
+        header = ["time", "v(vout)", "v(atb)", "i(vforce)", "v(atb_vout)", "v(atb_ibias)", "v(sdo)"]
+        # the bus follows VOUT 0.3 mV low while 01 is loaded, and reads the tap once forced
+        bus = [1.1997 if 9.1e-6 < t < 15.05e-6 else 0.5 for t in times]
+        tester = [4.6e-6 if t > 15.2e-6 else 0.0 for t in times]
+        low, high = [0.0] * len(times), [1.8] * len(times)
+        figures = self.run_bench("mixed", "mixed.txt", header,
+                                 [times, [1.2] * len(times), bus, tester, low, high, low])
+        self.assertAlmostEqual(figures["vout_err_mv"], 0.3, delta=1e-6)
+        self.assertAlmostEqual(figures["ibias_ua"], 4.6, delta=1e-6)
+
+    def test_mixed_bus_above_vout(self):
+        times = [index / 1e7 for index in range(201)]
+        header = ["time", "v(vout)", "v(atb)", "i(vforce)", "v(atb_vout)", "v(atb_ibias)", "v(sdo)"]
+        flat = [1.2] * len(times)
+        figures = self.run_bench("mixed", "mixed.txt", header,
+                                 [times, flat, [1.2004] * len(times), [-1e-6] * len(times), flat, flat, flat])
+        self.assertAlmostEqual(figures["vout_err_mv"], 0.4, delta=1e-6)
+        self.assertAlmostEqual(figures["ibias_ua"], -1.0, delta=1e-6)
+
+    def test_mixed_short_run_fails(self):
+        times = [index / 1e7 for index in range(101)]
+        flat = [1.2] * len(times)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "mixed.txt", ["time"] + ["v"] * 6, [times] + [flat] * 6)
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_mixed(folder)
+
+
+def noise_sweep(density, points_per_decade=20, vout=1.2, vin=1.2):
+    frequency = [10 ** (index / points_per_decade) for index in range(8 * points_per_decade + 1)]
+    return frequency, [density(f) for f in frequency], [vout] * len(frequency), [vin] * len(frequency)
+
+
+def glitch_wave(dips, tau=40e-9, settle_before=True):
+    """VOUT at 1.2 V, then a dip of each depth 1 us apart: 30 ns down in a line, back with tau."""
+    times = [8e-6 + index * 1e-9 for index in range(5001)]
+    edge = 10e-6
+    vout, bus = [], []
+    for t in times:
+        value = 1.2 if settle_before else 1.2 - 0.01 * (t - 8e-6) / 2e-6
+        start = edge
+        for depth in dips:
+            if start <= t < start + 30e-9:
+                value = 1.2 - depth * (t - start) / 30e-9
+            elif t >= start + 30e-9:
+                value = 1.2 - depth * math.exp(-(t - start - 30e-9) / tau)
+            start += 1e-6
+        vout.append(value)
+        bus.append(value if t >= edge + 200e-9 else 0.0)
+    return times, vout, bus, [edge] * len(times)
+
+
+def run_main(test, bench, name, header, columns):
+    with tempfile.TemporaryDirectory() as folder:
+        write_table(folder, name, header, columns)
+        os.environ["SIGNOFF_DIR"] = folder
+        with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()) as out:
+            status = measure.main(["measure.py", bench])
+        del os.environ["SIGNOFF_DIR"]
+    test.assertEqual(status, 0)
+    return {key: float(value) for key, value in (line.split(" = ") for line in out.getvalue().splitlines())}
+
+
+def copy_case(folder, case, name):
+    with open(os.path.join(CASES, case)) as source, open(os.path.join(folder, name), "w") as copy:
+        copy.write(source.read())
+
+
+class NoiseBench(unittest.TestCase):
+    def run_noise(self, columns):
+        return run_main(self, "noise", "noise.txt", ["frequency", "onoise_spectrum", "vout_dc", "vin_dc"], columns)
+
+    def test_white_noise(self):
+        figures = self.run_noise(noise_sweep(lambda f: 20e-9))
+        self.assertAlmostEqual(figures["density_1k_nv"], 20.0, delta=1e-3)
+        self.assertAlmostEqual(figures["density_100k_nv"], 20.0, delta=1e-3)
+        # 20 nV/rtHz over 10 Hz to 1 MHz
+        self.assertAlmostEqual(figures["integrated_uv"], 20e-9 * math.sqrt(1e6 - 10) * 1e6, delta=1e-3)
+
+    def test_flicker_noise(self):
+        # 100 nV/rtHz at 1 kHz falling as 1/sqrt(f): the power per decade is constant
+        amplitude = 100e-9 * math.sqrt(1e3)
+        figures = self.run_noise(noise_sweep(lambda f: amplitude / math.sqrt(f), points_per_decade=10))
+        self.assertAlmostEqual(figures["density_1k_nv"], 100.0, delta=1e-3)
+        self.assertAlmostEqual(figures["density_100k_nv"], 10.0, delta=1e-4)
+        self.assertAlmostEqual(figures["integrated_uv"], 1e6 * amplitude * math.sqrt(math.log(1e5)), delta=1e-3)
+
+    def test_flicker_and_white(self):
+        amplitude, white = 100e-9 * math.sqrt(1e3), 20e-9
+        figures = self.run_noise(noise_sweep(lambda f: math.sqrt(amplitude ** 2 / f + white ** 2)))
+        exact = math.sqrt(amplitude ** 2 * math.log(1e5) + white ** 2 * (1e6 - 10))
+        self.assertAlmostEqual(figures["integrated_uv"] / (1e6 * exact), 1.0, delta=0.005)
+        self.assertAlmostEqual(figures["density_1k_nv"], math.sqrt(100.0 ** 2 + 20.0 ** 2), delta=0.01)
+
+    def test_band_is_inside_the_sweep(self):
+        frequency, density, vout, vin = noise_sweep(lambda f: 20e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.integrated_noise(frequency[40:], density[40:], 10.0, 1e6)
+
+    def test_stalled_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "noise.txt", ["frequency", "onoise_spectrum", "vout_dc", "vin_dc"],
+                        noise_sweep(lambda f: 20e-9, vout=0.0))
+            self.assertRaises(measure.MeasureError, measure.bench_noise, folder)
+
+    def test_negative_density_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "noise.txt", ["frequency", "onoise_spectrum", "vout_dc", "vin_dc"],
+                        noise_sweep(lambda f: -20e-9))
+            self.assertRaises(measure.MeasureError, measure.bench_noise, folder)
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy_case(folder, "noise_garbled.txt", "noise.txt")
+            self.assertRaises(measure.MeasureError, measure.bench_noise, folder)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertRaises(measure.MeasureError, measure.bench_noise, folder)
+
+
+class GlitchBench(unittest.TestCase):
+    def run_glitch(self, columns):
+        return run_main(self, "glitch", "glitch.txt", ["time", "v(vout)", "v(atb)", "v(edge)"], columns)
+
+    def test_dip_and_recovery(self):
+        figures = self.run_glitch(glitch_wave([0.5]))
+        self.assertAlmostEqual(figures["dip_mv"], 500.0, delta=0.5)
+        # 30 ns down, then 40 ns times ln(500 mV / 1 mV) back
+        self.assertAlmostEqual(figures["recovery_ns"], 30 + 40 * math.log(500), delta=1.5)
+
+    def test_deeper_dip_in_both_orders(self):
+        first = self.run_glitch(glitch_wave([0.5, 0.3]))
+        second = self.run_glitch(glitch_wave([0.3, 0.5]))
+        self.assertAlmostEqual(first["dip_mv"], 500.0, delta=0.5)
+        self.assertAlmostEqual(second["dip_mv"], 500.0, delta=0.5)
+        # the second dip starts 1 us after the edge, so the recovery counts from the edge to its end
+        self.assertAlmostEqual(first["recovery_ns"], 1000 + 30 + 40 * math.log(300), delta=1.5)
+        self.assertAlmostEqual(second["recovery_ns"], 1000 + 30 + 40 * math.log(500), delta=1.5)
+
+    def test_overshoot_is_not_a_dip(self):
+        figures = self.run_glitch(glitch_wave([-0.2]))
+        self.assertAlmostEqual(figures["dip_mv"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(figures["recovery_ns"], 30 + 40 * math.log(200), delta=1.5)
+
+    def test_unsettled_buffer_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "glitch.txt", ["time", "v(vout)", "v(atb)", "v(edge)"], glitch_wave([0.5], settle_before=False))
+            self.assertRaises(measure.MeasureError, measure.bench_glitch, folder)
+
+    def test_bus_that_never_follows_fails(self):
+        times, vout, bus, edge = glitch_wave([0.5])
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "glitch.txt", ["time", "v(vout)", "v(atb)", "v(edge)"], [times, vout, [0.0] * len(times), edge])
+            self.assertRaises(measure.MeasureError, measure.bench_glitch, folder)
+
+    def test_short_row_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy_case(folder, "glitch_short_row.txt", "glitch.txt")
+            self.assertRaises(measure.MeasureError, measure.bench_glitch, folder)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ["SIGNOFF_DIR"] = folder
+            with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()) as out:
+                status = measure.main(["measure.py", "glitch"])
+            del os.environ["SIGNOFF_DIR"]
+        self.assertNotEqual(status, 0)
+        self.assertEqual(out.getvalue(), "")
 
 
 class Inputs(unittest.TestCase):

@@ -1,0 +1,56 @@
+* refbuf with its test-mode register
+.param vin=1.2 cload=10p tramp=10u
+.include src/refbuf.spice
+
+vdd VDD 0 pwl(0 0 1u {vdd})
+vsig SIG 0 {vin}
+rsig SIG VIN 5k
+
+* tester pins through 100 Ohm, sclk at 10 MHz with rising edges at 50 ns + k 100 ns
+vsclk SCLK_T 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
+rsclk SCLK_T SCLK 100
+vrst RST_T 0 pwl(0 0 8.02u 0 8.024u {vdd})
+rrst RST_T RST_N 100
+
+* two edges after the release, then word 01 at 8.25 to 8.95 us, loaded at 9.05 us,
+* and word 10 at 14.25 to 14.95 us, loaded at 15.05 us; data changes on falling edges
+vsdi SDI_T 0 pwl(0 0 8.9u 0 8.902u {vdd} 9.0u {vdd} 9.002u 0 14.8u 0 14.802u {vdd} 14.9u {vdd} 14.902u 0)
+rsdi SDI_T SDI 100
+vsle SLE_T 0 pwl(0 0 9.0u 0 9.002u {vdd} 9.1u {vdd} 9.102u 0 15.0u 0 15.002u {vdd} 15.1u {vdd} 15.102u 0)
+rsle SLE_T SLE 100
+csdo SDO 0 5p
+
+* register in Icarus, bridges at the supply's levels
+* The input threshold is one level at VDD/2, because a clock edge through an unknown state
+* would be two rising edges in Verilog.
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model register d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/refbuf_tmr.vvp"]
+aadc [RST_N SCLK SDI SLE] [rst_n_d sclk_d sdi_d sle_d] to_logic
+atmr [rst_n_d sclk_d sdi_d sle_d] [sdo_d sel_vout_d sel_ibias_d] register
+adac [sdo_d sel_vout_d sel_ibias_d] [SDO SEL_VOUT SEL_IBIAS] to_analog
+rselv SEL_VOUT ATB_VOUT 100
+rseli SEL_IBIAS ATB_IBIAS 100
+
+xdut VDD 0 VIN VOUT ATB ATB_VOUT ATB_IBIAS refbuf
+
+* load through 10 Ohm of line
+rline VOUT LOAD 10
+cl LOAD 0 {cload}
+
+* tester: a 10 MOhm meter on a 20 pF bus, then its relay forces 0.5 V to read the bias current
+cbus ATB 0 20p
+rmeter ATB 0 10meg
+vforce FORCE 0 0.5
+sforce ATB FORCE RELAY 0 tester_relay
+vrelay RELAY 0 pwl(0 0 15.2u 0 15.21u 1)
+.model tester_relay sw(vt=0.5 ron=1 roff=1e12)
+
+.control
+save v(vout) v(atb) i(vforce) v(atb_vout) v(atb_ibias) v(sdo)
+tran 5n 20u
+set wr_singlescale
+set wr_vecnames
+wrdata mixed.txt v(vout) v(atb) i(vforce) v(atb_vout) v(atb_ibias) v(sdo)
+.endc
+.end
