@@ -4,10 +4,10 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := func startup idle loop step offset psrr atb
+BENCHES := func startup idle loop step offset psrr atb mixed
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all sim check test signoff pending optable results crossings layout layout-png
+.PHONY: all sim check test signoff pending optable results crossings layout layout-png plots cosim
 
 all: check
 
@@ -15,12 +15,18 @@ all: check
 layout:
 	$(LAYOUT_PYTHON) scripts/layout_core.py build/gds/refbuf_core.gds
 
+# Compile the register for the mixed-signal bench; d_cosim needs a timescale, which the RTL leaves out
+cosim:
+	mkdir -p build/cosim
+	printf '+timescale+1ns/1ps\n' > build/cosim/timescale.cf
+	iverilog -g2012 -c build/cosim/timescale.cf -o build/cosim/refbuf_tmr.vvp rtl/refbuf_tmr.sv
+
 # Picture of the drawn core for the documents
 layout-png: layout
 	$(LAYOUT_PYTHON) scripts/layout_png.py build/gds/refbuf_core.gds doc/layout_core.png
 
 # Run every bench once at the typical corner and print its table
-sim: layout
+sim: layout cosim
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		$(SIGNOFF) sim signoff/refbuf.toml $$bench --corner tt --samples 0 || exit 1; \
@@ -39,9 +45,9 @@ signoff:
 
 pending:
 	@echo "== signoff/pending"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "nothing is pending"; fi
 
-check: layout signoff pending test
+check: layout cosim signoff pending test
 
 # Operating-point table of the documents, at every corner
 optable: layout
@@ -54,3 +60,13 @@ results:
 # Crossings of the ranges, outside sign-off, into doc/crossings.rst
 crossings: layout
 	$(PYTHON) scripts/crossings.py
+
+# Curves and electrical table of the datasheet, from the last sign-off run
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { \
+		echo "plots: matplotlib is missing, installing it with $(PYTHON) -m pip install matplotlib"; \
+		$(PYTHON) -m pip install --quiet matplotlib || exit 1; \
+		echo "plots: installed matplotlib"; \
+	}
+	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/datasheet_table.py
