@@ -172,7 +172,8 @@ def planned_corners(row, all_corners):
 
 
 # corners of the benches that have none of the specification's
-OWN_CORNERS = {"logic": "one run, no corners", "flow": "flow's slow and fast"}
+OWN_CORNERS = {"logic": "one run, no corners", "flow": "flow's slow and fast",
+               "flow_slack_slow": "flow's slow corner", "flow_slack_fast": "flow's fast corner"}
 
 # what the command benches simulate, whatever the core's netlist
 SOURCES = {
@@ -191,6 +192,8 @@ def spec_lines(config, run, all_corners):
     for row in rows:
         bench = row["figure"].split(".")[0]
         words = SOURCES.get(bench, core_words)
+        if row["name"] in ("flow_slack_slow", "flow_slack_fast"):
+            bench = row["name"]
         entries = values.get(row["name"], [])
         if not entries:
             lines.append([row["name"], "", "", "", "", row.get("unit", ""), limit_words(row),

@@ -1,0 +1,295 @@
+enkbuffer reference buffer
+==========================
+
+enkbuffer is a unity-gain buffer macro on SKY130 1.8 V devices. It copies a 1.1 to 1.3 V bandgap voltage onto a
+2 to 20 pF reference line, so the bandgap itself never sees the load. It is specified to settle to 0.1% of a
+100 mV step within 250 ns and to draw at most 500 uA at the typical corner, from 1.6 to 1.95 V and from -40 to
+125 C.
+
+The amplifier has two stages. A folded-cascode first stage with a low-threshold NMOS input pair drives an NMOS
+common-source second stage. A Miller capacitor (CC) compensates the loop through a triode NMOS nulling device (MZ),
+whose gate comes from a replica of the second stage. The resistance of MZ therefore tracks 1/gm of the second
+stage, and the compensation zero stays near twice the unity-gain frequency over process, supply and temperature.
+A constant-gm bias with its own start-up circuit feeds both stages, so you do not supply a bias current. Two
+transmission gates outside the feedback loop put either the output or a copy of the bias current on the chip's
+analog test bus (ATB), under the control of a serial test-mode register.
+
+Block diagram
+-------------
+
+::
+
+                   VBP VBPF VBPC VBN VBNC
+     +-------------+=====================+----------------------------------+
+     | refbuf_bias |                     | refbuf_core                      |
+     | constant-gm |                     |  stage 1  folded cascode   -> X1 |
+     | + start-up  |                     |  stage 2  NMOS CS (X1)    -> OUT |
+     +-------------+                     |  MZ X1 to Z, CC Z to OUT         |
+            | VBP                        |  replica M11 M12 M13      -> VZ  |
+            |              VIN --------->| INP                              |
+            |                      +---->| INN                          OUT |---+-----> VOUT
+            |                      |     +----------------------------------+   |
+            |                      +--------------------------------------------+
+            |                                                                   |
+            |     +-----------------------------+                               |
+            +---->| refbuf_atb                  |<------------------------------+
+                  | TG_OUT (VOUT to ATB)        |
+                  | TG_IB + bias-current tap    |----------------------------------> ATB
+                  +-----------------------------+
+                        ^ ATB_VOUT   ^ ATB_IBIAS
+                        |            |
+                  +-----------------------------+
+     rst_n sclk   | refbuf_tmr                  |
+     sdi sle ---->| test-mode register          |----> sdo
+                  +-----------------------------+
+
+The feedback runs from OUT straight to INN. Neither transmission gate is in the loop, so the test bus cannot
+change the loop's gain or offset while it is off.
+
+Ports
+-----
+
+=========  =========  ===============================================================================
+Pin        Direction  Description
+=========  =========  ===============================================================================
+VDD        supply     1.6 to 1.95 V
+VSS        supply     ground
+VIN        input      bandgap voltage, 1.1 to 1.3 V, high impedance (gate of the input pair)
+VOUT       output     buffered reference, 2 to 20 pF of line
+ATB        inout      the chip's analog test bus
+ATB_VOUT   input      high connects VOUT to ATB (CMOS level at VDD, from the test-mode register)
+ATB_IBIAS  input      high sources one bias unit current into ATB (CMOS level at VDD, from the register)
+=========  =========  ===============================================================================
+
+The register's own pins (rst_n, sclk, sdi, sle, sdo) are described under `Test-mode register`_.
+
+Operating conditions
+--------------------
+
+===================  =================================================================
+Quantity             Range
+===================  =================================================================
+Supply VDD           1.6 to 1.95 V
+Temperature          -40 to 125 C
+Input VIN            1.1 to 1.3 V
+Load                 2 to 20 pF, through the line (10 Ohm in every testbench)
+Source of VIN        the benches drive VIN through 5 kOhm with 1 ns edges
+Register clock sclk  up to 10 MHz
+===================  =================================================================
+
+The simulations use the five corners below. The tables say where a figure comes from fewer of them.
+
+=======  =======  ======  ===========  ========  ========================================
+Corner   Process  VDD     Temperature  Passives  Role
+=======  =======  ======  ===========  ========  ========================================
+tt       tt       1.8 V   27 C         typical   nominal
+ss_cold  ss       1.6 V   -40 C        high      headroom, and the corner of the mismatch run
+ss_hot   ss       1.6 V   125 C        high      slowest
+ff_cold  ff       1.95 V  -40 C        low       fastest, stability
+ff_hot   ff       1.95 V  125 C        low       highest current and leakage
+=======  =======  ======  ===========  ========  ========================================
+
+Electrical characteristics
+--------------------------
+
+.. include:: datasheet_table.rst
+
+The rows model_settling, logic_bench, logic_reset and the three flow rows are not analog figures of the buffer.
+They are described under `Real-number model`_ and `Test-mode register`_.
+
+Curves
+------
+
+Every curve below is drawn by ``make plots`` (scripts/plots.py) from the waveforms of the last
+``signoff run signoff/refbuf.toml``, with the core extracted from its layout and the bias and test-bus cells from
+their schematics.
+
+.. figure:: loop_2p.png
+
+   Loop gain and phase into 2 pF at the five corners. The loop bench of ``signoff run signoff/refbuf.toml``,
+   extracted core.
+
+.. figure:: loop_20p.png
+
+   Loop gain and phase into 20 pF at the five corners. The loop bench of ``signoff run signoff/refbuf.toml``,
+   extracted core.
+
+.. figure:: step_2p.png
+
+   Response to 100 mV input steps (1.1 to 1.2 V and back) into 2 pF at the five corners. The step bench of
+   ``signoff run signoff/refbuf.toml``, extracted core.
+
+.. figure:: step_20p.png
+
+   Response to 100 mV input steps into 20 pF at the five corners. The step bench of
+   ``signoff run signoff/refbuf.toml``, extracted core.
+
+.. figure:: psrr.png
+
+   Supply rejection into 10 pF at the five corners. The psrr bench of ``signoff run signoff/refbuf.toml``,
+   extracted core.
+
+.. figure:: startup.png
+
+   Start-up from supply ramps of 1 us and 100 us at tt and at ss_cold, the corner of the slowest start-up.
+   The startup bench of ``signoff run signoff/refbuf.toml``, extracted core.
+
+.. figure:: offset_histogram.png
+
+   Output offset (VOUT - VIN at 1.2 V) of the 30 fixed-seed mismatch samples at ss_cold. The offset bench of
+   ``signoff run signoff/refbuf.toml``, extracted core.
+
+.. figure:: layout_core.png
+
+   Layout of refbuf_core, drawn by scripts/layout_core.py and pictured by ``make layout-png``.
+
+Output noise
+------------
+
+The output noise below is an estimate from a small-signal .noise analysis, because ngspice has no noise in
+transient analysis. It comes from ``signoff sim signoff/refbuf.toml noise --corner tt`` (noise bench, extracted
+core, bias and test bus from their schematics), at VIN 1.2 V into 10 pF. The 5 kOhm source resistance is
+noiseless in that bench, so the figures are the buffer's own noise and you add your bandgap's noise to them. The
+thermal noise of the bias resistor is included.
+
+====================================  ============
+Quantity                              At tt
+====================================  ============
+Density at 1 kHz                      210 nV/rtHz
+Density at 100 kHz                    36.4 nV/rtHz
+Integrated from 10 Hz to 1 MHz (RMS)  33.9 uV
+====================================  ============
+
+Flicker noise dominates at 1 kHz, and the density falls by a factor of about 6 from 1 kHz to 100 kHz.
+
+Test-mode register
+------------------
+
+The production tester loads the test-mode register serially. Everything runs on one clock, sclk, at up to
+10 MHz. At a rising edge of sclk with sle low, the shift register takes sdi, most significant bit first. At a
+rising edge with sle high, the shift register holds and the shadow register that drives the gates loads it, so
+the bus does not toggle while bits shift. sdo is the last shift stage, for read-back and chaining. rst_n is
+asynchronous and active low, and clears both registers.
+
+=====  =======  ======================================================
+Bits   Name     Values
+=====  =======  ======================================================
+1:0    atb_sel  00 off, 01 VOUT to ATB, 10 bias current to ATB, 11 off
+7:2    spare    held and read back, reserved for the offset trim
+=====  =======  ======================================================
+
+=====  =========  ==================================================
+Pin    Direction  Description
+=====  =========  ==================================================
+rst_n  input      asynchronous reset, active low
+sclk   input      serial clock, up to 10 MHz
+sdi    input      serial data, taken at the rising edge of sclk
+sle    input      load enable: high loads the shadow register
+sdo    output     last shift stage, for read-back and chaining
+=====  =========  ==================================================
+
+To set a code, use this sequence:
+
+1. Hold rst_n low. Both registers clear and both gates are off.
+2. Release rst_n and give two rising edges of sclk with sle low. The release passes two synchronising
+   flip-flops, so the register ignores sdi on these two edges. Data sent on them is lost.
+3. Shift the eight bits in with sle low, bit 7 first (00000001 puts VOUT on the bus, 00000010 the bias
+   current).
+4. Give one rising edge of sclk with sle high. The gates change at this edge.
+5. To read the word back, shift eight more bits in with sle low. sdo is the last shift stage, so the word comes
+   out on it, bit 7 first.
+
+The selects come from flip-flops, so they never glitch while bits shift. At most one transmission gate is on in
+any state, reset included, and the bias-current tap draws no current while it is off.
+
+The register's selects atb_vout and atb_ibias drive the cell's ATB_VOUT and ATB_IBIAS inside the macro. The
+tester changes sdi and sle within 20 ns after the falling edge of sclk and strobes sdo at the falling edge, which
+is what the register's constraints assume.
+
+The register is ``rtl/refbuf_tmr.sv``, synthesisable SystemVerilog. Its self-checking testbench (logic bench, RTL
+in Icarus around the real-number model) loads every atb_sel code, reads each word back through sdo, resets in
+mid-shift, checks the bus of the model for each code and shows that a word sent without the two edges after reset
+loses its first bits. The reset test releases rst_n with sdi and sle unknown and counts unknown outputs. The flow
+bench places and routes the register with the stock OpenROAD flow on sky130_fd_sc_hd at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with sclk at 10 MHz and a 5% derate. Their figures are
+the rows logic_bench, logic_reset, flow_violations, flow_slack_slow and flow_slack_fast of the electrical table.
+
+In the mixed-signal bench the register runs in Icarus through ngspice's d_cosim beside the transistor-level
+buffer, with the bridges at the supply's levels. It loads 01 and then 10 through its serial port at every
+corner, and the buffer puts VOUT and then the bias current on ATB (rows mixed_vout, mixed_ibias_min and
+mixed_ibias_max).
+
+Real-number model
+-----------------
+
+``model/refbuf_model.sv`` (module ``refbuf_model``) stands in for the buffer in chip simulations. It has the
+real ports vdd, vin, vout and atb and the logic inputs atb_vout and atb_ibias, and it runs with a fixed time step
+in Icarus (``iverilog -g2012``). It slews where the transistors do, keeps the compensation zero of the tracking
+law from the drawn sizes, and drives atb as the voltage that a tester with a 100 kOhm input reads. Its parameters
+are measured by the model bench at the corner it runs, and the defaults are those of tt. The row model_settling
+compares its 0.1% settling time into 10 pF with the extracted core's at tt. The page Real-number model of the
+project gives its equations and parameters.
+
+Limits of use
+-------------
+
+One select at a time
+~~~~~~~~~~~~~~~~~~~~
+
+Never drive ATB_VOUT and ATB_IBIAS high together. With both on, the bus is joined to VOUT, so it shows VOUT and
+not the bias current, and a tester that holds the bus at 0.5 V loads the reference line through TG_OUT. The
+register never sets both, so this matters only if you drive the cell's selects directly.
+
+Reading the bias current
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ATB_IBIAS high, the tap sources one bias unit current into the bus. Hold the bus at 0.5 V with your tester
+while you read it, as the atb bench does for the rows atb_ibias_min and atb_ibias_max. The tap stays in
+saturation with the bus up to about VDD - 0.4 V. Above that, the current falls off quickly.
+
+This was checked with a copy of the atb bench (not part of the project's benches), in which the tester source
+steps from 0.5 V to VDD - 0.8 V and then in 0.1 V steps up to VDD - 0.1 V, 2 us at each level. It was run once at
+each of the five corners with ``signoff sim`` (extracted core, bias and test bus from their schematics). The table
+gives the change of the current against its value with the bus at 0.5 V.
+
+==============  ======  =======  ======  =======  ======
+Bus voltage     tt      ss_cold  ss_hot  ff_cold  ff_hot
+==============  ======  =======  ======  =======  ======
+0.5 V (uA)      4.85    3.41     4.84    5.14     7.09
+VDD - 0.8 V     -2.3%   -2.6%    -2.4%   -1.7%    -3.5%
+VDD - 0.4 V     -3.8%   -2.9%    -4.4%   -3.1%    -6.1%
+VDD - 0.3 V     -5.3%   -3.9%    -7.6%   -4.3%    -9.7%
+VDD - 0.2 V     -12.2%  -8.0%    -20.3%  -8.4%    -23.5%
+==============  ======  =======  ======  =======  ======
+
+The few percent lost up to VDD - 0.4 V come from the output resistance of the tap, and the steep fall beyond it
+from the tap leaving saturation. Read the current at 0.5 V to compare it with the rows atb_ibias_min and
+atb_ibias_max of the electrical table.
+
+Switching VOUT onto the bus
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When you set atb_sel to 01 while the bus is discharged, the bus charge is shared with the reference line through
+TG_OUT, and VOUT dips. The second stage sources a fixed current into its load, so VOUT recovers only as fast as
+that current can charge the bus. Any circuit that uses the reference during this time sees the dip.
+
+The glitch bench holds the buffer settled at VIN 1.2 V into 10 pF, with a 30 pF bus held at 0 V by a 10 MOhm
+tester resistance, and then drives ATB_VOUT high through 100 Ohm with a 1 ns edge. The dip is the depth of VOUT
+below its value before the edge, and the recovery runs from the edge until VOUT last enters 1 mV of its final
+value. The figures come from ``signoff sim signoff/refbuf.toml glitch --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+(extracted core, bias and test bus from their schematics).
+
+=======  =========  ==============
+Corner   Dip (mV)   Recovery (ns)
+=======  =========  ==============
+tt       503        284
+ss_cold  555        384
+ss_hot   323        365
+ff_cold  612        307
+ff_hot   389        224
+=======  =========  ==============
+
+VOUT reaches its lowest point 24 to 41 ns after the edge. While the loop recovers, it overshoots to 1.35 to
+1.41 V before it settles (read from the waveforms of the same runs). To avoid the glitch, precharge the bus to
+about VIN before you select VOUT, or switch the bus only while nothing uses the reference. Wait at least 0.5 us
+after the sclk edge that loads the code before you read the bus.
