@@ -15,12 +15,23 @@ BEGIN = "<!-- results: written by scripts/results.py from the last signoff run; 
 END = "<!-- end of results -->"
 
 
+# rows of the command benches: what they simulate, and the corner they stand for
+SOURCES = {
+    "model": ("the model against the extracted core", None),
+    "logic": ("the RTL in Icarus", "no corner"),
+    "flow": ("the routed register", "flow's slow and fast"),
+    "mixed": ("the extracted core, register in Icarus", None),
+}
+
+FLOW_CORNERS = {"flow_slack_slow": "flow's slow corner", "flow_slack_fast": "flow's fast corner"}
+
+
 def row_names():
     names = {}
     for path in ("signoff/refbuf.limits.toml", "signoff/refbuf.toml"):
         with open(os.path.join(ROOT, path), "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
-                names[spec["about"]] = spec["name"]
+                names[spec["about"]] = (spec["name"], spec["figure"].split(".")[0])
     return names
 
 
@@ -47,7 +58,8 @@ def main():
              f"(verdict {core['verdict']}). Every row of the whole buffer simulates the core as extracted from its",
              "layout (capacitance only), with the bias and test-bus cells from their schematics (junction areas and",
              "estimated wire loads). The status reads \"with the extracted core\" for these rows; signoff itself calls them",
-             "\"on the schematic\" because two of the three cells are not drawn.", "",
+             "\"on the schematic\" because two of the three cells are not drawn. The rows of the model, the register,",
+             "its flow and the mixed-signal bench name what they simulate.", "",
              "| Row | Limit | Worst | Unit | At | Status |", "|---|---|---|---|---|---|"]
     with open(table) as handle:
         rows = [line for line in handle if line.startswith("|")][2:]
@@ -58,10 +70,15 @@ def main():
         if len(cells) != 8:
             sys.exit(f"results: unreadable table line: {line.strip()}")
         about, limit, worst, unit, where, _, _, status = cells
-        name = names.get(about.replace("\\|", "|"))
-        if name is None:
+        found = names.get(about.replace("\\|", "|"))
+        if found is None:
             sys.exit(f"results: no row of the configuration reads '{about}'")
-        status = status.replace("on the schematic", "with the extracted core")
+        name, bench = found
+        source, corner = SOURCES.get(bench, ("the extracted core", None))
+        where = FLOW_CORNERS.get(name, corner or where)
+        status = " ".join(status.replace("on the schematic", "").replace("configured", "").split())
+        status = f"{status} with {source}" if "(stretch)" not in status else status.replace(
+            " (stretch)", f" with {source} (stretch)")
         lines.append(f"| {name} | {limit} | {worst or '-'} | {unit} | {where or '-'} | {status} |")
     with open(os.path.join(CORE_RUN, "spec", "table.md")) as handle:
         core_rows = [line for line in handle if line.startswith("|")][2:]

@@ -30,8 +30,12 @@ output or a copy of the bias current on the chip's analog test bus (ATB).
         |       +------------------------------+                              |
         +------>| refbuf_atb  TG_OUT, TG_IB,   |<-----------------------------+
                 | bias-current tap             |-----> ATB
-  ATB_VOUT ---->|                              |
-  ATB_IBIAS --->|                              |
+                +------------------------------+
+                     ^ ATB_VOUT     ^ ATB_IBIAS
+                     |              |
+                +------------------------------+
+  rst_n sclk -->| refbuf_tmr (SystemVerilog)   |-----> sdo
+  sdi sle ----->| test-mode register           |
                 +------------------------------+
 ```
 
@@ -39,11 +43,12 @@ output or a copy of the bias current on the chip's analog test bus (ATB).
 
 <!-- results: written by scripts/results.py from the last signoff run; do not edit -->
 
-From `signoff run signoff/refbuf.toml` (verdict OPEN) and `signoff run signoff/refbuf_core.toml`
+From `signoff run signoff/refbuf.toml` (verdict PASS) and `signoff run signoff/refbuf_core.toml`
 (verdict PASS). Every row of the whole buffer simulates the core as extracted from its
 layout (capacitance only), with the bias and test-bus cells from their schematics (junction areas and
 estimated wire loads). The status reads "with the extracted core" for these rows; signoff itself calls them
-"on the schematic" because two of the three cells are not drawn.
+"on the schematic" because two of the three cells are not drawn. The rows of the model, the register,
+its flow and the mixed-signal bench name what they simulate.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
@@ -59,12 +64,12 @@ estimated wire loads). The status reads "with the extracted core" for these rows
 | settle_down | at most 250 | 144.22 | ns | ss_hot cload=20p | met with the extracted core |
 | mc_pm_20p | at least 45 | 70.434 | deg | ss_cold cload=20p sample 15 | met with the extracted core |
 | mc_offset | at most 10 | 4.1859 | mV | ss_cold sample 19 | met with the extracted core |
-| model_settling | at most 15 | - | % | - | not measured |
-| logic_bench | at most 0 | - |  | - | not measured |
-| logic_reset | at most 0 | - |  | - | not measured |
-| flow_violations | at most 0 | - |  | - | not measured |
-| flow_slack_slow | at least 0 | - | ns | - | not measured |
-| flow_slack_fast | at least 0 | - | ns | - | not measured |
+| model_settling | at most 15 | 3.6904 | % | tt | met with the model against the extracted core |
+| logic_bench | at most 0 | 0 |  | no corner | met with the RTL in Icarus |
+| logic_reset | at most 0 | 0 |  | no corner | met with the RTL in Icarus |
+| flow_violations | at most 0 | 0 |  | flow's slow and fast | met with the routed register |
+| flow_slack_slow | at least 0 | 1.464 | ns | flow's slow corner | met with the routed register |
+| flow_slack_fast | at least 0 | 0.151 | ns | flow's fast corner | met with the routed register |
 | psrr_100k | at least 35 | 71.372 | dB | ss_hot | met with the extracted core (stretch) |
 | pm_20p_high | at most 180 | 76.036 | deg | ss_hot cload=20p | met with the extracted core (stretch) |
 | atb_vout | at most 1 | 0.31606 | mV | ss_hot | met with the extracted core |
@@ -72,6 +77,10 @@ estimated wire loads). The status reads "with the extracted core" for these rows
 | atb_ibias_max | at most 8 | 6.9847 | uA | ff_hot | met with the extracted core |
 | atb_isolation | at most 100 | 56.499 | nA | ff_hot | met with the extracted core |
 | pm_atb_20p | at least 55 | 68.576 | deg | ff_cold atb_vout=1 cload=20p | met with the extracted core |
+| supply_current_corners | at most 500 | 468.1 | uA | ff_hot | met with the extracted core |
+| mixed_vout | at most 1 | 0.31606 | mV | ss_hot | met with the extracted core, register in Icarus |
+| mixed_ibias_min | at least 3 | 3.3889 | uA | ss_cold | met with the extracted core, register in Icarus |
+| mixed_ibias_max | at most 8 | 6.9347 | uA | ff_hot | met with the extracted core, register in Icarus |
 | pm_20p_vin | at least 55 | 63.758 | deg | ff_cold cload=20p vin=1.3 | met with the extracted core |
 | pm_core | at least 55 | 64.211 | deg | ff_cold cload=20p | met on the extracted core (refbuf_core.toml) |
 
@@ -80,9 +89,19 @@ pm_spread_20p_deg (pm_20p_high - pm_20p) is 11.8 deg, against at most 10 deg.
 
 <!-- end of results -->
 
-The rows that are not measured yet belong to parts that are not built (the real-number model, the test-mode
-register and its flow). They stand in `signoff/pending` with their reasons, together with every other item still
-open.
+Every part of the specification is built and `signoff/pending` is empty. The rows model_settling, logic_bench,
+logic_reset and the flow rows come from command benches: the model bench compares the real-number model with the
+extracted core at tt, the logic bench runs the register's RTL in Icarus, and the flow bench reads the reports of
+the routed register. The mixed rows run the register's RTL in Icarus through d_cosim beside the transistors at
+every corner.
+
+`signoff run --release` was run once on each configuration, on a clone of commit e963bae with the locked limits
+beside it, and both ended `SIGNOFF PASS` with the lock compared: `signoff/refbuf.toml` (lock, spec 28 of 28 items
+and faults 4 of 4) and `signoff/refbuf_core.toml` (lock, lvs, pex, spec, drc and faults). The stretch goal
+pm_spread_20p_deg is 11.8 deg against at most 10 deg; a stretch row gates nothing, so it stands printed and
+unmet.
+
+The datasheet for integrators is `doc/datasheet.rst`, with its curves in `doc/`.
 
 ## Layout
 
@@ -117,34 +136,49 @@ Hold ATB at 0.5 V while you read the bias current. At most one of ATB_VOUT and A
 switching VOUT onto a discharged bus pulls VOUT down for a moment, because the output stage sources a fixed
 current, so let the bus settle before you read it.
 
+ATB_VOUT and ATB_IBIAS come from the test-mode register `refbuf_tmr` (`rtl/refbuf_tmr.sv`), which the production
+tester loads serially (rst_n, sclk up to 10 MHz, sdi, sle, and sdo for read-back). After you release rst_n, give
+two sclk edges with sle low before the first data bit. The page `doc/test_mode_register.rst` gives the register
+map and the serial sequence. The real-number model `refbuf_model` (`model/refbuf_model.sv`, described in
+`doc/model.rst`) stands in for the buffer in chip simulations.
+
 ## Using the project
 
 You need `signoff`, the project's sign-off tool, as installed on this machine. Its last line is the verdict, and only
 `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. You also
-need ngspice 45, Magic, Netgen and KLayout (which signoff calls for DRC, LVS and extraction), the sky130A PDK under
-`$PDK_ROOT`, Python 3.11 or newer with the klayout module (`$PYTHON_EXE` if set, else `python3`) and GNU make.
+need ngspice 45 with its d_cosim code model for Icarus (ivlng), Magic, Netgen and KLayout (which signoff calls for
+DRC, LVS and extraction), Icarus Verilog, the stock OpenROAD flow in `$FLOW_HOME` with OpenROAD and Yosys, the
+sky130A PDK under `$PDK_ROOT`, Python 3.11 or newer with the klayout module (`$PYTHON_EXE` if set, else `python3`)
+and GNU make. `make plots` also needs matplotlib, which is not installed on this machine: the target installs it
+with pip for `python3` when it is missing and says so.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench once at the typical corner and prints its figures |
-| `make check` | draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests of the measurement code; this is the test command of CI |
+| `make check` | draws the core, compiles the register for d_cosim, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests of the measurement code; this is the test command of CI |
 | `make layout` | draws the core into `build/gds/refbuf_core.gds` |
+| `make cosim` | compiles the register for the mixed-signal bench into `build/cosim/refbuf_tmr.vvp` |
+| `make plots` | draws the datasheet's curves and writes its electrical table from the last `make check` |
 | `make layout-png` | draws the core and writes its picture `doc/layout_core.png` |
 | `make optable` | writes the operating-point table `doc/operating_point.rst` at all five corners |
 | `make crossings` | runs the crossing corners of `sweeps/crossings.toml` and writes `doc/crossings.rst` |
 | `make results` | copies the results table of the last `make check` into this file |
 
-On a clean clone with an empty HOME, `.ci/run` (which calls `make check`) took 3 min 6 s of wall time on an 8-core
-machine, with both configurations, their planted faults and the unit tests.
+On a clean clone with an empty HOME, `.ci/run` (which calls `make check`) took 3 min 25 s of wall time on an 8-core
+machine, with both configurations, their five planted faults, the flow and the unit tests.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | src/ | hand-written SPICE subcircuits, one block a file |
-| benches/ | ngspice testbenches, one per figure group, and `measure.py`, which reads their waveforms |
+| rtl/ | the test-mode register in SystemVerilog |
+| model/ | the real-number model of the buffer and its Icarus step testbench |
+| tb/ | the register's self-checking testbench and reset test in Icarus |
+| flow/ | the script, configuration and constraints that take the register through the stock OpenROAD flow, and the reader of its reports |
+| benches/ | ngspice testbenches, one per figure group, `measure.py`, which reads their waveforms, and `model.py`, the model's command bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| scripts/ | the layout script of the core and its picture, and the generators of the operating-point, crossings and results tables |
+| scripts/ | the layout script of the core and its picture, the generators of the operating-point, crossings and results tables, and of the datasheet's curves and electrical table |
 | sweeps/ | the crossing corners, a configuration outside sign-off |
 | tests/ | unit tests of the measurement code, their input cases and the planted faults |
-| doc/ | operating point, crossings, design review, design notes and the layout picture |
+| doc/ | datasheet with its curves, model, test-mode register, operating point, crossings, design review, design notes and the layout picture |
