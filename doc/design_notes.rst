@@ -94,3 +94,32 @@ with estimated wire loads to the extracted core: start-up at ss_cold from 1.83 t
 to 11.8 deg. The worst offset of the mismatch run moved from 5.39 to 4.19 mV, because Magic extracts every finger
 as a device of its own, so each finger takes its own draw; the gate areas, and with them the expected sigma, are
 unchanged.
+
+Model against the transistors
+-----------------------------
+
+The equations of the plan alone (tail-limited stage 1, one stage-1 pole, RZ = K / gm8, M8 against I9) leave out
+an effect that moves the extracted core's settling into 10 pF by about 10 ns at tt. The bias line VBP is not
+stiff: a step on OUT couples onto VBP through the gate-drain capacitance of the 40 fingers of M9, M9's current
+dips for about 60 ns, and the loop corrects the dip slowly, so the output keeps a tail of 66 to 83 uV. With the
+five bias lines held by ideal sources in a one-off transient, the core settled in 77.1 ns up and 87.6 ns down,
+and with the bias cell in 66.4 and 76.9 ns. The model therefore carries the coupling (its share HBP and recovery
+time TBP are measured by the model bench on an AC run), together with M8 in square law and MZ as a triode
+channel, and agrees within 3.7% (``signoff sim signoff/refbuf.toml model --corner tt``). The tail sits close to
+the 100 uV band of the settling rows. It stays inside the band in every row that is run, so VBP has no
+decoupling capacitor. If a later change lifts the tail above 100 uV, the settling time will jump by tens of
+nanoseconds.
+
+The stage-1 pole is also lower than the plan's 100 to 300 MHz: 78 MHz on the INN path (the loop's own) and
+95 MHz on the INP path, from the model bench's AC runs at tt.
+
+Register in Icarus and in ngspice
+---------------------------------
+
+Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every bit is known. The logic testbench
+checks ``(^{...}) !== 1'bx`` instead.
+
+The adc_bridges of the mixed-signal bench use one threshold at VDD/2. With separate low and high thresholds each
+sclk edge would pass through an unknown state, and Verilog counts both 0 to X and X to 1 as rising edges. d_cosim
+also needs a timescale, which the RTL does not carry, so ``make cosim`` compiles the register with a command file
+that sets 1 ns / 1 ps.

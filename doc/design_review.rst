@@ -69,7 +69,8 @@ review of the plan for the drawn core, the model, the register's benches and the
        the target. No further change was made, because a smaller M12 costs replica-stack margin at ss_hot, and
        MZ still holds VDS at half its VEFF there.
      - Operating-point table (ratio 0.94 at ss_cold, 1.09 to 1.27 elsewhere). Rows settle_up and settle_down at
-       ss_cold: 126.7 and 125.2 ns at 2 pF. model_settling is pending with the model.
+       ss_cold: 126.7 and 125.2 ns at 2 pF. The model carries MZ as a triode channel whose curvature the model
+       bench measures on the extracted fingers, and model_settling is 3.69% at tt.
    * - R7
      - On a 100 us ramp the buffer holds VIN before the ramp ends, so a start-up figure taken from the end of the
        ramp goes negative.
@@ -87,9 +88,11 @@ review of the plan for the drawn core, the model, the register's benches and the
      - If the model reads RZ or the zero from the faulted core, the planted MZ gate fault moves the model and the
        transistors together and goes unseen.
      - fails the faults check
-     - The model will take RZ from the tracking law and only gm1, gm8, CC, C(X1), A0 and the currents from
-       simulation.
-     - Not built yet: the model and the fault are on the pending list (model, fault_mz_gate).
+     - The model takes RZ from the tracking law, K = 4.56 typed in from the drawn sizes, and only gm1, gm8, CC,
+       C(X1), the gains, the stage-1 pole, the currents and the overdrive of MZ (which does not depend on its
+       width) from block simulations at the corner.
+     - The fault model_mz_one_finger fails model_settling at 45.5% (L1), because the model keeps K while RZ gm8 of
+       the extracted core becomes 9.04.
    * - R10
      - The function rows set no load, and the usual default of 10 pF would not test 20 pF.
      - cosmetic
@@ -106,7 +109,8 @@ review of the plan for the drawn core, the model, the register's benches and the
      - schedule
      - The pocket, the zero and the bias lines were settled in the plan. The bias and test-bus cells were
        designed in parallel with the core.
-     - The core is drawn (L1 to L5 below). The model, register and flow are on the pending list.
+     - Every part is built. The core is drawn (L1 to L5 below), and the model, the register with its flow and the
+       datasheet are in place. Nothing is left on the pending list.
    * - C1
      - No bench turned on a test-bus gate, so a swapped or dead gate passed every row. At 1.6 V, ss, -40 C with
        VOUT at 1.2 V an NMOS pass device is off and a standard PMOS barely conducts.
@@ -122,16 +126,21 @@ review of the plan for the drawn core, the model, the register's benches and the
      - The reset release is synchronised to sclk, so the first two sclk edges after rst_n rises only release the
        reset. A tester that sends data on the first edge loses the two top bits it shifts in.
      - blocks trim read-back and the bus select
-     - The register's description (doc/test_mode_register.rst) requires two sclk edges with sle low after reset
-       release before the first data bit, and the logic bench must use exactly that sequence.
-     - Not built yet: the register is on the pending list with this rule.
+     - The register's description (the page Test-mode register, section Reset) requires two sclk edges with sle
+       low after reset release before the first data bit, and the logic bench uses exactly that sequence.
+     - Row logic_bench: failures = 0 in the logic bench, which uses the two edges before every word and also
+       checks that a word sent without them loses its first two bits. The mixed-signal bench uses the same
+       sequence at every corner (L4).
    * - L1
      - Tying MZ's gate to VDD removes the zero, and the faulted loop into 10 pF settles about as fast as the healthy
        one, so a model fault built that way passes unseen and uses most of the 15% of model_settling.
      - blocks the faults check
      - The model gets one equivalent stage-1 pole from the block simulation, and its planted fault raises RZ
        instead (MZ drawn as one 6 um finger, RZ gm8 near 9).
-     - Not built yet: the model and its fault are on the pending list (model, fault_mz_gate).
+     - Row model_settling: 3.69% at tt (model bench, the model against the extracted core). The planted fault
+       model_mz_one_finger (MZ as one 6 um finger in the schematic and the layout script, ``build = "make
+       layout"``) raises RZ gm8 of the extracted core to 9.04 while the model keeps 4.56, and model_settling
+       fails at 45.5% against the limit of 15%.
    * - L2
      - Once the core is extracted, a fault that patches only src/refbuf_nuller.spice changes nothing that the rows
        simulate, and a patch to the layout script alone leaves the copied GDS as it was.
@@ -140,7 +149,7 @@ review of the plan for the drawn core, the model, the register's benches and the
        has ``build = "make layout"``.
      - The fault m8_gate_via_missing in signoff/refbuf_core.toml patches the layout script, draws the GDS again
        and is caught by lvs (``signoff run signoff/refbuf_core.toml``: the gate of M8 is left on its own net).
-       The model's fault will use the same build step.
+       The model's fault model_mz_one_finger uses the same build step (L1).
    * - L3
      - A dummy that shares a diffusion strip takes that strip's net on one terminal only, so LVS keeps it as an
        extra device.
@@ -154,11 +163,14 @@ review of the plan for the drawn core, the model, the register's benches and the
        driving it.
      - blocks a requirement
      - The d_cosim bench runs at every corner with the bridges at {vdd}.
-     - Not built yet: the register and its mixed-signal bench are on the pending list (register).
+     - Rows mixed_vout, mixed_ibias_min and mixed_ibias_max at every corner (mixed bench: the register in Icarus
+       through d_cosim loads 01 and then 10 serially): the bus within 0.32 mV of VOUT at worst (ss_hot), and
+       a bias current from 3.39 uA at ss_cold to 6.93 uA at ff_hot.
    * - L5
      - The datasheet's maximum supply current would read the typical figure, because supply_current runs at tt
        alone.
      - cosmetic
      - A project row for the supply current at every corner, and rows run at one corner labelled so.
-     - Not built yet: the datasheet is on the pending list. The operating-point table gives 467 uA at ff_hot
-       with the extracted core.
+     - Row supply_current_corners (idle bench at every corner): 223.5 uA at ss_cold to 468.1 uA at ff_hot,
+       321.3 uA at tt. The datasheet's electrical table names the corners of every row and marks those run at
+       one corner.
