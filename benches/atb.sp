@@ -1,8 +1,11 @@
 * refbuf test-bus bench
-.param vin=1.2 cload=10p tramp=10u
+.param vin=1.2 cload=10p tramp=10u trim=0
 .param ratb=1k
 
 .include src/refbuf.spice
+
+* trim pins, shared by the three copies
+.include benches/trim_pins.spice
 
 * ramp the supply, drive the input and the idle selects
 Vdd vdd 0 PWL(0 0 1u {vdd})
@@ -14,7 +17,7 @@ Rin_out vin_source vin_out 5k
 Rsel_out sel_out atb_vout_out 100
 Vsel_out sel_out 0 PWL(0 0 4u 0 4.001u {vdd})
 Rsel_out_ib low atb_ibias_out 100
-Xout vdd 0 vin_out vout_out atb_out atb_vout_out atb_ibias_out refbuf
+Xout vdd 0 vin_out vout_out atb_out atb_vout_out atb_ibias_out TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 Rline_out vout_out line_out 10
 Cload_out line_out 0 {cload}
 Cbus_out atb_out 0 20p
@@ -25,7 +28,7 @@ Rin_ib vin_source vin_ib 5k
 Rsel_ib sel_ib atb_ibias_ib 100
 Vsel_ib sel_ib 0 PWL(0 0 4u 0 4.001u {vdd})
 Rsel_ib_out low atb_vout_ib 100
-Xib vdd 0 vin_ib vout_ib atb_ib atb_vout_ib atb_ibias_ib refbuf
+Xib vdd 0 vin_ib vout_ib atb_ib atb_vout_ib atb_ibias_ib TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 Rline_ib vout_ib line_ib 10
 Cload_ib line_ib 0 {cload}
 Vtester atb_ib 0 0.5
@@ -34,7 +37,7 @@ Vtester atb_ib 0 0.5
 Rin_off vin_source vin_off 5k
 Rsel_off_out low atb_vout_off 100
 Rsel_off_ib low atb_ibias_off 100
-Xoff vdd 0 vin_off vout_off atb_off atb_vout_off atb_ibias_off refbuf
+Xoff vdd 0 vin_off vout_off atb_off atb_vout_off atb_ibias_off TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 Rline_off vout_off line_off 10
 Cload_off line_off 0 {cload}
 Vbus bus 0 PWL(0 0 15u 0 15.001u {vdd})

@@ -8,7 +8,10 @@ ratbi ATBI ATB_IBIAS 100
 cbus ATB 0 20p
 rbus ATB 0 10meg
 
-xdut VDD 0 VIN VOUT ATB ATB_VOUT ATB_IBIAS refbuf
+* trim pins
+.include benches/trim_pins.spice
+
+xdut VDD 0 VIN VOUT ATB ATB_VOUT ATB_IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 
 * load through 10 Ohm of line
 rline VOUT LOAD 10

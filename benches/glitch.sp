@@ -1,5 +1,5 @@
 * refbuf test-bus glitch
-.param vin=1.2 cload=10p tramp=10u
+.param vin=1.2 cload=10p tramp=10u trim=0
 .param tedge=10u
 .include src/refbuf.spice
 
@@ -19,7 +19,10 @@ ratbi ATBI ATB_IBIAS 100
 cbus ATB 0 30p
 rbus ATB 0 10meg
 
-xdut VDD 0 VIN VOUT ATB ATB_VOUT ATB_IBIAS refbuf
+* trim pins
+.include benches/trim_pins.spice
+
+xdut VDD 0 VIN VOUT ATB ATB_VOUT ATB_IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 
 * load through 10 Ohm of line
 rline VOUT LOAD 10

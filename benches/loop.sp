@@ -1,5 +1,5 @@
 * refbuf loop gain
-.param vin=1.2 cload=10p tramp=10u atb_vout=0
+.param vin=1.2 cload=10p tramp=10u trim=0 atb_vout=0
 
 * bias and test bus stay schematic when the core alone is listed
 .include src/refbuf_bias.spice
@@ -17,9 +17,12 @@ ratbi ATBI ATB_IBIAS 100
 cbus ATB 0 20p
 rbus ATB 0 10meg
 
+* trim pins
+.include benches/trim_pins.spice
+
 * cells wired as in refbuf, with the loop broken at INN for AC only
 xbias VDD 0 VBP VBPF VBPC VBN VBNC refbuf_bias
-xcore VDD 0 VIN INN VOUT VBP VBPF VBPC VBN VBNC refbuf_core
+xcore VDD 0 VIN INN VOUT VBP VBPF VBPC VBN VBNC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf_core
 xatb VDD 0 VOUT ATB ATB_VOUT ATB_IBIAS VBP refbuf_atb
 lbreak VOUT INN 1T
 cbreak INN INJECT 1T

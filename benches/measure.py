@@ -302,6 +302,40 @@ def bench_mixed(folder):
     }
 
 
+TRIM_CODES = [0, -1, 1, -2, 2, -4, 4, -8, 8, -16, 16, 15, -31, 31]
+
+
+def trim_figures(offsets):
+    """Span, LSB and worst bit-weight or carry error of the trim from offsets in mV by signed code."""
+    missing = [code for code in TRIM_CODES if code not in offsets]
+    if missing:
+        raise MeasureError(f"no offset for trim codes {missing}")
+    # each shift is signed so that a wrong sign reads negative
+    up = offsets[31] - offsets[0]
+    down = offsets[0] - offsets[-31]
+    lsb = (offsets[31] - offsets[-31]) / 62
+    if lsb <= 0:
+        raise MeasureError(f"full codes reversed: {offsets[-31]:.4f} mV at -31, {offsets[31]:.4f} mV at +31")
+    errors = []
+    for bit in range(5):
+        weight = 1 << bit
+        errors.append((offsets[weight] - offsets[0]) / lsb - weight)
+        errors.append((offsets[0] - offsets[-weight]) / lsb - weight)
+    errors.append((offsets[16] - offsets[15]) / lsb - 1)
+    return {"span_mv": min(up, down), "lsb_mv": lsb, "dnl_lsb": max(abs(error) for error in errors)}
+
+
+def bench_trim(folder):
+    offsets = {}
+    for code in TRIM_CODES:
+        times, vout, vin = read_table(os.path.join(folder, f"trim_{code}.txt"), 3)
+        # the last microsecond of each settled run
+        end = times[-1]
+        error = [out - ref for out, ref in zip(vout, vin)]
+        offsets[code] = 1e3 * window_mean(times, error, end - 1e-6, end)
+    return trim_figures(offsets)
+
+
 BENCHES = {
     "func": bench_func,
     "step": bench_step,
@@ -314,6 +348,7 @@ BENCHES = {
     "noise": bench_noise,
     "glitch": bench_glitch,
     "mixed": bench_mixed,
+    "trim": bench_trim,
 }
 
 

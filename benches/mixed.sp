@@ -1,5 +1,5 @@
 * refbuf with its test-mode register
-.param vin=1.2 cload=10p tramp=10u
+.param vin=1.2 cload=10p tramp=10u trim=0
 .include src/refbuf.spice
 
 vdd VDD 0 pwl(0 0 1u {vdd})

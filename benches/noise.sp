@@ -1,5 +1,5 @@
 * refbuf output noise
-.param vin=1.2 cload=10p tramp=10u
+.param vin=1.2 cload=10p tramp=10u trim=0
 .include src/refbuf.spice
 
 * supply and bandgap at DC, for the operating point of .noise

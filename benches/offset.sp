@@ -1,5 +1,5 @@
 * refbuf input offset
-.param vin=1.2 cload=10p tramp=10u
+.param vin=1.2 cload=10p tramp=10u trim=0
 .include src/refbuf.spice
 
 * supply from a 1 us ramp

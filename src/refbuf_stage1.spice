@@ -1,6 +1,6 @@
 * refbuf first stage
 
-.subckt refbuf_stage1 VDD VSS INP INN X1 VBPF VBPC VBN VBNC
+.subckt refbuf_stage1 VDD VSS INP INN X1 VBPF VBPC VBN VBNC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * input pair, n-LVT so the tail keeps its headroom at VIN 1.1 V
 * M2 takes INP and folds into the X1 side, M1 takes INN and folds into the diode side
@@ -25,4 +25,7 @@ XM6C MD VBNC MS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.1
 XM7C X1 VBNC XS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM6 MS MD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XM7 XS MD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* offset trim, sinking from one folding node
+xtrim VDD VSS INP FA FB VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf_trim
 .ends refbuf_stage1
