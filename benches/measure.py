@@ -217,11 +217,21 @@ def bench_step(folder):
 
 def bench_startup(folder):
     times, vout, vin, ramp = read_table(os.path.join(folder, "startup.txt"), 4)
+    figures = {}
     ready = ready_time(times, vout, vin, 2e-3, ramp[-1])
     if ready is None:
-        print("startup: the output ends outside 2 mV of the input, no figure", file=sys.stderr)
-        return {}
-    return {"t_ready_us": ready * 1e6}
+        print("startup: the output ends outside 2 mV of the input, no t_ready_us", file=sys.stderr)
+    else:
+        figures["t_ready_us"] = ready * 1e6
+
+    # settling onto the output's own final value, which a trim code moves off the input
+    final = vout[-1]
+    if abs(final - vin[-1]) > 20e-3:
+        print(f"startup: the output ends {1e3 * (final - vin[-1]):.1f} mV from the input, no t_settled_us",
+              file=sys.stderr)
+    else:
+        figures["t_settled_us"] = 1e6 * ready_time(times, vout, [final] * len(vout), 100e-6, ramp[-1])
+    return figures
 
 
 def bench_loop(folder):

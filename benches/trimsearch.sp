@@ -1,0 +1,21 @@
+* refbuf offset at one trim code
+.param vin=1.2 cload=10p tramp=10u trim=0
+.include src/refbuf.spice
+
+* supply from a 1 us ramp
+vdd VDD 0 pwl(0 0 1u {vdd})
+
+vsig SIG 0 {vin}
+rsig SIG VIN 5k
+
+* test bus off, trim pins, load through 10 Ohm of line
+.include benches/fixture.spice
+
+.control
+save v(vout) v(vin)
+tran 10n 8u
+set wr_singlescale
+set wr_vecnames
+wrdata trimsearch.txt v(vout) v(vin)
+.endc
+.end

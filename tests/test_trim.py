@@ -1,0 +1,181 @@
+"""Known-answer tests of the trim measurements and the trim search"""
+
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure  # noqa: E402
+import trimsearch  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def linear_dac(offset, lsb, errors=None):
+    """VOUT - VIN in mV of an ideal sign-magnitude DAC, with optional extra mV at some codes."""
+    errors = errors or {}
+
+    def read(code):
+        return offset + code * lsb + errors.get(code, 0.0)
+
+    return read
+
+
+def write_offset(folder, code, offset_mv):
+    """A settled run of the trim deck: VIN at 1.2 V, VOUT off by offset_mv."""
+    with open(os.path.join(folder, f"trim_{code}.txt"), "w") as handle:
+        handle.write(" time v(vout) v(vin)\n")
+        for step in range(81):
+            when = step * 1e-7
+            handle.write(f" {when:.6e} {1.2 + offset_mv * 1e-3:.9e} {1.2:.9e}\n")
+
+
+class TrimFigures(unittest.TestCase):
+    def test_ideal_dac(self):
+        read = linear_dac(0.1, 0.36)
+        figures = measure.trim_figures({code: read(code) for code in measure.TRIM_CODES})
+        self.assertAlmostEqual(figures["span_mv"], 31 * 0.36, places=9)
+        self.assertAlmostEqual(figures["lsb_mv"], 0.36, places=9)
+        self.assertAlmostEqual(figures["dnl_lsb"], 0.0, places=9)
+
+    def test_reversed_sign_reads_negative(self):
+        read = linear_dac(0.0, -0.36)
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_figures({code: read(code) for code in measure.TRIM_CODES})
+
+    def test_one_side_reversed(self):
+        # both signs raise VOUT: the lower side's shift is negative
+        offsets = {code: abs(code) * 0.36 for code in measure.TRIM_CODES}
+        offsets[31] = 11.0
+        offsets[-31] = 0.5
+        figures = measure.trim_figures(offsets)
+        self.assertAlmostEqual(figures["span_mv"], -0.5, places=9)
+
+    def test_short_sixteen_in_both_orders(self):
+        # the carry from 15 to 16 is short by 0.3 LSB; a bit weight of 1 is long by 0.2 LSB
+        read = linear_dac(0.0, 0.4, {16: -0.12, 1: 0.08})
+        figures = measure.trim_figures({code: read(code) for code in measure.TRIM_CODES})
+        self.assertAlmostEqual(figures["dnl_lsb"], 0.3, delta=0.02)
+        read = linear_dac(0.0, 0.4, {16: -0.04, 1: 0.16})
+        figures = measure.trim_figures({code: read(code) for code in measure.TRIM_CODES})
+        self.assertAlmostEqual(figures["dnl_lsb"], 0.4, delta=0.02)
+
+    def test_missing_code_fails(self):
+        read = linear_dac(0.0, 0.36)
+        offsets = {code: read(code) for code in measure.TRIM_CODES if code != 15}
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_figures(offsets)
+
+    def test_bench_reads_every_code(self):
+        read = linear_dac(-0.2, 0.35)
+        with tempfile.TemporaryDirectory() as folder:
+            for code in measure.TRIM_CODES:
+                write_offset(folder, code, read(code))
+            figures = measure.bench_trim(folder)
+        self.assertAlmostEqual(figures["lsb_mv"], 0.35, places=6)
+        self.assertAlmostEqual(figures["span_mv"], 31 * 0.35, places=5)
+
+    def test_bench_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for code in measure.TRIM_CODES[:-1]:
+                write_offset(folder, code, 0.0)
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_trim(folder)
+
+    def test_bench_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for code in measure.TRIM_CODES:
+                write_offset(folder, code, 0.0)
+            with open(os.path.join(folder, "trim_31.txt"), "a") as handle:
+                handle.write(" 9.0e-06 1.2 nan\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_trim(folder)
+
+
+class StartupSettled(unittest.TestCase):
+    def write(self, folder, offset, tau=0.5e-6, ramp=1e-6):
+        with open(os.path.join(folder, "startup.txt"), "w") as handle:
+            handle.write(" time v(vout) v(vin) v(tramp)\n")
+            for step in range(2001):
+                when = step * 10e-9
+                vout = 1.2 + offset - (1.2 + offset) * (2.718281828 ** (-when / tau) if when > 0 else 1.0)
+                handle.write(f" {when:.6e} {vout:.9e} 1.2 {ramp:.3e}\n")
+
+    def test_trimmed_output_settles_on_its_own_value(self):
+        # 100 uV of 1.211 V is ln(12110) tau after t = 0, less the 1 us ramp
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 11e-3)
+            figures = measure.bench_startup(folder)
+        self.assertNotIn("t_ready_us", figures)
+        self.assertAlmostEqual(figures["t_settled_us"], 0.5 * 9.4018 - 1.0, delta=0.02)
+
+    def test_output_far_from_input_gives_no_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, -0.3)
+            figures = measure.bench_startup(folder)
+        self.assertEqual(figures, {})
+
+
+class Search(unittest.TestCase):
+    def test_positive_offset_takes_a_negative_code(self):
+        # 5 mV at 0.36 mV a step: 13.9 steps, so code -14 leaves 0.04 mV
+        code, offsets = trimsearch.search(linear_dac(5.0, 0.36))
+        self.assertEqual(code, -14)
+        self.assertAlmostEqual(offsets[code], 5.0 - 14 * 0.36, places=9)
+
+    def test_negative_offset_takes_a_positive_code(self):
+        code, _ = trimsearch.search(linear_dac(-2.0, 0.36))
+        self.assertEqual(code, 6)
+
+    def test_neighbour_beats_the_last_trial(self):
+        # the search stops below 13.6 steps, and 14 is nearer than 13
+        code, _ = trimsearch.search(linear_dac(-4.9, 0.36))
+        self.assertEqual(code, 14)
+
+    def test_small_offset_stays_at_zero(self):
+        code, _ = trimsearch.search(linear_dac(0.05, 0.36))
+        self.assertEqual(code, 0)
+
+    def test_offset_beyond_the_span_ends_at_full_code(self):
+        code, offsets = trimsearch.search(linear_dac(15.0, 0.36))
+        self.assertEqual(code, -31)
+        self.assertGreater(abs(offsets[code]), 3.0)
+
+    def test_readings_are_not_repeated(self):
+        calls = []
+
+        def read(code):
+            calls.append(code)
+            return 3.0 + 0.36 * code
+
+        trimsearch.search(read)
+        self.assertEqual(len(calls), len(set(calls)))
+        self.assertLessEqual(len(calls), 8)
+
+
+class Fill(unittest.TestCase):
+    def test_lines_go_after_the_title_and_before_control(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = os.path.join(folder, "deck.sp")
+            with open(deck, "w") as handle:
+                handle.write("* title\n.param trim=0\nr1 a 0 1\n.control\nop\n.endc\n.end\n")
+            text = trimsearch.fill(deck, [".include header.spice", ".temp 27", ".param vdd=1.8 trim=-3"])
+        lines = text.splitlines()
+        self.assertEqual(lines[0], "* title")
+        self.assertEqual(lines[1], ".include header.spice")
+        self.assertLess(lines.index(".param trim=0"), lines.index(".param vdd=1.8 trim=-3"))
+        self.assertLess(lines.index(".param vdd=1.8 trim=-3"), lines.index(".control"))
+
+    def test_deck_without_control_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = os.path.join(folder, "deck.sp")
+            with open(deck, "w") as handle:
+                handle.write("* title\nr1 a 0 1\n.end\n")
+            with self.assertRaises(trimsearch.BenchError):
+                trimsearch.fill(deck, [".temp 27"])
+
+
+if __name__ == "__main__":
+    unittest.main()
