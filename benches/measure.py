@@ -305,10 +305,15 @@ def bench_glitch(folder):
 
 def bench_mixed(folder):
     times, vout, bus, tester, _, _, _ = read_table(os.path.join(folder, "mixed.txt"), 7)
-    # word 01 is loaded at 9.05 us and word 10 at 15.05 us; the tester's relay forces the bus from 15.2 us
+    # VOUT is on the bus from 9.05 us, trim +16 is loaded at 12.05 us and word 10 at 15.05 us,
+    # and the tester's relay forces the bus from 15.2 us
+    untrimmed = window_mean(times, bus, 10.5e-6, 11.0e-6)
+    trimmed = window_mean(times, bus, 13.5e-6, 14.0e-6)
     return {
         "vout_err_mv": 1e3 * abs(value_at(times, bus, 14.9e-6) - value_at(times, vout, 14.9e-6)),
         "ibias_ua": 1e6 * value_at(times, tester, 19.9e-6),
+        # signed, so that a trim of the wrong sign fails
+        "trim_shift_mv": 1e3 * (trimmed - untrimmed),
     }
 
 

@@ -12,27 +12,41 @@ rsclk SCLK_T SCLK 100
 vrst RST_T 0 pwl(0 0 8.02u 0 8.024u {vdd})
 rrst RST_T RST_N 100
 
-* two edges after the release, then word 01 at 8.25 to 8.95 us, loaded at 9.05 us,
-* and word 10 at 14.25 to 14.95 us, loaded at 15.05 us; data changes on falling edges
-vsdi SDI_T 0 pwl(0 0 8.9u 0 8.902u {vdd} 9.0u {vdd} 9.002u 0 14.8u 0 14.802u {vdd} 14.9u {vdd} 14.902u 0)
+* two edges after the release, then words shifted in from 8.25, 11.25 and 14.25 us and loaded
+* 800 ns later: 00000001 (VOUT on the bus), 11000001 (the same with trim sign 1, magnitude 16)
+* and 00000010 (bias current on the bus); data changes on falling edges
+vsdi SDI_T 0 pwl(0 0 8.9u 0 8.902u {vdd} 9.0u {vdd} 9.002u 0
++ 11.2u 0 11.202u {vdd} 11.4u {vdd} 11.402u 0 11.9u 0 11.902u {vdd} 12.0u {vdd} 12.002u 0
++ 14.8u 0 14.802u {vdd} 14.9u {vdd} 14.902u 0)
 rsdi SDI_T SDI 100
-vsle SLE_T 0 pwl(0 0 9.0u 0 9.002u {vdd} 9.1u {vdd} 9.102u 0 15.0u 0 15.002u {vdd} 15.1u {vdd} 15.102u 0)
+vsle SLE_T 0 pwl(0 0 9.0u 0 9.002u {vdd} 9.1u {vdd} 9.102u 0
++ 12.0u 0 12.002u {vdd} 12.1u {vdd} 12.102u 0
++ 15.0u 0 15.002u {vdd} 15.1u {vdd} 15.102u 0)
 rsle SLE_T SLE 100
 csdo SDO 0 5p
 
 * register in Icarus, bridges at the supply's levels
 * The input threshold is one level at VDD/2, because a clock edge through an unknown state
-* would be two rising edges in Verilog.
+* would be two rising edges in Verilog. d_cosim takes the outputs in port order and a vector
+* MSB first, so trim[5] follows atb_ibias.
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model register d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/refbuf_tmr.vvp"]
 aadc [RST_N SCLK SDI SLE] [rst_n_d sclk_d sdi_d sle_d] to_logic
-atmr [rst_n_d sclk_d sdi_d sle_d] [sdo_d sel_vout_d sel_ibias_d] register
-adac [sdo_d sel_vout_d sel_ibias_d] [SDO SEL_VOUT SEL_IBIAS] to_analog
+atmr [rst_n_d sclk_d sdi_d sle_d]
++ [sdo_d sel_vout_d sel_ibias_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] register
+adac [sdo_d sel_vout_d sel_ibias_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [SDO SEL_VOUT SEL_IBIAS REG_TRIM5 REG_TRIM4 REG_TRIM3 REG_TRIM2 REG_TRIM1 REG_TRIM0] to_analog
 rselv SEL_VOUT ATB_VOUT 100
 rseli SEL_IBIAS ATB_IBIAS 100
+rtrim5 REG_TRIM5 TRIM5 100
+rtrim4 REG_TRIM4 TRIM4 100
+rtrim3 REG_TRIM3 TRIM3 100
+rtrim2 REG_TRIM2 TRIM2 100
+rtrim1 REG_TRIM1 TRIM1 100
+rtrim0 REG_TRIM0 TRIM0 100
 
-xdut VDD 0 VIN VOUT ATB ATB_VOUT ATB_IBIAS refbuf
+xdut VDD 0 VIN VOUT ATB ATB_VOUT ATB_IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 
 * load through 10 Ohm of line
 rline VOUT LOAD 10

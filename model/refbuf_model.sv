@@ -26,13 +26,15 @@ module refbuf_model #(
     parameter real RON = 2.267e3,       // TG_OUT on-resistance (Ohm)
     parameter real IBIAS = 4.844e-6,    // bias unit current on the tap (A)
     parameter real RTESTER = 100.0e3,   // tester input resistance on ATB (Ohm)
-    parameter real VDD_GOOD = 1.4       // lowest supply at which the buffer works (V)
+    parameter real VDD_GOOD = 1.4,      // lowest supply at which the buffer works (V)
+    parameter real LSB = 0.36e-3        // one trim step at VOUT (V)
 ) (
     input  real  vdd,
     input  real  vin,
     output real  vout,
     input  logic atb_vout,
     input  logic atb_ibias,
+    input  logic [5:0] trim,
     output real  atb
 );
 
@@ -45,6 +47,7 @@ module refbuf_model #(
     real i1, i1f, im, i8, i9, iline;
     real vx1, vz, vcc, vload, vbp, vout_last;
     real ex, ez, u8;
+    real vtrim;
 
     initial begin
         rz = K / GM8;
@@ -92,8 +95,11 @@ module refbuf_model #(
             vout = (vload / RLINE + i9 - i8 + g2 * VOUTQ + im) / (1.0 / RLINE + g2);
             iline = (vout - vload) / RLINE;
 
+            // trim as a shift of the input: sign 1 raises VOUT, magnitude 0 moves nothing
+            vtrim = (trim[5] === 1'b1 ? 1.0 : -1.0) * trim[4:0] * LSB;
+
             // stage 1 pulls X1 down as vin rises above vout
-            i1 = ITAIL * $tanh(GM1 * (vin - vout - VOS) / ITAIL);
+            i1 = ITAIL * $tanh(GM1 * (vin + vtrim - vout - VOS) / ITAIL);
             i1f = i1f + H * 2.0 * PI * P1F * (i1 - i1f);
             vx1 = vx1 + H * (-i1f - g1 * (vx1 - VX1Q) - im) / CX1;
             vcc = vcc + H * im / CC;

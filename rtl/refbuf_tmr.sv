@@ -7,7 +7,8 @@ module refbuf_tmr (
     input  logic sle,
     output logic sdo,
     output logic atb_vout,
-    output logic atb_ibias
+    output logic atb_ibias,
+    output logic [5:0] trim
 );
 
     localparam logic [1:0] SEL_VOUT  = 2'b01;
@@ -39,14 +40,17 @@ module refbuf_tmr (
     assign sdo = shift[7];
 
     // shadow register, decoded on load
-    // Both selects are flip-flops, so the gates never see the word while it shifts.
+    // The selects and the trim code are flip-flops, so neither the gates nor the DAC see
+    // the word while it shifts.
     always_ff @(posedge sclk or negedge run_n) begin
         if (!run_n) begin
             atb_vout  <= 1'b0;
             atb_ibias <= 1'b0;
+            trim      <= 6'b000000;
         end else if (sle) begin
             atb_vout  <= shift[1:0] == SEL_VOUT;
             atb_ibias <= shift[1:0] == SEL_IBIAS;
+            trim      <= shift[7:2];
         end
     end
 

@@ -13,10 +13,11 @@ module refbuf_tmr_reset_tb;
     logic sdo;
     logic atb_vout;
     logic atb_ibias;
+    logic [5:0] trim;
 
     refbuf_tmr dut (
         .rst_n(rst_n), .sclk(sclk), .sdi(sdi), .sle(sle),
-        .sdo(sdo), .atb_vout(atb_vout), .atb_ibias(atb_ibias)
+        .sdo(sdo), .atb_vout(atb_vout), .atb_ibias(atb_ibias), .trim(trim)
     );
 
     function automatic int unknown(input logic value);
@@ -48,7 +49,9 @@ module refbuf_tmr_reset_tb;
         @(negedge sclk);
 
         count = unknown(sdo) + unknown(atb_vout) + unknown(atb_ibias);
-        $display("reset test: sdo %b, atb_vout %b, atb_ibias %b", sdo, atb_vout, atb_ibias);
+        for (int bit_index = 0; bit_index < 6; bit_index++)
+            count += unknown(trim[bit_index]);
+        $display("reset test: sdo %b, atb_vout %b, atb_ibias %b, trim %b", sdo, atb_vout, atb_ibias, trim);
         $display("unknown_after_reset = %0d", count);
         $finish;
     end

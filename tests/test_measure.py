@@ -230,6 +230,63 @@ class Benches(unittest.TestCase):
             with self.assertRaises(measure.MeasureError):
                 measure.bench_mixed(folder)
 
+    def mixed_run(self, shift, stop=20e-6):
+        """VOUT at 1.2 V moved by shift at the trim load (12.05 us) with a spike and a 50 ns tail;
+        the bus follows VOUT 0.27 mV low from 9.05 us and reads the forced tap from 15.2 us."""
+        times = [index * 10e-9 for index in range(int(round(stop / 10e-9)) + 1)]
+        vout, bus, tester = [], [], []
+        for t in times:
+            value = 1.2
+            if t >= 12.05e-6:
+                value += shift + 8e-3 * math.exp(-(t - 12.05e-6) / 50e-9)
+            vout.append(value)
+            if 9.05e-6 <= t < 15.2e-6:
+                bus.append(value - 0.27e-3)
+            else:
+                bus.append(0.5 if t >= 15.2e-6 else 0.0)
+            tester.append(4.8e-6 if t >= 15.2e-6 else 0.0)
+        flat = [0.0] * len(times)
+        return times, [times, vout, bus, tester, flat, flat, flat]
+
+    def test_mixed_trim_shift(self):
+        header = ["time", "v(vout)", "v(atb)", "i(vforce)", "v(atb_vout)", "v(atb_ibias)", "v(sdo)"]
+        _, columns = self.mixed_run(5.8e-3)
+        figures = self.run_bench("mixed", "mixed.txt", header, columns)
+        self.assertAlmostEqual(figures["trim_shift_mv"], 5.8, delta=1e-3)
+        self.assertAlmostEqual(figures["vout_err_mv"], 0.27, delta=1e-6)
+        self.assertAlmostEqual(figures["ibias_ua"], 4.8, delta=1e-6)
+
+    def test_mixed_trim_of_wrong_sign_reads_negative(self):
+        header = ["time", "v(vout)", "v(atb)", "i(vforce)", "v(atb_vout)", "v(atb_ibias)", "v(sdo)"]
+        _, columns = self.mixed_run(-5.8e-3)
+        figures = self.run_bench("mixed", "mixed.txt", header, columns)
+        self.assertAlmostEqual(figures["trim_shift_mv"], -5.8, delta=1e-3)
+
+    def test_mixed_run_ending_before_the_trimmed_reading_fails(self):
+        times, columns = self.mixed_run(5.8e-3, stop=13.7e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "mixed.txt", ["time"] + ["v"] * 6, columns)
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_mixed(folder)
+
+    def test_mixed_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_mixed(folder)
+
+    def test_mixed_garbled_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy_case(folder, "mixed_garbled.txt", "mixed.txt")
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_mixed(folder)
+
+    def test_mixed_table_without_a_column_fails(self):
+        _, columns = self.mixed_run(5.8e-3)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "mixed.txt", ["time"] + ["v"] * 5, columns[:6])
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_mixed(folder)
+
 
 def noise_sweep(density, points_per_decade=20, vout=1.2, vin=1.2):
     frequency = [10 ** (index / points_per_decade) for index in range(8 * points_per_decade + 1)]
