@@ -28,5 +28,12 @@ set_output_delay -clock sclk -clock_fall -max 10 [get_ports {atb_vout atb_ibias}
 set_output_delay -clock sclk -clock_fall -min -5 [get_ports {atb_vout atb_ibias}]
 set_load 0.05 [get_ports {atb_vout atb_ibias}]
 
+# Trim code
+# trim drives the DAC's switches and the sign inverter inside the core, about 20 fF each,
+# and changes only at the load edge, like the selects.
+set_output_delay -clock sclk -clock_fall -max 10 [get_ports {trim[*]}]
+set_output_delay -clock sclk -clock_fall -min -5 [get_ports {trim[*]}]
+set_load 0.05 [get_ports {trim[*]}]
+
 # rst_n is asynchronous and its release passes two synchronising flip-flops
 set_false_path -from [get_ports rst_n]
