@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := func startup idle loop step offset psrr atb mixed
+BENCHES := func startup idle loop step offset psrr atb trim mixed
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all sim check test signoff pending optable results crossings layout layout-png plots cosim

@@ -12,7 +12,8 @@ whose gate comes from a replica of the second stage. The resistance of MZ theref
 stage, and the compensation zero stays near twice the unity-gain frequency over process, supply and temperature.
 A constant-gm bias with its own start-up circuit feeds both stages, so you do not supply a bias current. Two
 transmission gates outside the feedback loop put either the output or a copy of the bias current on the chip's
-analog test bus (ATB), under the control of a serial test-mode register.
+analog test bus (ATB), under the control of a serial test-mode register. The same register holds a six-bit code
+for a current DAC at the folding nodes of the first stage, which trims the offset in steps of about 0.36 mV.
 
 Block diagram
 -------------
@@ -23,12 +24,13 @@ Block diagram
      +-------------+=====================+----------------------------------+
      | refbuf_bias |                     | refbuf_core                      |
      | constant-gm |                     |  stage 1  folded cascode   -> X1 |
-     | + start-up  |                     |  stage 2  NMOS CS (X1)    -> OUT |
-     +-------------+                     |  MZ X1 to Z, CC Z to OUT         |
-            | VBP                        |  replica M11 M12 M13      -> VZ  |
+     | + start-up  |                     |   refbuf_trim  DAC into FA / FB  |
+     +-------------+                     |  stage 2  NMOS CS (X1)    -> OUT |
+            | VBP                        |  MZ X1 to Z, CC Z to OUT         |
+            |                            |  replica M11 M12 M13      -> VZ  |
             |              VIN --------->| INP                              |
             |                      +---->| INN                          OUT |---+-----> VOUT
-            |                      |     +----------------------------------+   |
+            |                      |     +-------------------^--------------+   |
             |                      +--------------------------------------------+
             |                                                                   |
             |     +-----------------------------+                               |
@@ -36,9 +38,9 @@ Block diagram
                   | TG_OUT (VOUT to ATB)        |
                   | TG_IB + bias-current tap    |----------------------------------> ATB
                   +-----------------------------+
-                        ^ ATB_VOUT   ^ ATB_IBIAS
-                        |            |
-                  +-----------------------------+
+                        ^ ATB_VOUT   ^ ATB_IBIAS      | TRIM5..TRIM0
+                        |            |                |
+                  +-----------------------------+-----+
      rst_n sclk   | refbuf_tmr                  |
      sdi sle ---->| test-mode register          |----> sdo
                   +-----------------------------+
@@ -59,6 +61,8 @@ VOUT       output     buffered reference, 2 to 20 pF of line
 ATB        inout      the chip's analog test bus
 ATB_VOUT   input      high connects VOUT to ATB (CMOS level at VDD, from the test-mode register)
 ATB_IBIAS  input      high sources one bias unit current into ATB (CMOS level at VDD, from the register)
+TRIM5      input      trim sign: high raises VOUT, low lowers it (CMOS level at VDD, from the register)
+TRIM4..0   input      trim magnitude, 0 to 31 steps, TRIM4 the most significant (from the register)
 =========  =========  ===============================================================================
 
 The register's own pins (rst_n, sclk, sdi, sle, sdo) are described under `Test-mode register`_.
@@ -175,7 +179,8 @@ asynchronous and active low, and clears both registers.
 Bits   Name     Values
 =====  =======  ======================================================
 1:0    atb_sel  00 off, 01 VOUT to ATB, 10 bias current to ATB, 11 off
-7:2    spare    held and read back, reserved for the offset trim
+7      trim[5]  trim sign: 1 raises VOUT, 0 lowers it
+6:2    trim     trim magnitude, 0 to 31 steps; 0 with either sign is the untrimmed buffer
 =====  =======  ======================================================
 
 =====  =========  ==================================================
@@ -190,12 +195,12 @@ sdo    output     last shift stage, for read-back and chaining
 
 To set a code, use this sequence:
 
-1. Hold rst_n low. Both registers clear and both gates are off.
+1. Hold rst_n low. Both registers clear, both gates are off and the trim is at code 0.
 2. Release rst_n and give two rising edges of sclk with sle low. The release passes two synchronising
    flip-flops, so the register ignores sdi on these two edges. Data sent on them is lost.
 3. Shift the eight bits in with sle low, bit 7 first (00000001 puts VOUT on the bus, 00000010 the bias
-   current).
-4. Give one rising edge of sclk with sle high. The gates change at this edge.
+   current, and 11000001 puts VOUT on the bus with the trim at sign 1, magnitude 16).
+4. Give one rising edge of sclk with sle high. The gates and the trim change at this edge.
 5. To read the word back, shift eight more bits in with sle low. sdo is the last shift stage, so the word comes
    out on it, bit 7 first.
 
@@ -219,16 +224,68 @@ buffer, with the bridges at the supply's levels. It loads 01 and then 10 through
 corner, and the buffer puts VOUT and then the bias current on ATB (rows mixed_vout, mixed_ibias_min and
 mixed_ibias_max).
 
+Offset trim
+-----------
+
+The untrimmed offset is the buffer's largest error. A current DAC inside the first stage sinks a current from one
+folding node, and the loop answers with an input offset of that current over gm1. The DAC's reference current is
+VIN / R_T, forced across a res_high_po resistor by a local amplifier, and the bias sets gm1 through a resistor of
+the same kind, so the step follows VIN x R1 / R_T and stays nearly flat over process and temperature, like the
+offset it cancels. One step is about 0.36 mV at VIN 1.2 V, and 31 steps of either sign give a span of about
++-11 mV.
+
+=============  ====================  ============================
+Bits 7:2       Code                  VOUT - VIN
+=============  ====================  ============================
+0 00000        sign 0, magnitude 0   untrimmed
+1 00000        sign 1, magnitude 0   untrimmed
+0 mmmmm        sign 0, magnitude m   lowered by m steps
+1 mmmmm        sign 1, magnitude m   raised by m steps
+=============  ====================  ============================
+
+The trim rows of the electrical table give the span (trim_span, the smaller of the two full-code shifts), the
+step (trim_lsb, the full span over 62) and the worst error of a bit weight or of the carry from 15 to 16
+(trim_dnl), each at 27 C and 1.8 V at the process and passives of every corner. Copies of one unit transistor
+make the binary weights, so the DAC is monotonic by design. The step moves with temperature and supply by
+«DRIFT» (trim bench on the schematic, see the design notes), so a correction made at 27 C and 1.8 V leaves a
+small part of the offset at the ends of the range.
+
+.. figure:: trim_histogram.png
+
+   Offset (VOUT - VIN at 1.2 V) of the fixed-seed mismatch samples at code 0 and with the code found by the trim
+   search, both at each corner's own supply and temperature. The trimsearch bench of
+   ``signoff run signoff/refbuf.toml``, «NETLIST».
+
+The trimsearch bench follows the production sequence on each mismatch sample. At 27 C and 1.8 V it reads
+VOUT - VIN at code 0 and takes the sign that corrects it, then decides the magnitude bits from the most
+significant down by successive approximation and keeps the best of the last code and its two neighbours. The
+remaining offset is the row trim_residual. With the same sample and code it then reads the offset at the
+corner's own supply and temperature (row trimmed_offset). Every reading is the mean of the last microsecond of a
+settled transient.
+
+In production, trim each part as follows:
+
+1. At 27 C and 1.8 V, with VIN at 1.2 V, put VOUT on the test bus (atb_sel 01) and read VOUT - VIN.
+2. Search the code with the bus on VOUT, as above, loading each trial word through the serial port. Each word
+   takes effect at its load edge, and VOUT settles within a few microseconds.
+3. Write the code into the chip's one-time memory. The chip's controller must load it into the register after
+   every reset, because reset clears the trim to code 0 and with it to the untrimmed buffer.
+
+A sample whose offset lies beyond the span ends at full code and keeps the rest. The specification allows an
+untrimmed offset of up to 10 mV, inside the span at every corner.
+
 Real-number model
 -----------------
 
 ``model/refbuf_model.sv`` (module ``refbuf_model``) stands in for the buffer in chip simulations. It has the
-real ports vdd, vin, vout and atb and the logic inputs atb_vout and atb_ibias, and it runs with a fixed time step
+real ports vdd, vin, vout and atb and the logic inputs atb_vout, atb_ibias and trim[5:0], and it runs with a fixed time step
 in Icarus (``iverilog -g2012``). It slews where the transistors do, keeps the compensation zero of the tracking
 law from the drawn sizes, and drives atb as the voltage that a tester with a 100 kOhm input reads. Its parameters
 are measured by the model bench at the corner it runs, and the defaults are those of tt. The row model_settling
-compares its 0.1% settling time into 10 pF with the extracted core's at tt. The page Real-number model of the
-project gives its equations and parameters.
+compares its 0.1% settling time into 10 pF with the extracted core's at tt. Its input trim[5:0] moves VOUT - VIN
+by (trim[5] ? +1 : -1) x trim[4:0] x LSB, with the step LSB measured on the transistors by the model bench, and the
+row model_trim compares the model's shift at full code (sign 0, magnitude 31) with the transistors'. The page
+Real-number model of the project gives its equations and parameters.
 
 Limits of use
 -------------

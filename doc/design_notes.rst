@@ -123,3 +123,46 @@ The adc_bridges of the mixed-signal bench use one threshold at VDD/2. With separ
 sclk edge would pass through an unknown state, and Verilog counts both 0 to X and X to 1 as rising edges. d_cosim
 also needs a timescale, which the RTL does not carry, so ``make cosim`` compiles the register with a command file
 that sets 1 ns / 1 ps.
+
+Offset trim
+-----------
+
+The entries below were met while designing refbuf_trim. Unless an entry says otherwise, its figures come from
+``signoff sim signoff/refbuf.toml trim --schematic --at temp=27 --at vdd=1.8`` at the corner named, with the
+whole buffer from its schematics.
+
+NMOS pass device out of headroom. A follower with its source on R_T needs its gate one VGS above VIN, and its
+source sits 1.2 to 1.3 V above its body. With the gate tied to the 1.6 V supply at ss_cold (-40 C), an
+nfet_01v8_lvt follower lifted R_T's top only to 0.89 V (W 8 um, L 4 um) or 0.96 V (W 40 um, L 1 um) in a one-off
+operating point, against the 1.3 V it must reach. The pass device is a low-Vt PMOS in common source instead, and a
+second PMOS on the same gate copies its current into the unit diode. The two differ in VSD by VIN - VGS of the
+diode, which does not depend on the supply. The PMOS inverts, so the amplifier's inputs are swapped against a
+follower.
+
+Unit groups drawn as multi-finger devices. The first schematic wrote each binary group as one device with nf
+fingers (the 16 units as W 16 um, nf 16). The kit's model treats a multi-finger device differently from single
+fingers, so the 16-unit group carried only 15.8 units' current and trim_dnl read 0.21 at ss_cold and 0.27 at
+ff_hot, although every unit is drawn alike. Every unit is now its own single-finger device, as Magic extracts
+the layout, and trim_dnl is 0.03 at all five corners.
+
+Step 4% high. The first R_T (ten segments of 32 um) gave a step of 0.376 mV at tt. The segments are now 33.5 um
+long, and the step is 0.360 mV at tt, 0.364 mV at ss and 0.355 mV at ff.
+
+Ringing reference loop. With a Miller capacitor of 0.5 pF (a 16 x 16 um MIM) across the pass device, a 10 mV
+step on VIN made the top of R_T overshoot by 19% at ff_cold (-40 C, 1.95 V, code +31), which is a phase margin
+near 50 deg. The right-half-plane zero of the Miller capacitor sits at gm of the pass device over CR and the OTA
+runs a long pair (W 1 um, L 8 um) so that its gm stays well below that. With a 22 x 22 um MIM (about 1 pF) the
+overshoot is 5.8% in the same transient. Both were one-off transients on a copy of the trim deck.
+
+Step over temperature and supply. The step follows VIN x R1 / R_T and the constant-gm relation of gm1 to 1/R1,
+so it is flat to within 3.3% over -40 to 125 C at each supply at tt. The supply moves it further, by 3.1% from
+1.8 to 1.6 V and by -1.6% from 1.8 to 1.95 V at 27 C, because the bias unit current, and with it gm1, rises with
+the supply (there is no room for a cascode in the bias mirror at 1.6 V). Against the step at 27 C and 1.8 V the
+extremes are +6.5% at -40 C and 1.6 V and -3.3% at 125 C and 1.95 V, so the plan's 5% is met over temperature at
+each supply but not over temperature and supply together. A correction made at 27 C and 1.8 V therefore leaves
+up to 6.5% of itself at the cold, low-supply end, which the row trimmed_offset measures on every sample.
+
+Noise of R_T. A one-off .noise run of the whole buffer at ss_cold with code +31 (input-referred, 10 Hz to 1 MHz)
+lists thermal noise for each of the ten segments of R_T: 0.22 uV RMS each for the body and 0.03 uV for its
+contact heads, 0.70 uV RMS for the whole resistor against 34.9 uV in all. The kit gives the resistor no flicker
+noise.

@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 import tomllib
 
@@ -231,6 +232,61 @@ def plot_offset(run, values, path):
     finish(figure, f"Offset of the mismatch run at {corner}\n{caption('offset', ', '.join(sorted(words)))}", path)
 
 
+# Offset before and after the trim search
+
+def search_figures(run, name):
+    """Figures that one trim-search sample printed, by name."""
+    path = os.path.join(run_folder(run, "trimsearch", name), "command.log")
+    if not os.path.isfile(path):
+        raise PlotError(f"{os.path.relpath(path, ROOT)}: missing")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    for key in ("untrimmed_mv", "trimmed_signed_mv", "trimmed_mv"):
+        if key not in figures:
+            raise PlotError(f"{os.path.relpath(path, ROOT)}: no {key}")
+    return figures
+
+
+def plot_trim(run, values, path):
+    recorded = {}
+    for row in values:
+        if row["row"] == "trimmed_offset":
+            corner, _, sample = row["where"].split()
+            recorded[f"{corner}_sample_{sample}"] = float(row["value"])
+    if not recorded:
+        raise PlotError("values.csv: no trimmed_offset row")
+    untrimmed, trimmed = [], []
+    for name, absolute in sorted(recorded.items()):
+        figures = search_figures(run, name)
+        # the sample must give the figure that sign-off judged
+        if abs(figures["trimmed_mv"] - absolute) > 1e-4 * max(absolute, 1e-3) + 1e-6:
+            raise PlotError(f"trimsearch {name}: printed {figures['trimmed_mv']:.6g} mV, values.csv {absolute:.6g} mV")
+        untrimmed.append(figures["untrimmed_mv"])
+        trimmed.append(figures["trimmed_signed_mv"])
+    corners = sorted({name.split("_sample_")[0] for name in recorded})
+    figure, axis = new_figure()
+    edge = math.ceil(max(abs(x) for x in untrimmed + trimmed))
+    bins = [-edge + 0.25 * index for index in range(8 * edge + 1)]
+    axis.hist(untrimmed, bins=bins, color="tab:blue", alpha=0.6, edgecolor="black", label="untrimmed (code 0)")
+    axis.hist(trimmed, bins=bins, color="tab:orange", alpha=0.8, edgecolor="black", label="trimmed")
+    axis.set_xlabel("VOUT - VIN at 1.2 V, at each corner's own supply and temperature (mV)", fontsize=8)
+    axis.set_ylabel("Samples", fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=7, loc="upper right")
+    worst_untrimmed = max(abs(x) for x in untrimmed)
+    worst_trimmed = max(abs(x) for x in trimmed)
+    axis.text(0.02, 0.95, f"{len(trimmed)} samples at {', '.join(corners)}\n"
+              f"worst {worst_untrimmed:.2f} mV untrimmed, {worst_trimmed:.2f} mV trimmed",
+              transform=axis.transAxes, fontsize=8, va="top")
+    words = {netlist_words(run, "trimsearch", name) for name in recorded}
+    finish(figure, f"Offset before and after the trim search\n{caption('trimsearch', ', '.join(sorted(words)))}", path)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet curves from the last sign-off run")
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "refbuf"))
@@ -249,6 +305,7 @@ def main():
         plot_psrr(run, corners, os.path.join(options.out, "psrr.png"))
         plot_startup(run, values, os.path.join(options.out, "startup.png"))
         plot_offset(run, values, os.path.join(options.out, "offset_histogram.png"))
+        plot_trim(run, values, os.path.join(options.out, "trim_histogram.png"))
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,10 @@ compensation zero stays near twice the unity-gain frequency over process, supply
 Microelectronics: Basic OpAmp Design and Compensation, section "Compensation Independent of Process and
 Temperature"). A constant-gm
 bias with a start-up circuit feeds both stages. Two transmission gates outside the feedback loop put either the
-output or a copy of the bias current on the chip's analog test bus (ATB).
+output or a copy of the bias current on the chip's analog test bus (ATB). A six-bit sign-magnitude current DAC
+(refbuf_trim) sinks from one folding node of the first stage and trims the offset in steps of about 0.36 mV. Its
+reference current is VIN / R_T, forced across a res_high_po resistor by a local amplifier, so the step follows
+VIN x R1 / R_T and stays nearly flat over temperature like the offset it cancels.
 
 ```
                VBP VBPF VBPC VBN VBNC
@@ -20,23 +23,24 @@ output or a copy of the bias current on the chip's analog test bus (ATB).
  | constant-gm |                     |  stage 1: M1/M2 n-LVT pair, M5 tail,         |
  | + start-up  |                     |           M3/M4 folding sources, M3C/M4C,    |
  +-------------+                     |           M6/M7 wide-swing mirror      -> X1 |
-        | VBP                        |  stage 2: M8 (gate X1), M9 load       -> OUT |
+        | VBP                        |           refbuf_trim: DAC into FA or FB     |
+        |                            |  stage 2: M8 (gate X1), M9 load       -> OUT |
         |                  VIN ----->| INP      MZ X1 to Z, CC Z to OUT             |
         |                      +---->| INN      replica M11, M12, M13 sets VZ       |
-        |                      |     +----------------------------------------+-----+
-        |                      |          OUT                                 |
-        |                      +----------------------------------------------+---------> VOUT
-        |                                                                     |
-        |       +------------------------------+                              |
-        +------>| refbuf_atb  TG_OUT, TG_IB,   |<-----------------------------+
-                | bias-current tap             |-----> ATB
-                +------------------------------+
-                     ^ ATB_VOUT     ^ ATB_IBIAS
-                     |              |
-                +------------------------------+
-  rst_n sclk -->| refbuf_tmr (SystemVerilog)   |-----> sdo
-  sdi sle ----->| test-mode register           |
-                +------------------------------+
+        |                      |     +---------------------------^------------+-----+
+        |                      |          OUT                    |            |
+        |                      +---------------------------------|------------+---------> VOUT
+        |                                                        |            |
+        |       +------------------------------+                 |            |
+        +------>| refbuf_atb  TG_OUT, TG_IB,   |<----------------|------------+
+                | bias-current tap             |-----> ATB       |
+                +------------------------------+                 |
+                     ^ ATB_VOUT     ^ ATB_IBIAS                  | TRIM5..TRIM0
+                     |              |                            |
+                +----------------------------------------------------+
+  rst_n sclk -->| refbuf_tmr (SystemVerilog)                         |-----> sdo
+  sdi sle ----->| test-mode register                                 |
+                +----------------------------------------------------+
 ```
 
 ## Results
@@ -131,6 +135,8 @@ are in `doc/crossings.rst`.
 | ATB | inout | chip's analog test bus |
 | ATB_VOUT | input | high connects VOUT to ATB (1.8 V logic from the test-mode register) |
 | ATB_IBIAS | input | high sources one bias unit current (about 5 uA at typical) into ATB |
+| TRIM5 | input | trim sign: high raises VOUT, low lowers it (1.8 V logic from the test-mode register) |
+| TRIM4..TRIM0 | input | trim magnitude, 0 to 31 steps of about 0.36 mV, TRIM4 the most significant |
 
 Hold ATB at 0.5 V while you read the bias current. At most one of ATB_VOUT and ATB_IBIAS may be high. Note that
 switching VOUT onto a discharged bus pulls VOUT down for a moment, because the output stage sources a fixed
