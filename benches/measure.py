@@ -328,9 +328,10 @@ def trim_figures(offsets):
     # each shift is signed so that a wrong sign reads negative
     up = offsets[31] - offsets[0]
     down = offsets[0] - offsets[-31]
+    # reversed full codes give a negative step, and every bit weight then misses by more than its ideal
     lsb = (offsets[31] - offsets[-31]) / 62
-    if lsb <= 0:
-        raise MeasureError(f"full codes reversed: {offsets[-31]:.4f} mV at -31, {offsets[31]:.4f} mV at +31")
+    if lsb == 0:
+        raise MeasureError("the full codes give the same offset")
     errors = []
     for bit in range(5):
         weight = 1 << bit

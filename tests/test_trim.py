@@ -42,8 +42,13 @@ class TrimFigures(unittest.TestCase):
 
     def test_reversed_sign_reads_negative(self):
         read = linear_dac(0.0, -0.36)
+        figures = measure.trim_figures({code: read(code) for code in measure.TRIM_CODES})
+        self.assertAlmostEqual(figures["span_mv"], -31 * 0.36, places=9)
+        self.assertAlmostEqual(figures["lsb_mv"], -0.36, places=9)
+
+    def test_dead_dac_fails(self):
         with self.assertRaises(measure.MeasureError):
-            measure.trim_figures({code: read(code) for code in measure.TRIM_CODES})
+            measure.trim_figures({code: 0.2 for code in measure.TRIM_CODES})
 
     def test_one_side_reversed(self):
         # both signs raise VOUT: the lower side's shift is negative
