@@ -16,246 +16,168 @@ import measure  # noqa: E402
 import optable  # noqa: E402
 
 MODEL = os.path.join(ROOT, "model", "refbuf_model.sv")
-MODEL_BENCH = os.path.join(ROOT, "model", "refbuf_model_step.sv")
-TOP = os.path.join(ROOT, "src", "refbuf.spice")
-FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
+MODEL_STEP = os.path.join(ROOT, "model", "refbuf_model_step.sv")
+MODEL_TRIM = os.path.join(ROOT, "model", "refbuf_model_trim.sv")
+DECKS = os.path.join(ROOT, "benches")
 
-VIN = 1.2
 RTESTER = 100e3
 # excursion of X1 while the tail steers in a 100 mV step, for the curvature of MZ
 SWING = 0.04
+# the code whose shift gives the LSB, and the code at which the model is compared
+LSB_CODE = 16
+TRIM_CODE = -31
+# the two 5 us windows that end a settled reading may differ by this much (V)
+SETTLED = 10e-6
+# inner nets of the core that the probe subcircuit brings out, as the flat netlist names them
+PROBED = ("x1", "z", "xnuller_vz", "xnuller_va")
 
 
 class BenchError(Exception):
     pass
 
 
-# Decks
-
-def deck_header(env):
-    return [f".include {env['header']}", f".include {env['netlist']}"]
-
-
-def op_deck(env):
-    """Settled transient at VIN 1.2 V: node voltages, supply current, every finger, and the test bus."""
-    return "\n".join([
-        "* refbuf model parameters: operating point from a settled transient",
-        *deck_header(env),
-        f".include {TOP}",
-        f".param vin={VIN} cload=10p",
-        "",
-        "* buffer as in the benches, test bus off",
-        "vdd VDD 0 pwl(0 0 1u {vdd})",
-        "vsig SIG 0 {vin}",
-        "rsig SIG VIN 5k",
-        f".include {FIXTURE}",
-        "",
-        "* test bus on its own supply: output gate on, then bias tap on, each into a tester",
-        "vddt TVDD 0 pwl(0 0 1u {vdd})",
-        "xbiasv TVDD 0 TBPV TBPFV TBPCV TBNV TBNCV refbuf_bias",
-        "voutv TOUTV 0 {vin}",
-        "rselv TVDD TSELV 100",
-        "xatbv TVDD 0 TOUTV TATBV TSELV 0 TBPV refbuf_atb",
-        f"rtesterv TATBV 0 {RTESTER:g}",
-        "xbiasi TVDD 0 TBPI TBPFI TBPCI TBNI TBNCI refbuf_bias",
-        "vouti TOUTI 0 {vin}",
-        "rseli TVDD TSELI 100",
-        "xatbi TVDD 0 TOUTI TATBI 0 TSELI TBPI refbuf_atb",
-        f"rtesteri TATBI 0 {RTESTER:g}",
-        "",
-        ".control",
-        "save v(vout) v(vin) v(xdut.xcore.x1) v(xdut.xcore.xnuller_vz) v(xdut.xcore.xnuller_va) i(vdd)"
-        " v(toutv) v(tatbv) v(tatbi)",
-        "tran 20n 15u",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata op_nodes.txt v(vout) v(vin) v(xdut.xcore.x1) v(xdut.xcore.xnuller_vz) v(xdut.xcore.xnuller_va)"
-        " i(vdd) v(toutv) v(tatbv) v(tatbi)",
-        "show m : " + " ".join(optable.PARAMETERS) + " > op_devices.txt",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def cell(suffix, broken=False):
-    """Bias, core with X1 and Z as ports, and test bus wired as in refbuf; a broken loop leaves INN to the deck."""
-    inn = f"INN{suffix}" if broken else f"OUT{suffix}"
-    return [
-        f"vsig{suffix} SIG{suffix} 0 {{vin}}",
-        f"rsig{suffix} SIG{suffix} IN{suffix} 5k",
-        f"xbias{suffix} VDD 0 VBP{suffix} VBPF{suffix} VBPC{suffix} VBN{suffix} VBNC{suffix} refbuf_bias",
-        f"xcore{suffix} VDD 0 IN{suffix} {inn} OUT{suffix} VBP{suffix} VBPF{suffix} VBPC{suffix} "
-        f"VBN{suffix} VBNC{suffix} X1{suffix} Z{suffix} refbuf_core_probe",
-        f"xatb{suffix} VDD 0 OUT{suffix} ATB{suffix} 0 0 VBP{suffix} refbuf_atb",
-        f"rbus{suffix} ATB{suffix} 0 10meg",
-    ]
-
-
-def ac_deck(env, mim):
-    """Small-signal blocks; a 1 TH inductor closes the loop at DC only, 1 TF capacitors ground nodes for AC only."""
-    width, length = mim
-    return "\n".join([
-        "* refbuf model parameters: small-signal blocks",
-        *deck_header(env),
-        ".include refbuf_core_probe.spice",
-        f".param vin={VIN} cload=10p",
-        "vdd VDD 0 {vdd}",
-        "",
-        "* stage 1 into X1 held at AC ground, driven at INN as the loop drives it",
-        *cell("a", broken=True),
-        "lfba OUTa INNa 1T",
-        "cfba INNa DRVa 1T",
-        "vdrva DRVa 0 dc 0 ac 1",
-        "vpra X1a SHTa 0",
-        "cshta SHTa 0 1T",
-        "rlinea OUTa LOADa 10",
-        "cla LOADa 0 {cload}",
-        "",
-        "* X1 driven, OUT at AC ground",
-        *cell("b"),
-        "cshtb OUTb 0 1T",
-        "vdrvb DRVb 0 dc 0 ac 1",
-        "cdrvb DRVb PRb 1T",
-        "vprb PRb X1b 0",
-        "",
-        "* X1 driven, OUT and Z at AC ground",
-        *cell("c"),
-        "cshtc OUTc 0 1T",
-        "czc Zc 0 1T",
-        "vdrvc DRVc 0 dc 0 ac 1",
-        "cdrvc DRVc PRc 1T",
-        "vprc PRc X1c 0",
-        "",
-        "* OUT driven without its load, X1 at AC ground",
-        *cell("d"),
-        "cshtd X1d 0 1T",
-        "vdrvd DRVd 0 dc 0 ac 1",
-        "cdrvd DRVd PRd 1T",
-        "vprd PRd OUTd 0",
-        "",
-        "* Miller capacitor alone, as extracted",
-        "vmim MIM 0 dc 0 ac 1",
-        f"xmim MIM 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}",
-        "",
-        ".control",
-        "op",
-        "print v(x1a) v(outa) v(x1b) v(x1c) v(x1d) > ac_op.txt",
-        "ac dec 20 1 1g",
-        "let gm = i(vpra)/v(inna)",
-        "let yx1 = i(vprb)/v(x1b)",
-        "let yx1z = i(vprc)/v(x1c)",
-        "let yout = i(vprd)/v(outd)",
-        "let hbp = v(vbpd)/v(outd)",
-        "let ymim = -i(vmim)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata ac_gm.txt gm",
-        "wrdata ac_yx1.txt yx1",
-        "wrdata ac_yx1z.txt yx1z",
-        "wrdata ac_yout.txt yout",
-        "wrdata ac_hbp.txt hbp",
-        "wrdata ac_mim.txt ymim",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def mz_deck(env, fingers, nodes):
-    """Current of the extracted MZ fingers as X1 moves about its rest point with Z, VZ and VA held."""
-    rest = nodes["x1"]
-    # one 5 mV step beyond the swing on each side; the padded stop keeps the last point against rounding
-    start, stop = rest - SWING - 0.005, rest + SWING + 0.0051
-    return "\n".join([
-        "* refbuf model parameters: MZ curvature",
-        f".include {env['header']}",
-        *fingers,
-        f"vvz NVZ 0 {nodes['vz']:.9g}",
-        f"vva NVA 0 {nodes['va']:.9g}",
-        f"vz NZ 0 {rest:.9g}",
-        f"vx NX 0 {rest:.9g}",
-        ".control",
-        f"dc vx {start:.9g} {stop:.9g} 0.005",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata mz_curve.txt i(vx)",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def step_deck(env):
-    """The step bench into 10 pF."""
-    return "\n".join([
-        "* refbuf step response into 10 pF",
-        *deck_header(env),
-        f".include {TOP}",
-        ".param vin=1.2 cload=10p",
-        "",
-        "* supply from a 1 us ramp",
-        "vdd VDD 0 pwl(0 0 1u {vdd})",
-        "",
-        "* 100 mV steps up at 8 us and down at 10 us, 1 ns edges, through 5 kOhm",
-        "vsig SIG 0 pwl(0 1.1 8u 1.1 8.001u 1.2 10u 1.2 10.001u 1.1)",
-        "rsig SIG VIN 5k",
-        "",
-        "* test bus off, load through 10 Ohm of line",
-        f".include {FIXTURE}",
-        "",
-        ".control",
-        "save v(vout)",
-        "tran 1n 12u",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata step.txt v(vout)",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
 # Netlist
 
+def join_lines(text):
+    """Cards of a SPICE netlist with continuations joined and comments dropped."""
+    cards = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise BenchError(f"continuation with nothing to continue: {line}")
+            cards[-1] += " " + line[1:].strip()
+        else:
+            cards.append(line.strip())
+    return cards
+
+
+def subcircuits(text):
+    """Ports and device cards of every subcircuit, by lower-case name."""
+    cells, current = {}, None
+    for card in join_lines(text):
+        fields = card.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise BenchError(f"subcircuit {fields[1]} inside {current}")
+            if len(fields) < 2 or any("=" in field for field in fields[2:]):
+                raise BenchError(f"unreadable subcircuit line: {card}")
+            current = fields[1].lower()
+            cells[current] = (fields[2:], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            cells[current][1].append(fields)
+    return cells
+
+
+def device_nodes(fields):
+    """How many of a device card's fields after its name are nodes."""
+    kind = fields[0][0].lower()
+    if kind == "x":
+        names = [index for index, field in enumerate(fields) if "=" not in field]
+        return names[-1] - 1
+    counts = {"r": 2, "c": 2, "l": 2, "d": 2, "m": 4}
+    if kind not in counts or len(fields) <= counts[kind]:
+        raise BenchError(f"cannot read the nodes of: {' '.join(fields)}")
+    return counts[kind]
+
+
+def flatten(cells, name, nets, path=(), depth=0):
+    """Device cards of one subcircuit with every instance of another written out.
+
+    Inner nets and devices take the instance path, joined by '_', as the extracted netlist names its
+    labelled nets (xnuller_vz), so a schematic and an extraction read alike."""
+    if depth > 20:
+        raise BenchError(f"subcircuits nested too deep at {'.'.join(path)}")
+    ports, body = cells[name]
+    if len(ports) != len(nets):
+        raise BenchError(f"{name} has {len(ports)} ports, its instance {'.'.join(path)} has {len(nets)} nodes")
+    mapping = {port.lower(): net for port, net in zip(ports, nets)}
+
+    def rename(net):
+        low = net.lower()
+        if low in mapping:
+            return mapping[low]
+        if low in ("0", "gnd") or not path:
+            return low
+        return "_".join(path + (low,))
+
+    cards = []
+    for fields in body:
+        if fields[0].startswith("."):
+            raise BenchError(f"{name}: cannot flatten the control line {' '.join(fields)}")
+        count = device_nodes(fields)
+        nodes = [rename(net) for net in fields[1:count + 1]]
+        rest = fields[count + 1:]
+        child = rest[0].lower() if fields[0][0].lower() == "x" else None
+        if child in cells:
+            cards += flatten(cells, child, nodes, path + (fields[0].lower(),), depth + 1)
+        else:
+            device = "_".join((fields[0],) + path)
+            cards.append([device, *nodes, *rest])
+    return cards
+
+
 def core_subckt(path):
-    """The refbuf_core subcircuit of the cells' netlist, and the same with X1 and Z as ports."""
+    """The refbuf_core of the cells' netlist as one flat subcircuit, and the same with the probed nets as ports."""
     if not os.path.isfile(path):
         raise BenchError(f"{path}: missing")
     with open(path) as handle:
-        text = handle.read()
-    found = re.search(r"^\.subckt refbuf_core (.*?)$(.*?)^\.ends refbuf_core\b", text, re.M | re.S | re.I)
-    if not found:
+        cells = subcircuits(handle.read())
+    if "refbuf_core" not in cells:
         raise BenchError(f"{path}: no refbuf_core subcircuit")
-    ports, body = found.group(1), found.group(2)
-    nets = set(re.findall(r"\S+", body.lower()))
-    for net in ("x1", "z"):
+    ports = cells["refbuf_core"][0]
+    cards = flatten(cells, "refbuf_core", ports)
+    nets = {net.lower() for card in cards for net in card[1:device_nodes(card) + 1]}
+    for net in PROBED:
         if net not in nets:
             raise BenchError(f"{path}: refbuf_core has no net {net}")
-    core = f".subckt refbuf_core {ports}{body}.ends refbuf_core\n"
-    probe = f".subckt refbuf_core_probe {ports.strip()} x1 z{body}.ends refbuf_core_probe\n"
+    body = "".join(" ".join(card) + "\n" for card in cards)
+    core = f".subckt refbuf_core {' '.join(ports)}\n{body}.ends refbuf_core\n"
+    probe = f".subckt refbuf_core_probe {' '.join(ports)} {' '.join(PROBED)}\n{body}.ends refbuf_core_probe\n"
     return core, probe
 
 
+def spice_number(text):
+    """A SPICE value such as 3.2e-14, 32f or 1.5meg."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if not found:
+        raise BenchError(f"not a value: {text}")
+    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+             "t": 1e12}[found.group(2)]
+    return float(found.group(1)) * scale
+
+
 def miller_capacitor(core):
-    """Width and length of the MIM between Z and OUT, and the wire capacitance between its plates."""
+    """Width and length of the one MIM between Z and OUT, and the wire capacitance between its plates.
+
+    Other MIMs, such as the trim reference's own, are left alone."""
     mims, wiring = [], 0.0
     for line in core.splitlines():
         fields = line.split()
+        if len(fields) < 3:
+            continue
+        ends = {fields[1].lower(), fields[2].lower()}
         if len(fields) >= 4 and fields[3].lower() == "sky130_fd_pr__cap_mim_m3_1":
-            if {fields[1].lower(), fields[2].lower()} != {"z", "out"}:
-                raise BenchError(f"the MIM is not between Z and OUT: {line.strip()}")
-            sizes = dict(field.lower().split("=") for field in fields[4:] if "=" in field)
-            mims.append((float(sizes["w"]), float(sizes["l"])))
-        elif fields and fields[0].lower().startswith("cw") and {f.lower() for f in fields[1:3]} == {"z", "out"}:
-            wiring += float(fields[3])
+            if ends != {"z", "out"}:
+                continue
+            sizes = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
+            if "w" not in sizes or "l" not in sizes:
+                raise BenchError(f"the Miller MIM has no w or l: {line.strip()}")
+            mims.append((spice_number(sizes["w"]), spice_number(sizes["l"])))
+        elif fields[0].lower().startswith("cw") and ends == {"z", "out"}:
+            wiring += spice_number(fields[3])
     if len(mims) != 1:
-        raise BenchError(f"expected one MIM in refbuf_core, found {len(mims)}")
+        raise BenchError(f"expected one MIM between Z and OUT in refbuf_core, found {len(mims)}")
     return mims[0], wiring
 
 
 def mz_fingers(core, roles):
-    """Device lines of MZ's extracted fingers, with their nets renamed for the curvature deck."""
+    """Device cards of MZ's fingers, with their nets renamed for the curvature deck."""
     nets = {"x1": "NX", "z": "NZ", "xnuller_vz": "NVZ", "xnuller_va": "NVA"}
     lines = []
     for line in core.splitlines():
@@ -383,6 +305,47 @@ def settle_error(model, transistors):
     return max(errors)
 
 
+def settled_offset(times, vout, vin, stop):
+    """VOUT - VIN averaged over the 5 us before stop, once it agrees with the 5 us before that."""
+    error = [out - ref for out, ref in zip(vout, vin)]
+    last = measure.window_mean(times, error, stop - 5e-6, stop)
+    before = measure.window_mean(times, error, stop - 10e-6, stop - 5e-6)
+    if abs(last - before) > SETTLED:
+        raise measure.MeasureError(f"VOUT - VIN moves by {1e6 * (last - before):.1f} uV between the last two "
+                                   f"5 us windows before {1e6 * stop:g} us, so it has not settled")
+    return last
+
+
+def table_offsets(path, stops):
+    """Settled VOUT - VIN of a table of time, VOUT and VIN at each stop (s); None stands for the table's end."""
+    times, vout, vin = measure.read_table(path, 3)
+    return [settled_offset(times, vout, vin, times[-1] if stop is None else stop) for stop in stops]
+
+
+def trim_lsb(offsets):
+    """One trim step in V from the offsets at code 0 and at sign 1, magnitude 16, which must raise VOUT."""
+    for code in (0, LSB_CODE):
+        if code not in offsets:
+            raise measure.MeasureError(f"no offset at trim code {code}")
+    lsb = (offsets[LSB_CODE] - offsets[0]) / LSB_CODE
+    if lsb <= 0:
+        raise measure.MeasureError(f"code +{LSB_CODE} moves VOUT by {1e3 * LSB_CODE * lsb:.3f} mV; it must raise it")
+    return lsb
+
+
+def trim_shift(offsets):
+    """Shift of VOUT - VIN at the compared code from its value at code 0 (V)."""
+    for code in (0, TRIM_CODE):
+        if code not in offsets:
+            raise measure.MeasureError(f"no offset at trim code {code}")
+    return offsets[TRIM_CODE] - offsets[0]
+
+
+def trim_error(model, transistors):
+    """abs(model shift - transistor shift) at the compared code (V), from offsets by code."""
+    return abs(trim_shift(model) - trim_shift(transistors))
+
+
 # Runs
 
 def run(command, folder, log, timeout):
@@ -397,16 +360,42 @@ def run(command, folder, log, timeout):
     return time.time() - started
 
 
-def ngspice(folder, name, text, timeout=600):
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    seconds = run(["ngspice", "-b", deck], folder, name + ".log", timeout)
+def fill(deck, includes, parameters):
+    """The text of a plain deck with includes after its title, and parameters before its control block."""
+    path = os.path.join(DECKS, deck)
+    with open(path) as handle:
+        text = handle.read()
+    title, _, body = text.partition("\n")
+    if not title.startswith("*"):
+        raise BenchError(f"{path}: no title line")
+    if body.count("\n.control\n") != 1:
+        raise BenchError(f"{path}: expected one control block")
+    before, _, after = body.partition("\n.control\n")
+    lines = [title, *[f".include {name}" for name in includes], before.rstrip("\n"), ""]
+    if parameters:
+        lines += ["* parameters of this run", *[f".param {name}={value:.9g}" for name, value in parameters.items()], ""]
+    return "\n".join(lines + [".control", after])
+
+
+def ngspice(folder, deck, includes, parameters=None, timeout=600):
+    # The decks include src/ and benches/ files by relative path, which ngspice finds through the
+    # sourcepath of signoff's start-up file.
+    name = deck.replace("model_", "").replace(".sp", "")
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(fill(deck, includes, parameters))
+    seconds = run(["ngspice", "-b", path], folder, name + ".log", timeout)
     with open(os.path.join(folder, name + ".log")) as handle:
         for line in handle:
             if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower():
                 raise BenchError(f"{name}: ngspice: {line.strip()}")
     print(f"model: {name} done in {seconds:.1f} s", file=sys.stderr)
+
+
+def write(folder, name, text):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+    return name
 
 
 def last_values(path, count):
@@ -416,44 +405,48 @@ def last_values(path, count):
     return [measure.window_mean(times, column, times[-1] - 5e-6, times[-1]) for column in columns[1:]]
 
 
-def device_sums(devices, roles, prefix="xdut.xcore."):
-    """Currents and conductances of each schematic device of the core, summed over its extracted fingers."""
-    sums = {}
+def device_sums(devices, roles, prefix="xcore."):
+    """Currents and conductances of each schematic device of the core, summed over its fingers."""
+    sums, seen = {}, set()
     for instance, values in devices.items():
-        if not instance.startswith(prefix) or "." in instance[len(prefix):]:
+        found = re.fullmatch(rf"(?:m\.)?{re.escape(prefix)}([^.]+)(?:\.m[^.]*)?", instance)
+        if not found:
             continue
-        name = roles.get(instance[len(prefix):])
+        name = roles.get(found.group(1))
         if name is None:
             continue
+        seen.add(found.group(1))
         device = sums.setdefault(name, {"id": 0.0, "gm": 0.0, "gds": 0.0})
         for key in device:
             device[key] += abs(values[key])
+
+    # ngspice's show table cuts names at 21 characters, which would drop a finger unseen
     for name in ("xm5", "xm8", "xm9"):
-        if name not in sums:
-            raise BenchError(f"the operating point lacks {name}")
+        lost = sorted(finger for finger, role in roles.items() if role == name and finger not in seen)
+        if lost:
+            raise BenchError(f"the operating point lacks {name} fingers {', '.join(lost)}")
     return sums
 
 
 def block_parameters(env):
     folder = env["dir"]
     core, probe = core_subckt(env["netlist"])
-    with open(os.path.join(folder, "refbuf_core.spice"), "w") as handle:
-        handle.write(core)
-    with open(os.path.join(folder, "refbuf_core_probe.spice"), "w") as handle:
-        handle.write(probe)
-    optable.NETLIST = os.path.join(folder, "refbuf_core.spice")
+    optable.NETLIST = os.path.join(folder, write(folder, "refbuf_core.spice", "* refbuf_core, flat\n" + core))
+    probe_file = write(folder, "refbuf_core_probe.spice",
+                       "* refbuf_core with its inner nets X1, Z, VZ and VA as ports\n" + probe)
     roles, _ = optable.read_netlist()
     mim, plate_wiring = miller_capacitor(core)
+    cells = [env["header"], env["netlist"], probe_file]
 
     # operating point and the test bus
-    ngspice(folder, "op", op_deck(env))
+    ngspice(folder, "model_op.sp", cells, {"rtester": RTESTER})
     vout, vin, x1, vz, va, supply, tg_in, tg_bus, tap_bus = last_values(os.path.join(folder, "op_nodes.txt"), 9)
     devices = device_sums(optable.read_show(os.path.join(folder, "op_devices.txt")), roles)
     if tg_bus <= 0 or tap_bus <= 0:
         raise BenchError("the test bus reads nothing")
 
     # small-signal blocks, at an operating point that must be the transient's
-    ngspice(folder, "ac", ac_deck(env, mim))
+    ngspice(folder, "model_ac.sp", cells, {"mim_w": mim[0], "mim_l": mim[1]})
     op = read_print(os.path.join(folder, "ac_op.txt"), ["v(x1a)", "v(outa)", "v(x1b)", "v(x1c)", "v(x1d)"])
     for name, settled in (("v(x1a)", x1), ("v(x1b)", x1), ("v(x1c)", x1), ("v(x1d)", x1), ("v(outa)", vout)):
         if abs(op[name] - settled) > 2e-3:
@@ -470,9 +463,11 @@ def block_parameters(env):
         raise measure.MeasureError("no positive conductance at X1 at the lowest frequency")
 
     # MZ's pinch-off margin from its own curve, which does not depend on its width
-    ngspice(folder, "mz", mz_deck(env, mz_fingers(core, roles), {"x1": x1, "vz": vz, "va": va}))
-    voltage, current = measure.read_table(os.path.join(folder, "mz_curve.txt"), 2)
-    _, margin = curvature(voltage, [-value for value in current], x1, SWING)
+    fingers = write(folder, "mz_fingers.spice", "* MZ's fingers on the nets of the curvature deck\n"
+                    + "\n".join(mz_fingers(core, roles)) + "\n")
+    ngspice(folder, "model_mz.sp", [env["header"], fingers], {"x1_rest": x1, "vz_rest": vz, "va_rest": va})
+    offset, current = measure.read_table(os.path.join(folder, "mz_curve.txt"), 2)
+    _, margin = curvature(offset, [-value for value in current], 0.0, SWING)
 
     gm8 = devices["xm8"]["gm"]
     parameters = {
@@ -504,27 +499,50 @@ def block_parameters(env):
     return parameters, rz_gm8
 
 
-def model_step(env, parameters):
-    """The step bench on the model in Icarus, with the block parameters as defparams."""
-    folder = os.path.join(env["dir"], "model")
-    os.makedirs(folder, exist_ok=True)
-    lines = ["// refbuf model parameters of this run, written by benches/model.py", "module refbuf_model_corner;"]
-    lines += [f"    defparam refbuf_model_step.dut.{name} = {value:.9g};" for name, value in parameters.items()]
-    lines += [f"    defparam refbuf_model_step.VDD = {env['vdd']:.9g};", "endmodule", ""]
-    with open(os.path.join(folder, "corner.sv"), "w") as handle:
-        handle.write("\n".join(lines))
-    run(["iverilog", "-g2012", "-o", "step.vvp", "-s", "refbuf_model_step", "-s", "refbuf_model_corner",
-         MODEL, MODEL_BENCH, "corner.sv"], folder, "iverilog.log", 120)
-    seconds = run(["vvp", "-n", "step.vvp"], folder, "vvp.log", 300)
-    print(f"model: Icarus done in {seconds:.1f} s", file=sys.stderr)
-    return measure.bench_step(folder)
+def transistor_trim(env):
+    """VOUT - VIN of the whole buffer at codes 0, +16 and -31, each from its own settled transient."""
+    folder = env["dir"]
+    ngspice(folder, "model_trim.sp", [env["header"], env["netlist"]])
+    return {code: table_offsets(os.path.join(folder, f"trim_{code}.txt"), [None])[0]
+            for code in (0, LSB_CODE, TRIM_CODE)}
 
 
 def transistor_step(env):
     folder = os.path.join(env["dir"], "transistors")
     os.makedirs(folder, exist_ok=True)
-    ngspice(folder, "step", step_deck(env))
+    ngspice(folder, "model_step.sp", [env["header"], env["netlist"]])
     return measure.bench_step(folder)
+
+
+def icarus(env, bench, parameters, top, settings):
+    """Compile and run one Icarus bench of the model, with this run's parameters as defparams."""
+    folder = os.path.join(env["dir"], "model")
+    os.makedirs(folder, exist_ok=True)
+    name = top.replace("refbuf_model_", "")
+    lines = ["// refbuf model parameters of this run, written by benches/model.py", "module refbuf_model_corner;"]
+    lines += [f"    defparam {top}.dut.{key} = {value:.9g};" for key, value in parameters.items()]
+    lines += [f"    defparam {top}.{key} = {value};" for key, value in settings.items()]
+    lines += ["endmodule", ""]
+    write(folder, f"corner_{name}.sv", "\n".join(lines))
+    run(["iverilog", "-g2012", "-o", f"{name}.vvp", "-s", top, "-s", "refbuf_model_corner",
+         MODEL, bench, f"corner_{name}.sv"], folder, f"iverilog_{name}.log", 120)
+    seconds = run(["vvp", "-n", f"{name}.vvp"], folder, f"vvp_{name}.log", 300)
+    print(f"model: Icarus {name} done in {seconds:.1f} s", file=sys.stderr)
+    return folder
+
+
+def model_step(env, parameters):
+    """The step bench on the model, at code 0."""
+    folder = icarus(env, MODEL_STEP, parameters, "refbuf_model_step", {"VDD": f"{env['vdd']:.9g}"})
+    return measure.bench_step(folder)
+
+
+def model_trim(env, parameters):
+    """VOUT - VIN of the model at code 0 and then at the compared code, each settled for 15 us."""
+    folder = icarus(env, MODEL_TRIM, parameters, "refbuf_model_trim",
+                    {"VDD": f"{env['vdd']:.9g}", "CODE": str(TRIM_CODE)})
+    zero, coded = table_offsets(os.path.join(folder, "trim.txt"), [15e-6, 30e-6])
+    return {0: zero, TRIM_CODE: coded}
 
 
 def environment():
@@ -546,9 +564,13 @@ def main():
     try:
         env = environment()
         parameters, rz_gm8 = block_parameters(env)
+        offsets = transistor_trim(env)
+        parameters["LSB"] = trim_lsb(offsets)
         transistors = transistor_step(env)
         model = model_step(env, parameters)
         error = settle_error(model, transistors)
+        model_offsets = model_trim(env, parameters)
+        trim_err = trim_error(model_offsets, offsets)
     except (BenchError, measure.MeasureError, OSError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -571,12 +593,16 @@ def main():
         "idd_ua": 1e6 * parameters["IDD"],
         "ron_kohm": 1e-3 * parameters["RON"],
         "ibias_ua": 1e6 * parameters["IBIAS"],
+        "lsb_uv": 1e6 * parameters["LSB"],
         "rz_gm8_transistors": rz_gm8,
         "t_tran_up_ns": transistors["settle_up_ns"],
         "t_tran_dn_ns": transistors["settle_dn_ns"],
         "t_model_up_ns": model["settle_up_ns"],
         "t_model_dn_ns": model["settle_dn_ns"],
         "settle_err_pct": error,
+        "trim_tran_mv": 1e3 * trim_shift(offsets),
+        "trim_model_mv": 1e3 * trim_shift(model_offsets),
+        "trim_err_mv": 1e3 * trim_err,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -14,6 +14,7 @@ vin        input      input from the bandgap (real, V)
 vout       output     buffered output (real, V)
 atb_vout   input      high puts VOUT on the test bus
 atb_ibias  input      high puts the bias unit current on the test bus
+trim[5:0]  input      offset trim: trim[5] is the sign, trim[4:0] the magnitude
 atb        output     test-bus voltage that the tester sees (real, V)
 =========  =========  ============================================================
 
@@ -29,7 +30,8 @@ the parameters in the table further down, with ``rz = K / GM8``, ``g1 = GM1 / A1
     i8    = I9 (1 + GM8 (v(X1) - VX1Q) / (2 I9))^2, >= 0    M8
     i9    = I9 - GM9 vbp                                    M9
     vout  = (vload / RLINE + i9 - i8 + g2 VOUTQ + im) / (1 / RLINE + g2)
-    i1    = ITAIL tanh(GM1 (vin - vout - VOS) / ITAIL)      stage 1
+    vtrim = (trim[5] ? +1 : -1) trim[4:0] LSB               offset trim
+    i1    = ITAIL tanh(GM1 (vin + vtrim - vout - VOS) / ITAIL)   stage 1
     d i1f / dt    = 2 pi P1F (i1 - i1f)                     folding nodes and mirror
     CX1 d v(X1) / dt = -i1f - g1 (v(X1) - VX1Q) - im
     CC d(v(Z) - vout) / dt = im
@@ -58,14 +60,23 @@ The test bus drives ``atb`` as the voltage that a tester with input resistance R
 high, ``atb = vout RTESTER / (RTESTER + RON)``. With ``atb_ibias`` high, ``atb = IBIAS RTESTER``. With both low,
 the bus is open and ``atb`` is 0. At most one select may be high; if both are, the model adds the two.
 
+Offset trim
+-----------
+
+The input ``trim`` moves VOUT - VIN by ``vtrim``, which the model adds to the input of stage 1, so a new code
+settles with the loop's own dynamics. Sign 1 raises VOUT and sign 0 lowers it, as on the transistors, and a
+magnitude of 0 moves nothing with either sign. The step is the parameter ``LSB`` (0.36 mV by default). The model
+has no DNL, no drift of the LSB over supply or temperature, and no settling of the trim reference after power-up.
+
 Parameters
 ----------
 
-The defaults are the values of the run at tt given below. The command bench ``model`` measures them again at the
-corner it runs, from the bias and test-bus schematics and the extracted core, and passes them to the model as
-defparams. Operating points come from the last 5 us of a 15 us transient after a 1 us supply ramp, never from a
-bare operating point. The AC runs use ngspice's own operating point, which the bench checks against that
-transient (X1 and OUT within 2 mV).
+The defaults are the model's own, measured at tt on the core as extracted before the trim DAC was added, and
+LSB is the design target. The command bench ``model`` measures every parameter again at the corner it runs,
+from the bias and test-bus schematics and the extracted core, and passes them to the model as defparams.
+Operating points come from the last 5 us of a 15 us transient after a 1 us supply ramp, never from a bare
+operating point. The AC runs use ngspice's own operating point, which the bench checks against that transient
+(X1 and OUT within 2 mV).
 
 =========  ==========  ===================================================================================
 Parameter  tt          Source
@@ -91,6 +102,8 @@ VOS        4.1 uV      V(VIN) - V(OUT) in the transient
 IDD        321.3 uA    mean supply current in the transient, test bus off
 RON        2.267 kOhm  VOUT through TG_OUT into a 100 kOhm tester (a bias and test-bus copy in the transient)
 IBIAS      4.844 uA    the bias tap into a 100 kOhm tester (another copy in the transient)
+LSB        0.36 mV     a sixteenth of the shift of VOUT - VIN from code 0 to sign 1, magnitude 16, on the whole
+                       buffer (two settled transients at VIN 1.2 V)
 RTESTER    100 kOhm    tester input resistance
 CL, RLINE  10 pF,      load and line of the benches
            10 Ohm
@@ -105,27 +118,55 @@ Run the comparison with::
     make layout
     signoff sim signoff/refbuf.toml model --corner tt
 
-The command ``benches/model.py`` runs the block simulations above, the transistor-level step of the bench
-``step`` into 10 pF (VIN from 1.1 to 1.2 V at 8 us and back at 10 us through 5 kOhm with 1 ns edges, test bus
-off, 10 Ohm of line), and the same steps on the model in Icarus (``model/refbuf_model_step.sv``). Both are
-measured by the settling measure of the bench ``step``: from the input's mid-edge until VOUT last enters 100 uV
-of its final value. It prints the parameters, the four settling times and ``settle_err_pct``, the worse of up
-and down of 100 abs(t_model - t_transistors) / t_transistors. The row model_settling holds it to the specification's
-15%. The whole command takes about 15 s at tt.
+Add ``--schematic`` to compare against the schematic of the core instead of its extraction.
 
-The figures below come from that run at tt, with the core as extracted from its layout (capacitance only) and the
-bias and test-bus cells as schematics.
+The command ``benches/model.py`` runs plain ngspice decks under ``benches/``: ``model_op.sp``, ``model_ac.sp``
+and ``model_mz.sp`` for the block simulations above, ``model_trim.sp`` for the trim and ``model_step.sp`` for the
+step. It copies each deck into the run folder with the corner's header, the cells' netlist and any file that it
+wrote after the title line, and the values of this run as ``.param`` lines ahead of the control block. The files
+that it writes are the core as one flat subcircuit with X1, Z, VZ and VA as ports (``refbuf_core_probe``), and the
+MZ fingers for the curvature deck. A schematic core is flattened with its nets named as the extraction names its
+labelled nets (``xnuller_vz``), so both are read alike. The Miller capacitor is the one MIM between Z and OUT, and
+the trim reference's own MIM and the trim DAC's transistors are left out of the device sums.
 
-==============================  ===========  =======  ========
-Figure                          Transistors  Model    Error
-==============================  ===========  =======  ========
-0.1% settling up, 10 pF         66.4 ns      68.8 ns  3.7%
-0.1% settling down, 10 pF       76.9 ns      79.1 ns  2.8%
-settle_err_pct                                        3.69%
-==============================  ===========  =======  ========
+The trim is compared first. ``model_trim.sp`` runs the whole buffer at VIN 1.2 V at codes 0, sign 1 magnitude 16,
+and sign 0 magnitude 31, each as a 15 us transient after a 1 us supply ramp. Each reading is the mean of
+VOUT - VIN over the last 5 us, and it is refused if it differs by more than 10 uV from the mean over the 5 us
+before. The bench sets ``LSB`` to a sixteenth of the shift at code +16, which must be positive. The model then
+runs in Icarus (``model/refbuf_model_trim.sv``) at code 0 for 15 us after its supply ramp and at code -31 for the
+next 15 us, read in the same way. ``trim_err_mv`` is abs(model shift - transistor shift) at code -31, and the row
+model_trim holds it to 0.3 mV. A model whose sign is reversed reads twice the full shift (about 22 mV), and the
+bench stops if code +16 lowers VOUT on the transistors.
 
-The RZ gm8 of the extracted core, from the conductance at X1 with Z at AC ground, is 4.52 against the model's
-4.56.
+The step runs at code 0. ``model_step.sp`` is the step of the bench ``step`` into 10 pF (VIN from 1.1 to
+1.2 V at 8 us and back at 10 us through 5 kOhm with 1 ns edges, test bus off, 10 Ohm of line), and
+``model/refbuf_model_step.sv`` applies the same steps to the model. Both are measured by the settling measure of
+the bench ``step``: from the input's mid-edge until VOUT last enters 100 uV of its final value.
+``settle_err_pct`` is the worse of up and down of 100 abs(t_model - t_transistors) / t_transistors, and the row
+model_settling holds it to the specification's 15%. The whole command takes about 45 s at tt on the extracted
+core.
+
+The figures below come from ``signoff sim signoff/refbuf.toml model --corner tt``, with the core and its trim
+DAC as extracted from the layout (capacitance only) and the bias and test-bus cells as schematics. The same
+command with ``--schematic`` gives the figures in the last column.
+
+==============================  ===========  ==========  ========  ==========
+Figure                          Transistors  Model       Error     Schematic
+==============================  ===========  ==========  ========  ==========
+LSB                             359.6 uV     (the same)            359.6 uV
+Shift at code -31               -11.172 mV   -11.146 mV  0.026 mV  0.026 mV
+0.1% settling up, 10 pF         138.1 ns     68.7 ns     50.3%     37.6%
+0.1% settling down, 10 pF       145.2 ns     78.9 ns     45.6%     35.7%
+==============================  ===========  ==========  ========  ==========
+
+The RZ gm8 of the core, from the conductance at X1 with Z at AC ground, is 4.52 against the model's 4.56.
+
+The model does not meet model_settling with the trim DAC in the core. The transistors' step carries a tail that
+peaks at about 165 uV, 100 ns after the edge, which the model does not have. It comes from the trim reference,
+whose amplifier takes the input step on its gate at INP and whose tail device hangs on VBN. With that gate held
+at 1.2 V in a one-off transient of the extracted core (not a bench), the transistors settle in 66.2 ns up and
+76.8 ns down, as the core did before the DAC was added (66.4 ns and 76.9 ns). On the schematic, feeding the tail
+device's gate from VBN through 1 MOhm and 1 nF instead brings 117.8 ns and 128.5 ns down to 84.7 ns and 92.0 ns.
 
 Fault
 -----

@@ -12,7 +12,7 @@ module refbuf_model_step #(
 
     refbuf_model dut (
         .vdd(vdd), .vin(sig), .vout(vout),
-        .atb_vout(1'b0), .atb_ibias(1'b0), .atb(atb)
+        .atb_vout(1'b0), .atb_ibias(1'b0), .trim(6'b000000), .atb(atb)
     );
 
     // supply ramp over 1 us, then 100 mV steps up at 8 us and down at 10 us with 1 ns edges

@@ -615,11 +615,12 @@ def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
     stack(d, pads["TRIM5"], inv_gate_y, bottom="met2", height=0.4)
 
     # draw the reference amplifier, its tail unit over the RT finger
-    pair = mos_row(d, 1.5, -8.3, "nfet_01v8_lvt", 1, 8, ["G", "OT", "OD"],
+    pair = mos_row(d, 1.5, -8.3, "nfet_01v8_lvt", 0.42, 2, ["G", "OT", "OD"],
                    [("INP", "top", None), ("RT", "bottom", None)], strap_nets=[["G", "OT", "OD"]])
-    tail = mos_row(d, 12.0, -6.57, "nfet_01v8", 2, 2, ["OT", "VSS"], [("VBN", "top", None)],
-                   strap_nets=[["OT"], ["VSS"]])
-    ota_ring = tap_ring(d, pair.x1 - RING_GAP, pair.bottom - RING_GAP, pair.x2 + RING_GAP, tail.top + RING_GAP, "p")
+    tail = mos_row(d, 12.0, -5.07, "nfet_01v8", 0.5, 2, ["OT", "VSS"], [("VBN", "top", None)],
+                   strap_nets=[["OT", "VSS"]])
+    ota_ring = tap_ring(d, pair.x1 - RING_GAP, pair.bottom - RING_GAP, max(pair.x2, tail.x2) + RING_GAP,
+                        tail.top + RING_GAP, "p")
     strap_to(d, tail, "VSS", ota_ring[2] - 0.2)
     ring_via(d, ota_ring, "right", sum(tail.strap_y["VSS"]) / 2)
     y_ot = strap_to(d, tail, "OT", pair.strip_x[1])
@@ -657,7 +658,7 @@ def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
     d.via(mirror_bar["x2"] - 0.4, mirror_bar["y1"], mirror_bar["x2"], mirror_bar["y2"], "met1", "met2")
 
     # take INP and VBN down from their port wires
-    x_inp, x_vbn, y_vbn = 3.5, 4.5, -2.4
+    x_inp, x_vbn, y_vbn = 3.2, 4.5, -2.4
     inp_bar = bar(pair, "INP")
     track(d, x_inp, ports["INP"][2], -2.05)
     track_via(d, x_inp, ports["INP"][2])

@@ -19,11 +19,20 @@ def net(name):
     return name.lower().replace("xstage1_", "").replace("xnuller_", "")
 
 
+# every net of the amplifier's 17 devices, without the hierarchy prefixes
+AMPLIFIER_NETS = {"vdd", "vss", "inp", "inn", "out", "vbp", "vbpf", "vbpc", "vbn", "vbnc",
+                  "x1", "z", "fa", "fb", "tail", "md", "ms", "xs", "vz", "va"}
+
+
 def role(drain, gate, source, model):
-    """The schematic device that an extracted finger belongs to, or None for a dummy"""
+    """The schematic device that an extracted finger belongs to, or None for a dummy or a trim device"""
     ends = {drain, source}
     kind = model.replace("sky130_fd_pr__", "")
     if drain == gate == source:
+        return None
+    # The trim DAC shares some nets with the amplifier (VBN, INP, FA, FB), but every one of its
+    # devices also has a net of its own.
+    if not {drain, gate, source} <= AMPLIFIER_NETS:
         return None
     rules = [
         ("xm1", "nfet_01v8_lvt", "inn", None), ("xm2", "nfet_01v8_lvt", "inp", None),
@@ -51,7 +60,8 @@ def read_netlist():
             fields = line.split()
             if not fields:
                 continue
-            if fields[0].startswith("X") and fields[5].startswith("sky130_fd_pr__") and "fet" in fields[5]:
+            if fields[0].startswith("X") and len(fields) > 5 and fields[5].startswith("sky130_fd_pr__") \
+                    and "fet" in fields[5]:
                 roles[fields[0].lower()] = role(net(fields[1]), net(fields[2]), net(fields[3]), fields[5])
             elif fields[0].startswith("Cw"):
                 for name in fields[1:3]:

@@ -3,14 +3,16 @@
 .subckt refbuf_trim VDD VSS INP FA FB VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * reference amplifier, five transistors
-* Long n-LVT pair in strong inversion keeps gm near 8 uS, so the pass device's gm sits
-* well above it and the right-half-plane zero of the Miller capacitor stays far out.
+* The pair runs at 0.6 uA a side, so its gm sits well below the pass device's and the
+* right-half-plane zero of the Miller capacitor stays far out. Its gates are small because
+* the gate on INP draws charge through the bandgap's source resistance while RT catches
+* up with an input step.
 * Low-Vt PMOS mirror keeps the pair's drains above VIN - VT at 1.6 V, ss, -40 C.
-XMA1 OD RT OT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses RT, diode side
-XMA2 G INP OT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate on INP, capacitance only
+XMA1 OD RT OT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; senses RT, diode side
+XMA2 G INP OT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.84 um2 of gate on INP
 XMA3 OD OD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA4 G OD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA5 OT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one VBN unit
+XMA5 OT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a quarter of a VBN unit, 1.2 uA
 
 * pass device and its copy
 * A PMOS, because an NMOS follower with its source at 1.3 V needs a gate above the

@@ -196,7 +196,8 @@ class Netlist(unittest.TestCase):
         core, probe = bench.core_subckt(os.path.join(CASES, "model_cells.spice"))
         self.assertTrue(core.startswith(".subckt refbuf_core VDD VSS INP INN OUT VBP VBPF VBPC VBN VBNC\n"))
         self.assertNotIn("refbuf_bias", core)
-        self.assertTrue(probe.startswith(".subckt refbuf_core_probe VDD VSS INP INN OUT VBP VBPF VBPC VBN VBNC x1 z\n"))
+        self.assertTrue(probe.startswith(".subckt refbuf_core_probe VDD VSS INP INN OUT VBP VBPF VBPC VBN VBNC "
+                                         "x1 z xnuller_vz xnuller_va\n"))
         self.assertTrue(probe.rstrip().endswith(".ends refbuf_core_probe"))
         self.assertEqual(core.count("\n"), probe.count("\n"))
 
@@ -226,6 +227,224 @@ class Netlist(unittest.TestCase):
     def test_missing_netlist_fails(self):
         with self.assertRaises(bench.BenchError):
             bench.core_subckt(os.path.join(CASES, "model_no_such_cells.spice"))
+
+    def test_trim_mim_is_not_the_miller(self):
+        core, _ = bench.core_subckt(os.path.join(CASES, "model_cells_trim.spice"))
+        (width, length), wiring = bench.miller_capacitor(core)
+        self.assertEqual((width, length), (42.0, 43.0))
+        self.assertAlmostEqual(wiring, 32e-15, delta=1e-20)
+
+    def test_no_miller_fails(self):
+        core, _ = bench.core_subckt(os.path.join(CASES, "model_cells_trim.spice"))
+        with self.assertRaises(bench.BenchError):
+            bench.miller_capacitor(core.replace("X6 z OUT", "X6 z VSS"))
+
+    def test_trim_devices_have_no_role(self):
+        core, _ = bench.core_subckt(os.path.join(CASES, "model_cells_trim.spice"))
+        self.assertEqual(roles_of(core), {"x0": "xm8", "x1": "xmz", "x2": "xmz", "x3": None, "x4": None})
+
+
+def roles_of(core):
+    """Roles of the transistors of a flat core, as the bench reads them."""
+    roles = {}
+    for line in core.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[5].startswith("sky130_fd_pr__") and "fet" in fields[5]:
+            net = bench.optable.net
+            roles[fields[0].lower()] = bench.optable.role(net(fields[1]), net(fields[2]), net(fields[3]), fields[5])
+    return roles
+
+
+class Hierarchy(unittest.TestCase):
+    def setUp(self):
+        self.core, self.probe = bench.core_subckt(os.path.join(CASES, "model_cells_hierarchy.spice"))
+
+    def test_flat_nets_as_extracted(self):
+        lines = self.core.splitlines()
+        self.assertEqual(lines[0], ".subckt refbuf_core VDD VSS INP INN OUT VBP VBN TRIM5")
+        self.assertIn("XM2_xstage1 xstage1_fb INP xstage1_tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 "
+                      "ad=5.8 as=8.7 pd=41.16 ps=61.74", lines)
+        self.assertIn("XMA5_xstage1_xtrim xstage1_xtrim_ot VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 "
+                      "ad=0.58 as=0.58 pd=4.58 ps=4.58", lines)
+        self.assertIn("XSB_xstage1_xtrim xstage1_fb TRIM5 xstage1_xtrim_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 "
+                      "nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58", lines)
+        self.assertIn("XMZ_xnuller x1 xnuller_vz z xnuller_va sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 "
+                      "ad=1.74 as=3.48 pd=12.58 ps=25.16", lines)
+        self.assertEqual(len(lines), 15)
+        self.assertTrue(self.probe.startswith(".subckt refbuf_core_probe VDD VSS INP INN OUT VBP VBN TRIM5 "
+                                              "x1 z xnuller_vz xnuller_va\n"))
+
+    def test_miller_by_its_nets(self):
+        (width, length), wiring = bench.miller_capacitor(self.core)
+        self.assertEqual((width, length), (42.0, 43.0))
+        self.assertAlmostEqual(wiring, 2e-15, delta=1e-21)
+
+    def test_roles_leave_the_trim_out(self):
+        self.assertEqual(roles_of(self.core), {
+            "xm2_xstage1": "xm2", "xm5_xstage1": "xm5", "xm4c_xstage1": "xm4c", "xma2_xstage1_xtrim": None,
+            "xma5_xstage1_xtrim": None, "xsb_xstage1_xtrim": None, "xm8": "xm8", "xm12_xnuller": "xm12",
+            "xmz_xnuller": "xmz"})
+
+    def test_mz_fingers(self):
+        fingers = bench.mz_fingers(self.core, roles_of(self.core))
+        self.assertEqual(fingers, ["XMZ_xnuller NX NVZ NZ NVA sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 "
+                                   "ad=1.74 as=3.48 pd=12.58 ps=25.16"])
+
+    def test_port_count_mismatch_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cells.spice")
+            with open(os.path.join(CASES, "model_cells_hierarchy.spice")) as source:
+                text = source.read().replace("xnuller VDD VSS X1 Z VBP refbuf_nuller",
+                                             "xnuller VDD VSS X1 Z refbuf_nuller")
+            with open(path, "w") as handle:
+                handle.write(text)
+            with self.assertRaises(bench.BenchError):
+                bench.core_subckt(path)
+
+    def test_values_with_suffixes(self):
+        self.assertAlmostEqual(bench.spice_number("3.2e-14"), 3.2e-14, delta=1e-24)
+        self.assertAlmostEqual(bench.spice_number("32f"), 32e-15, delta=1e-24)
+        self.assertAlmostEqual(bench.spice_number("1.5meg"), 1.5e6, delta=1e-6)
+        self.assertAlmostEqual(bench.spice_number("2m"), 2e-3, delta=1e-15)
+        with self.assertRaises(bench.BenchError):
+            bench.spice_number("2x3")
+
+
+class Decks(unittest.TestCase):
+    def test_fill_places_includes_and_parameters(self):
+        lines = bench.fill("model_mz.sp", ["header.spice", "mz_fingers.spice"], {"x1_rest": 0.5}).splitlines()
+        self.assertEqual(lines[0], "* refbuf model parameters: MZ curvature")
+        self.assertEqual(lines[1:3], [".include header.spice", ".include mz_fingers.spice"])
+        # the run's value comes after the deck's default, so it wins
+        default = next(index for index, line in enumerate(lines) if line.startswith(".param x1_rest="))
+        self.assertLess(default, lines.index(".param x1_rest=0.5"))
+        self.assertLess(lines.index(".param x1_rest=0.5"), lines.index(".control"))
+        self.assertEqual(lines[-1], ".end")
+
+    def test_every_deck_fills(self):
+        for deck in ("model_op.sp", "model_ac.sp", "model_mz.sp", "model_step.sp", "model_trim.sp"):
+            text = bench.fill(deck, ["header.spice"], {})
+            self.assertEqual(text.count(".control"), 1, deck)
+
+    def test_deck_without_control_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.fill(os.path.join(CASES, "model_deck_no_control.sp"), [], {})
+
+
+class DeviceSums(unittest.TestCase):
+    ROLES = {"xm5_xstage1": "xm5", "xm8_xstage2": "xm8", "xm9_xstage2": "xm9", "x12": "xm9", "xma5_xstage1_xtrim": None}
+
+    @staticmethod
+    def values(current, gm, gds):
+        return {"id": current, "gm": gm, "gds": gds}
+
+    def test_sums_over_fingers(self):
+        devices = {
+            "xcore.xm5_xstage1": self.values(29e-6, 3e-4, 1e-7),
+            "xcore.xm8_xstage2": self.values(194e-6, 2.1e-3, 1e-5),
+            "xcore.xm9_xstage2": self.values(-100e-6, 1e-3, 1e-5),
+            "xcore.x12": self.values(-94e-6, 1.1e-3, 2e-5),
+            "xcore.xma5_xstage1_xt": self.values(1e-6, 1e-5, 1e-8),
+            "xbias.xmn3": self.values(5e-6, 1e-5, 1e-8),
+        }
+        sums = bench.device_sums(devices, self.ROLES)
+        self.assertAlmostEqual(sums["xm5"]["id"], 29e-6, delta=1e-15)
+        self.assertAlmostEqual(sums["xm9"]["id"], 194e-6, delta=1e-15)
+        self.assertAlmostEqual(sums["xm9"]["gds"], 3e-5, delta=1e-15)
+        self.assertEqual(set(sums), {"xm5", "xm8", "xm9"})
+
+    def test_cut_name_fails(self):
+        # ngspice's table cut the name of one finger of M9
+        devices = {
+            "xcore.xm5_xstage1": self.values(29e-6, 3e-4, 1e-7),
+            "xcore.xm8_xstage2": self.values(194e-6, 2.1e-3, 1e-5),
+            "xcore.xm9_xstag": self.values(-100e-6, 1e-3, 1e-5),
+            "xcore.x12": self.values(-94e-6, 1.1e-3, 2e-5),
+        }
+        with self.assertRaises(bench.BenchError):
+            bench.device_sums(devices, self.ROLES)
+
+
+def offset_table(offsets, switch=None, settle=0.3e-6, drift=0.0, stop=15e-6):
+    """Time, VOUT and VIN at VIN 1.2 V: VOUT - VIN starts at offsets[0] and moves to offsets[1] at switch."""
+    times, vout = [], []
+    for index in range(int(round(stop / 10e-9)) + 1):
+        t = index * 10e-9
+        if switch is None or t < switch:
+            value = offsets[0] * (1 - math.exp(-t / settle))
+        else:
+            value = offsets[0] + (offsets[1] - offsets[0]) * (1 - math.exp(-(t - switch) / settle))
+        times.append(t)
+        vout.append(1.2 + value + drift * t)
+    return times, vout, [1.2] * len(times)
+
+
+class TrimReadings(unittest.TestCase):
+    def test_settled_offset_known_answer(self):
+        times, vout, vin = offset_table([-4e-6])
+        self.assertAlmostEqual(bench.settled_offset(times, vout, vin, times[-1]), -4e-6, delta=1e-9)
+
+    def test_two_readings_of_one_run(self):
+        times, vout, vin = offset_table([-4e-6, -11.16e-3], switch=15e-6, stop=30e-6)
+        self.assertAlmostEqual(bench.settled_offset(times, vout, vin, 15e-6), -4e-6, delta=1e-9)
+        self.assertAlmostEqual(bench.settled_offset(times, vout, vin, 30e-6), -11.16e-3, delta=1e-9)
+
+    def test_drifting_run_fails(self):
+        # 4 V/s moves VOUT by 20 uV in 5 us
+        times, vout, vin = offset_table([-4e-6], drift=4.0)
+        with self.assertRaises(measure.MeasureError):
+            bench.settled_offset(times, vout, vin, times[-1])
+
+    def test_short_run_fails(self):
+        times, vout, vin = offset_table([-4e-6], stop=8e-6)
+        with self.assertRaises(measure.MeasureError):
+            bench.settled_offset(times, vout, vin, times[-1])
+
+    def test_table_known_answer(self):
+        times, vout, vin = offset_table([5.75e-3])
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_lines(folder, "trim_16.txt", ["time", "v(vout)", "v(vin)"], zip(times, vout, vin))
+            self.assertAlmostEqual(bench.table_offsets(path, [None])[0], 5.75e-3, delta=1e-9)
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            bench.table_offsets(os.path.join(CASES, "model_trim_garbled.txt"), [None])
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            bench.table_offsets(os.path.join(CASES, "model_no_such_trim.txt"), [None])
+
+    def test_lsb_known_answer(self):
+        self.assertAlmostEqual(bench.trim_lsb({0: -4e-6, 16: 5.7488e-3, -31: -11.176e-3}), 0.35955e-3, delta=1e-9)
+
+    def test_lsb_of_a_wrong_sign_fails(self):
+        # sign 1 that lowers VOUT, as with the steering pair swapped
+        with self.assertRaises(measure.MeasureError):
+            bench.trim_lsb({0: -4e-6, 16: -5.76e-3})
+
+    def test_lsb_without_code_16_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            bench.trim_lsb({0: -4e-6, -31: -11.176e-3})
+
+    def test_error_known_answer(self):
+        transistors = {0: -4e-6, 16: 5.7488e-3, -31: -11.176e-3}
+        model = {0: 4e-6, -31: -11.146e-3}
+        self.assertAlmostEqual(bench.trim_error(model, transistors), 0.022e-3, delta=1e-9)
+        self.assertAlmostEqual(bench.trim_error(transistors, model), 0.022e-3, delta=1e-9)
+
+    def test_model_of_the_wrong_sign_reads_twice_the_shift(self):
+        transistors = {0: 0.0, -31: -11.16e-3}
+        model = {0: 0.0, -31: 11.16e-3}
+        self.assertAlmostEqual(bench.trim_error(model, transistors), 22.32e-3, delta=1e-9)
+
+    def test_model_of_twice_the_lsb(self):
+        transistors = {0: 0.0, -31: -11.16e-3}
+        model = {0: 0.0, -31: -22.32e-3}
+        self.assertAlmostEqual(bench.trim_error(model, transistors), 11.16e-3, delta=1e-9)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            bench.trim_error({0: 0.0}, {0: 0.0, -31: -11.16e-3})
 
 
 if __name__ == "__main__":
