@@ -152,7 +152,21 @@ Ringing reference loop. With a Miller capacitor of 0.5 pF (a 16 x 16 um MIM) acr
 step on VIN made the top of R_T overshoot by 19% at ff_cold (-40 C, 1.95 V, code +31), which is a phase margin
 near 50 deg. The right-half-plane zero of the Miller capacitor sits at gm of the pass device over CR and the OTA
 runs a long pair (W 1 um, L 8 um) so that its gm stays well below that. With a 22 x 22 um MIM (about 1 pF) the
-overshoot is 5.8% in the same transient. Both were one-off transients on a copy of the trim deck.
+overshoot is 5.8% in the same transient. With the final amplifier (see the next entry) the top of R_T does not
+overshoot at all and settles within 0.2 us. All three were one-off transients on a copy of the trim deck.
+
+Reference amplifier slowed the buffer's settling. The first amplifier had a long input pair (W 1 um, L 8 um)
+with its tail on VBN. The row model_settling then read 37.6% on the schematic and 50.3% on the extracted core
+(``signoff sim signoff/refbuf.toml model --corner tt``), because the transistors' step into 10 pF slowed from
+66 / 77 ns to 138 / 145 ns while the model stayed put. The gate of the pair on INP was the cause. While the top of
+R_T catches up with an input step, which takes about 100 ns, the gate-source voltage of that device swings by up
+to the step, and its 8 um2 of gate draws the charge through the 5 kOhm source of VIN. In a one-off transient of
+the step deck at tt (20 pF, down step, schematic) VIN itself moved by 71 uV 100 ns after the edge, and settling
+took 115.0 ns; with the amplifier's INP gate on a fixed 1.2 V it took 92.8 ns, as before the DAC. Moving the tail
+onto a local bias fed from VBP did not help (115 ns), so VBN was not the path. The pair is now W 0.42 um, L 2 um
+(0.84 um2 of gate) at 0.6 uA a side, with its tail a quarter of a VBN unit. VIN moves by 3 uV at the same
+instant, the step settles in 93.7 ns, and model_settling reads 3.9% on the extracted core. The smaller pair
+has a threshold sigma of about 6 mV, which moves I_REF by 0.5% in a sample, and the search takes that up.
 
 Step over temperature and supply. The step follows VIN x R1 / R_T and the constant-gm relation of gm1 to 1/R1,
 so it is flat to within 3.3% over -40 to 125 C at each supply at tt. The supply moves it further, by 3.1% from
@@ -161,6 +175,23 @@ the supply (there is no room for a cascode in the bias mirror at 1.6 V). Against
 extremes are +6.5% at -40 C and 1.6 V and -3.3% at 125 C and 1.95 V, so the plan's 5% is met over temperature at
 each supply but not over temperature and supply together. A correction made at 27 C and 1.8 V therefore leaves
 up to 6.5% of itself at the cold, low-supply end, which the row trimmed_offset measures on every sample.
+
+Layout of the DAC. The traps below were met while drawing the DAC into the core, each found by
+``signoff run signoff/refbuf_core.toml --only drc,lvs,pex`` on the GDS of that moment.
+
+- Three bit-switch islands 0.6 um apart left their n implants 0.35 um apart against 0.38 um (nsdm.1 in KLayout's
+  deck). One n implant now spans all three islands.
+- R_T's p implant, drawn the size of its rpm marker, came 0.015 to 0.275 um from the implant of its own tap ring
+  (psdm.1). The p implant now covers the whole ring.
+- The via stack from the gate bar of the pass devices up to the metal 4 plate of CR left a metal 3 pad of
+  0.198 um2 against 0.24 um2 (m3.6 and met3.6). The pad is now 0.53 um tall.
+- The 63 units cannot all pair up on shared drain strips in four rows of 16, so one unit beside the LSB unit is
+  drawn with its gate on VSS. LVS keeps it as a device because its drain is on D0, so the schematic carries it too
+  (XMS0_F). It is off and leaks picoamperes against the 114 nA step.
+- Magic extracts each 0.35 um strip of R_T as res_high_po_0p35 with the length of its resistor marker, and the
+  sign-off models simulate it as res_high_po of the same width and length, 34.29 kOhm a segment at 27 C. The
+  dummy strips at both ends of R_T have both heads on the ring, so each extracts as a resistor from VSS to VSS,
+  which LVS drops.
 
 Noise of R_T. A one-off .noise run of the whole buffer at ss_cold with code +31 (input-referred, 10 Hz to 1 MHz)
 lists thermal noise for each of the ten segments of R_T: 0.22 uV RMS each for the body and 0.03 uV for its

@@ -93,17 +93,16 @@ pm_spread_20p_deg (pm_20p_high - pm_20p) is 11.8 deg, against at most 10 deg.
 
 <!-- end of results -->
 
-Every part of the specification is built and `signoff/pending` is empty. The rows model_settling, logic_bench,
+`signoff/pending` lists what is not built yet: the drawn bias, test-bus and top cells, the locked rows
+startup_bias and settle_macro that come with them, and the top cell's layout fault. The rows model_settling, logic_bench,
 logic_reset and the flow rows come from command benches: the model bench compares the real-number model with the
 extracted core at tt, the logic bench runs the register's RTL in Icarus, and the flow bench reads the reports of
 the routed register. The mixed rows run the register's RTL in Icarus through d_cosim beside the transistors at
 every corner.
 
-`signoff run --release` was run once on each configuration, on a clone of commit e963bae with the locked limits
-beside it, and both ended `SIGNOFF PASS` with the lock compared: `signoff/refbuf.toml` (lock, spec 28 of 28 items
-and faults 4 of 4) and `signoff/refbuf_core.toml` (lock, lvs, pex, spec, drc and faults). The stretch goal
-pm_spread_20p_deg is 11.8 deg against at most 10 deg; a stretch row gates nothing, so it stands printed and
-unmet.
+No release is cut while `signoff/pending` holds rows. The last `signoff run --release` was run on a clone of commit
+e963bae, before the offset trim, and ended `SIGNOFF PASS` on both configurations of that time. The stretch goal
+pm_spread_20p_deg stands printed and unmet, because a stretch row gates nothing.
 
 The datasheet for integrators is `doc/datasheet.rst`, with its curves in `doc/`.
 
@@ -113,16 +112,21 @@ The amplifier core (both stages, the replica and nulling devices and the Miller 
 `scripts/layout_core.py` with klayout.db, and `make layout` writes `build/gds/refbuf_core.gds`. The GDS is not kept
 in the repository; every `make check` draws it again. The input pair is a common centroid of two-finger units with
 TAIL dummies at both ends, the folding sources are interdigitated ABBA ABBA, M13 is the eleventh finger of the M8
-row, and M12 and MZ share one deep n-well pocket whose p-well is tied to VA. The core passes the kit's KLayout DRC
-deck and Magic's full rules and matches its schematic in LVS, and every row above simulates its extracted netlist.
+row, and M12 and MZ share one deep n-well pocket whose p-well is tied to VA. The trim DAC sits in a band below the
+VSS rail. R_T is drawn as ten equal segments with a dummy strip at each end in its own p-tap ring, the 32 diode
+units and 31 sink units are four rows of 16 with a dummy at each row end and the diode units on a checkerboard,
+so that every binary group shares their centroid, and the steering pair is mirrored about its sum node midway
+between the FA and FB tracks. TRIM5..TRIM0 are labelled on metal 3 at the bottom edge, away from X1, INP and INN.
+The core passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in LVS, and every row
+above simulates its extracted netlist.
 
 ![Layout of refbuf_core](doc/layout_core.png)
 
 The picture is made by `make layout-png` (`scripts/layout_png.py`) from the built GDS.
 
 The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
-`make crossings`, outside CI. Every row that the start-up, loop and test-bus benches carry is met there; the figures
-are in `doc/crossings.rst`.
+`make crossings`, outside CI, on the core before the offset trim was drawn. Every row that the start-up, loop and
+test-bus benches carry was met there; the figures are in `doc/crossings.rst`. They have not been run again since.
 
 ## Ports
 
