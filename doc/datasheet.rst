@@ -246,15 +246,16 @@ Bits 7:2       Code                  VOUT - VIN
 The trim rows of the electrical table give the span (trim_span, the smaller of the two full-code shifts), the
 step (trim_lsb, the full span over 62) and the worst error of a bit weight or of the carry from 15 to 16
 (trim_dnl), each at 27 C and 1.8 V at the process and passives of every corner. Copies of one unit transistor
-make the binary weights, so the DAC is monotonic by design. The step moves with temperature and supply by
-«DRIFT» (trim bench on the schematic, see the design notes), so a correction made at 27 C and 1.8 V leaves a
-small part of the offset at the ends of the range.
+make the binary weights, so the DAC is monotonic by design. Against its value at 27 C and 1.8 V, the step is
+6.5% larger at -40 C and 1.6 V and 3.3% smaller at 125 C and 1.95 V (trim bench on the schematic at tt), because
+gm1 follows the supply a little. A correction made at 27 C and 1.8 V therefore leaves up to about 7% of itself at
+the cold, low-supply end of the range, which the row trimmed_offset shows on every sample.
 
 .. figure:: trim_histogram.png
 
    Offset (VOUT - VIN at 1.2 V) of the fixed-seed mismatch samples at code 0 and with the code found by the trim
    search, both at each corner's own supply and temperature. The trimsearch bench of
-   ``signoff run signoff/refbuf.toml``, «NETLIST».
+   ``signoff run signoff/refbuf.toml``, extracted core.
 
 The trimsearch bench follows the production sequence on each mismatch sample. At 27 C and 1.8 V it reads
 VOUT - VIN at code 0 and takes the sign that corrects it, then decides the magnitude bits from the most

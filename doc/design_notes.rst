@@ -193,6 +193,15 @@ Layout of the DAC. The traps below were met while drawing the DAC into the core,
   dummy strips at both ends of R_T have both heads on the ring, so each extracts as a resistor from VSS to VSS,
   which LVS drops.
 
+Rows after the trim. With the DAC in the extracted core at code 0, every earlier row stays met in
+``signoff run signoff/refbuf.toml``. The supply current rose from 321.3 to 329.5 uA at tt and from 468.1 to
+477.4 uA at ff_hot, which is I_REF, its copy and the reference amplifier. The worst untrimmed offset of the
+mismatch run moved from 4.19 to 4.93 mV (RMS from 1.67 to 1.94 mV). The amplifier's gate areas did not change,
+but the extracted netlist now holds the DAC's devices, so each seed draws a new set of values, and the RMS of 30
+samples itself scatters by about 13%. pm_20p at ff_cold moved from 64.21 to 64.12 deg, and 63.91 deg at code
++31 (row pm_20p_trim). FA and FB each carry about 5.5 fF more wiring from the steering pair's wires, alike on
+both sides (extraction with and without the DAC's wires).
+
 Noise of R_T. A one-off .noise run of the whole buffer at ss_cold with code +31 (input-referred, 10 Hz to 1 MHz)
 lists thermal noise for each of the ten segments of R_T: 0.22 uV RMS each for the body and 0.03 uV for its
 contact heads, 0.70 uV RMS for the whole resistor against 34.9 uV in all. The kit gives the resistor no flicker

@@ -10,7 +10,8 @@ Unless a row says otherwise, figures come from the run ``signoff run signoff/ref
 in the README, which simulates the core as extracted from its layout (capacitance only) with the bias and test-bus
 cells from their schematics, and from the operating-point table (``make optable``, written to
 ``doc/operating_point.rst``), which is taken on the same netlists. The layout cases L1 to L5 come from a second
-review of the plan for the drawn core, the model, the register's benches and the datasheet.
+review of the plan for the drawn core, the model, the register's benches and the datasheet. The trim cases T1 to
+T3 come from a third review, of the plan for the offset trim.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +175,32 @@ review of the plan for the drawn core, the model, the register's benches and the
      - Row supply_current_corners (idle bench at every corner): 223.5 uA at ss_cold to 468.1 uA at ff_hot,
        321.3 uA at tt. The datasheet's electrical table names the corners of every row and marks those run at
        one corner.
+   * - T1
+     - The step sat on the edge of the span row. With a 0.42 / 20 um unit against the 2 / 2 um VBN unit, the step
+       would be 0.324 to 0.332 mV and the span 10.06 to 10.29 mV against at least 10 mV, and a W/L ratio between
+       unlike devices can be off by 10 to 20%.
+     - blocks trim_span, and with it the steering-pair fault
+     - The step is aimed at 0.36 mV at tt. A diode of 32 copies of one unit (W 1 um, L 4 um) takes I_REF, so each
+       unit carries I_REF / 32 by count, and the 31 sinks are copies of the same unit on their own gate line.
+     - Rows trim_span, trim_lsb and trim_dnl at 27 C and 1.8 V at each corner's process (trim bench):
+       the span is 10.85 mV at ff, 11.14 mV at tt and 11.45 mV at ss, the step 0.350 to 0.369 mV, and the worst bit weight or carry 0.035 LSB from its ideal (ss).
+   * - T2
+     - A correction that follows the bias unit current drifts against the offset, which is flat under the
+       constant-gm bias: about a quarter of each correction is left at the hot and cold corners, 1.3 mV for a
+       4.2 mV sample.
+     - loses the margin of trimmed_offset
+     - The reference is VIN / R_T, with R_T a res_high_po like R1 of the bias, forced by a local five-transistor
+       amplifier. Its pass device is a PMOS, because an NMOS follower does not reach 1.3 V from a 1.6 V supply
+       (design notes).
+     - Row trimmed_offset, 30 samples at every corner (trimsearch bench, code found at 27 C and 1.8 V, offset read
+       at the corner's own supply and temperature): at most 0.47 mV (ss_cold), 0.26 mV at ss_hot, 0.23 mV at ff_hot and 0.20 mV at tt, from untrimmed offsets of up to 4.9 mV. Row trim_residual: at most 0.22 mV at 27 C and 1.8 V. The step drifts by +6.5% at -40 C and 1.6 V and by
+       -3.3% at 125 C and 1.95 V against 27 C and 1.8 V (trim bench on the schematic, design notes).
+   * - T3
+     - Nothing checked the model's trim sign or step, and taking the step from the trim deck would share results
+       between benches.
+     - misleads the chip team's simulations
+     - The model moves VOUT - VIN by (trim[5] ? +1 : -1) x trim[4:0] x LSB. Its own bench measures the step on the
+       transistors at code +16 and compares the model at code -31. The logic bench loads both signs.
+     - Row model_trim at tt: 0.026 mV (the model shifts VOUT by -11.128 mV at code -31, the extracted core by -11.153 mV, with the step measured at +16 as 0.359 mV). Row logic_bench: 0 failures, with the model's ATB moving by +16 and -16 steps
+       (5.63 mV each way) when the register loads sign 1 and sign 0 at magnitude 16.
+

@@ -129,6 +129,12 @@ def condition_words(condition):
             words.append(f"ramp {value[:-1]} us" if value.endswith("u") else f"ramp {value}")
         elif name == "atb_vout" and value == "1":
             words.append("VOUT on ATB")
+        elif name == "temp":
+            words.append(f"{float(value):g} C")
+        elif name == "vdd":
+            words.append(f"VDD {float(value):g} V")
+        elif name == "trim":
+            words.append(f"code {int(float(value)):+d}")
         else:
             words.append(item)
     return ", ".join(words)
@@ -154,7 +160,8 @@ def corner_words(entries, all_corners):
     corners = sorted({entry["corner"] for entry in entries}, key=all_corners.index)
     samples = {entry["sample"] for entry in entries if entry["sample"] is not None}
     if samples:
-        return f"{', '.join(corners)}, {len(samples)} samples"
+        where = "all five" if corners == all_corners else ", ".join(corners)
+        return f"{where}, {len(samples)} samples" + (" each" if len(corners) > 1 else "")
     if corners == all_corners:
         return "all five"
     if len(corners) == 1:
