@@ -5,14 +5,15 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import command  # noqa: E402
 import measure  # noqa: E402
+from command import BenchError  # noqa: E402
 import optable  # noqa: E402
 
 MODEL = os.path.join(ROOT, "model", "refbuf_model.sv")
@@ -30,10 +31,6 @@ TRIM_CODE = -31
 SETTLED = 10e-6
 # inner nets of the core that the probe subcircuit brings out, as the flat netlist names them
 PROBED = ("x1", "z", "xnuller_vz", "xnuller_va")
-
-
-class BenchError(Exception):
-    pass
 
 
 # Netlist
@@ -348,47 +345,15 @@ def trim_error(model, transistors):
 
 # Runs
 
-def run(command, folder, log, timeout):
-    started = time.time()
-    with open(os.path.join(folder, log), "w") as handle:
-        try:
-            result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{' '.join(command)}: timed out after {timeout} s")
-    if result.returncode != 0:
-        raise BenchError(f"{' '.join(command)} exited with {result.returncode}; see {log}")
-    return time.time() - started
-
-
 def fill(deck, includes, parameters):
     """The text of a plain deck with includes after its title, and parameters before its control block."""
-    path = os.path.join(DECKS, deck)
-    with open(path) as handle:
-        text = handle.read()
-    title, _, body = text.partition("\n")
-    if not title.startswith("*"):
-        raise BenchError(f"{path}: no title line")
-    if body.count("\n.control\n") != 1:
-        raise BenchError(f"{path}: expected one control block")
-    before, _, after = body.partition("\n.control\n")
-    lines = [title, *[f".include {name}" for name in includes], before.rstrip("\n"), ""]
-    if parameters:
-        lines += ["* parameters of this run", *[f".param {name}={value:.9g}" for name, value in parameters.items()], ""]
-    return "\n".join(lines + [".control", after])
+    lines = [f".param {name}={value:.9g}" for name, value in (parameters or {}).items()]
+    return command.fill(os.path.join(DECKS, deck), includes, lines)
 
 
 def ngspice(folder, deck, includes, parameters=None, timeout=600):
-    # The decks include src/ and benches/ files by relative path, which ngspice finds through the
-    # sourcepath of signoff's start-up file.
     name = deck.replace("model_", "").replace(".sp", "")
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(fill(deck, includes, parameters))
-    seconds = run(["ngspice", "-b", path], folder, name + ".log", timeout)
-    with open(os.path.join(folder, name + ".log")) as handle:
-        for line in handle:
-            if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower():
-                raise BenchError(f"{name}: ngspice: {line.strip()}")
+    seconds = command.ngspice(folder, name, fill(deck, includes, parameters), timeout)
     print(f"model: {name} done in {seconds:.1f} s", file=sys.stderr)
 
 
@@ -524,9 +489,9 @@ def icarus(env, bench, parameters, top, settings):
     lines += [f"    defparam {top}.{key} = {value};" for key, value in settings.items()]
     lines += ["endmodule", ""]
     write(folder, f"corner_{name}.sv", "\n".join(lines))
-    run(["iverilog", "-g2012", "-o", f"{name}.vvp", "-s", top, "-s", "refbuf_model_corner",
+    command.run(["iverilog", "-g2012", "-o", f"{name}.vvp", "-s", top, "-s", "refbuf_model_corner",
          MODEL, bench, f"corner_{name}.sv"], folder, f"iverilog_{name}.log", 120)
-    seconds = run(["vvp", "-n", f"{name}.vvp"], folder, f"vvp_{name}.log", 300)
+    seconds = command.run(["vvp", "-n", f"{name}.vvp"], folder, f"vvp_{name}.log", 300)
     print(f"model: Icarus {name} done in {seconds:.1f} s", file=sys.stderr)
     return folder
 
@@ -545,24 +510,10 @@ def model_trim(env, parameters):
     return {0: zero, TRIM_CODE: coded}
 
 
-def environment():
-    names = {"dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "vdd": "SIGNOFF_VDD"}
-    env = {}
-    for key, name in names.items():
-        if not os.environ.get(name):
-            raise BenchError(f"{name} is not set")
-        env[key] = os.environ[name]
-    for key in ("header", "netlist"):
-        if not os.path.isfile(env[key]):
-            raise BenchError(f"{env[key]}: missing")
-    env["vdd"] = float(env["vdd"])
-    return env
-
-
 def main():
     started = time.time()
     try:
-        env = environment()
+        env = command.environment()
         parameters, rz_gm8 = block_parameters(env)
         offsets = transistor_trim(env)
         parameters["LSB"] = trim_lsb(offsets)

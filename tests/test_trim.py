@@ -7,6 +7,7 @@ import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import command  # noqa: E402
 import measure  # noqa: E402
 import trimsearch  # noqa: E402
 
@@ -160,13 +161,44 @@ class Search(unittest.TestCase):
         self.assertLessEqual(len(calls), 8)
 
 
+class CommandRuns(unittest.TestCase):
+    def test_missing_header_variable_fails(self):
+        saved = dict(os.environ)
+        try:
+            os.environ.update({"SIGNOFF_DIR": "/tmp", "SIGNOFF_NETLIST": __file__, "SIGNOFF_VDD": "1.8"})
+            os.environ.pop("SIGNOFF_HEADER", None)
+            with self.assertRaises(command.BenchError):
+                command.environment()
+        finally:
+            os.environ.clear()
+            os.environ.update(saved)
+
+    def test_missing_temperature_fails(self):
+        saved = dict(os.environ)
+        try:
+            os.environ.update({"SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__,
+                               "SIGNOFF_VDD": "1.8"})
+            os.environ.pop("SIGNOFF_TEMP", None)
+            self.assertEqual(command.environment()["vdd"], 1.8)
+            with self.assertRaises(command.BenchError):
+                command.environment(temperature=True)
+        finally:
+            os.environ.clear()
+            os.environ.update(saved)
+
+    def test_ngspice_error_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(command.BenchError):
+                command.ngspice(folder, "broken", "* broken deck\nm1 d g s b nosuchmodel w=1 l=1\n.op\n.end\n", 60)
+
+
 class Fill(unittest.TestCase):
     def test_lines_go_after_the_title_and_before_control(self):
         with tempfile.TemporaryDirectory() as folder:
             deck = os.path.join(folder, "deck.sp")
             with open(deck, "w") as handle:
                 handle.write("* title\n.param trim=0\nr1 a 0 1\n.control\nop\n.endc\n.end\n")
-            text = trimsearch.fill(deck, [".include header.spice", ".temp 27", ".param vdd=1.8 trim=-3"])
+            text = command.fill(deck, ["header.spice"], [".temp 27", ".param vdd=1.8 trim=-3"])
         lines = text.splitlines()
         self.assertEqual(lines[0], "* title")
         self.assertEqual(lines[1], ".include header.spice")
@@ -178,8 +210,8 @@ class Fill(unittest.TestCase):
             deck = os.path.join(folder, "deck.sp")
             with open(deck, "w") as handle:
                 handle.write("* title\nr1 a 0 1\n.end\n")
-            with self.assertRaises(trimsearch.BenchError):
-                trimsearch.fill(deck, [".temp 27"])
+            with self.assertRaises(command.BenchError):
+                command.fill(deck, [], [".temp 27"])
 
 
 if __name__ == "__main__":
