@@ -134,8 +134,8 @@ above simulates its extracted netlist.
 The picture is made by `make layout-png` (`scripts/layout_png.py`) from the built GDS.
 
 The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
-`make crossings`, outside CI, on the core before the offset trim was drawn. Every row that the start-up, loop and
-test-bus benches carry was met there; the figures are in `doc/crossings.rst`. They have not been run again since.
+`make crossings`, outside CI, on the core with its trim DAC drawn. Every row that the start-up, loop and test-bus
+benches carry is met there, at code 0 and at both full trim codes; the figures are in `doc/crossings.rst`.
 
 ## Ports
 
