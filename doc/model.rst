@@ -153,20 +153,17 @@ command with ``--schematic`` gives the figures in the last column.
 ==============================  ===========  ==========  ========  ==========
 Figure                          Transistors  Model       Error     Schematic
 ==============================  ===========  ==========  ========  ==========
-LSB                             359.6 uV     (the same)            359.6 uV
-Shift at code -31               -11.172 mV   -11.146 mV  0.026 mV  0.026 mV
-0.1% settling up, 10 pF         138.1 ns     68.7 ns     50.3%     37.6%
-0.1% settling down, 10 pF       145.2 ns     78.9 ns     45.6%     35.7%
+LSB                             359.0 uV     (the same)            359.0 uV
+Shift at code -31               -11.153 mV   -11.128 mV  0.026 mV  0.026 mV
+0.1% settling up, 10 pF         66.1 ns      68.7 ns     3.9%      3.8%
+0.1% settling down, 10 pF       76.5 ns      78.9 ns     3.2%      2.7%
 ==============================  ===========  ==========  ========  ==========
 
 The RZ gm8 of the core, from the conductance at X1 with Z at AC ground, is 4.52 against the model's 4.56.
 
-The model does not meet model_settling with the trim DAC in the core. The transistors' step carries a tail that
-peaks at about 165 uV, 100 ns after the edge, which the model does not have. It comes from the trim reference,
-whose amplifier takes the input step on its gate at INP and whose tail device hangs on VBN. With that gate held
-at 1.2 V in a one-off transient of the extracted core (not a bench), the transistors settle in 66.2 ns up and
-76.8 ns down, as the core did before the DAC was added (66.4 ns and 76.9 ns). On the schematic, feeding the tail
-device's gate from VBN through 1 MOhm and 1 nF instead brings 117.8 ns and 128.5 ns down to 84.7 ns and 92.0 ns.
+The transistors settle as fast as the core did before the DAC was added (66.4 ns and 76.9 ns). A first trim
+reference with a large input pair left a tail of about 165 uV on VOUT after each step, because its gate on INP drew
+charge through the 5 kOhm source of VIN, and model_settling then read 50% (the design notes give the case).
 
 Fault
 -----
@@ -178,4 +175,5 @@ extracted core becomes 9.04, the zero falls below the unity-gain frequency, and 
 10 pF in 126.8 ns up and 128.8 ns down. The model keeps K and gives 69.1 ns and 79.2 ns, so settle_err_pct is
 45.5%, and the row model_settling fails. These figures come from ``make layout`` and
 ``signoff sim signoff/refbuf.toml model --corner tt`` in a copy of the project with the patch applied, with the
-extracted core.
+extracted core before the trim DAC was added. With the DAC, the fault run of ``signoff run signoff/refbuf.toml``
+reads 45.4%.
