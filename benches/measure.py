@@ -120,6 +120,27 @@ def window_peak(times, values, start, stop):
     return max(inside)
 
 
+def step_overshoot_pct(times, values, edge, stop):
+    """Peak beyond the final value after an edge, in percent of the step, 0 if none."""
+    initial = value_at(times, values, edge)
+    final = value_at(times, values, stop)
+    step = final - initial
+    if abs(step) < 1e-9 * max(1.0, abs(final)):
+        raise MeasureError(f"no step between {edge} and {stop}")
+    beyond = [(value - final) / step for when, value in zip(times, values) if edge <= when <= stop]
+    return 100 * max(0.0, max(beyond))
+
+
+def step_error_pct(times, values, edge, delay, stop):
+    """Distance from the final value at delay after an edge, in percent of the step."""
+    initial = value_at(times, values, edge)
+    final = value_at(times, values, stop)
+    step = final - initial
+    if abs(step) < 1e-9 * max(1.0, abs(final)):
+        raise MeasureError(f"no step between {edge} and {stop}")
+    return 100 * abs(value_at(times, values, edge + delay) - final) / abs(step)
+
+
 def magnitude_db_at(frequency, real, imaginary, target):
     """Magnitude in dB of a complex response at one frequency, interpolated in log frequency."""
     if not frequency[0] <= target <= frequency[-1]:
@@ -349,7 +370,30 @@ def bench_trim(folder):
         end = times[-1]
         error = [out - ref for out, ref in zip(vout, vin)]
         offsets[code] = 1e3 * window_mean(times, error, end - 1e-6, end)
-    return trim_figures(offsets)
+    figures = trim_figures(offsets)
+    figures.update(reference_figures(os.path.join(folder, "trim_ref.txt")))
+    return figures
+
+
+# VIN steps of the reference run: 10 mV up and down, then 100 mV down and up
+REFERENCE_SMALL_EDGES = [8e-6, 10e-6]
+REFERENCE_LARGE_EDGES = [12e-6, 14e-6]
+
+
+def reference_figures(path):
+    """Overshoot of RT on the small steps and its error 200 ns after every step, in percent of each step."""
+    times, vin, rt = read_table(path, 3)
+    edges = REFERENCE_SMALL_EDGES + REFERENCE_LARGE_EDGES
+    stops = edges[1:] + [times[-1]]
+    for edge, stop in zip(edges, stops):
+        # the input must really step, or the percentages mean nothing
+        if abs(value_at(times, vin, stop - 10e-9) - value_at(times, vin, edge - 10e-9)) < 5e-3:
+            raise MeasureError(f"VIN does not step at {edge} s")
+    # read each step from its mid-edge to the next edge
+    overshoot = max(step_overshoot_pct(times, rt, edge + 0.5e-9, stop)
+                    for edge, stop in zip(edges[:2], stops[:2]))
+    error = max(step_error_pct(times, rt, edge + 0.5e-9, 200e-9, stop) for edge, stop in zip(edges, stops))
+    return {"ref_overshoot_pct": overshoot, "ref_settle_pct": error}
 
 
 BENCHES = {

@@ -1,11 +1,13 @@
 * refbuf offset trim
-.param vin=1.2 cload=10p tramp=10u trim=0
+.param vin=1.2 cload=10p tramp=10u trim=0 vstep=0 vbig=0
 .include src/refbuf.spice
 
 * supply from a 1 us ramp
 vdd VDD 0 pwl(0 0 1u {vdd})
 
-vsig SIG 0 {vin}
+* steps of vstep at 8 and 10 us and of -vbig at 12 and 14 us, 1 ns edges, through 5 kOhm
+vsig SIG 0 pwl(0 {vin} 8u {vin} 8.001u {vin+vstep} 10u {vin+vstep} 10.001u {vin}
++ 12u {vin} 12.001u {vin-vbig} 14u {vin-vbig} 14.001u {vin})
 rsig SIG VIN 5k
 
 * test bus off, trim pins, load through 10 Ohm of line
@@ -23,5 +25,14 @@ foreach code 0 -1 1 -2 2 -4 4 -8 8 -16 16 15 -31 31
   wrdata trim_{$code}.txt v(vout) v(vin)
   destroy all
 end
+
+* Step the reference at full code by 10 mV, then by 100 mV, both ways
+alterparam trim = 31
+alterparam vstep = 10m
+alterparam vbig = 100m
+reset
+save v(vin) v(xdut.xcore.xstage1_xtrim_rt)
+tran 1n 16u
+wrdata trim_ref.txt v(vin) v(xdut.xcore.xstage1_xtrim_rt)
 .endc
 .end

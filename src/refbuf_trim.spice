@@ -20,8 +20,9 @@ XMA5 OT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=
 XMP1 RT G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; moderate inversion, VSD,sat near 0.15 V
 XMP2 NG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; I_REF into the unit diode
 
-* Miller capacitor of the reference loop, top plate on G
-XCR G RT sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* compensation of the reference loop at G, to VDD through a zero resistor
+XCG G GC sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XRG GC VDD VSS sky130_fd_pr__res_high_po w=0.35 l=8
 
 * R_T, ten equal segments of res_high_po, the kind of R1 in the bias
 XRT1 RT R1 VSS sky130_fd_pr__res_high_po w=0.35 l=33.5

@@ -1,5 +1,6 @@
 """Known-answer tests of the trim measurements and the trim search"""
 
+import math
 import os
 import sys
 import tempfile
@@ -31,6 +32,103 @@ def write_offset(folder, code, offset_mv):
         for step in range(81):
             when = step * 1e-7
             handle.write(f" {when:.6e} {1.2 + offset_mv * 1e-3:.9e} {1.2:.9e}\n")
+
+
+def first_order(tau):
+    return lambda age: 1.0 - math.exp(-age / tau)
+
+
+def second_order(zeta, natural):
+    """Unit step response of a second-order low pass, zeta below 1."""
+    damped = natural * math.sqrt(1 - zeta * zeta)
+
+    def response(age):
+        decay = math.exp(-zeta * natural * age)
+        return 1.0 - decay * (math.cos(damped * age) + zeta * natural / damped * math.sin(damped * age))
+
+    return response
+
+
+def write_reference(folder, responses, steps=(10e-3, -10e-3, -100e-3, 100e-3)):
+    """The reference run of the trim deck: VIN steps at 8, 10, 12 and 14 us, RT follows each edge."""
+    edges = measure.REFERENCE_SMALL_EDGES + measure.REFERENCE_LARGE_EDGES
+    with open(os.path.join(folder, "trim_ref.txt"), "w") as handle:
+        handle.write(" time v(vin) v(xdut.xcore.xstage1_xtrim_rt)\n")
+        for index in range(16001):
+            when = index * 1e-9
+            vin = rt = 1.2
+            for edge, step, response in zip(edges, steps, responses):
+                if when > edge:
+                    vin += step
+                    rt += step * response(when - edge)
+            handle.write(f" {when:.9e} {vin:.9e} {rt:.9e}\n")
+
+
+class ReferenceStep(unittest.TestCase):
+    def test_overshoot_of_a_known_loop(self):
+        # zeta 0.5 overshoots by exp(-pi zeta / sqrt(1 - zeta^2)), 16.3%
+        ringing = second_order(0.5, 2 * math.pi * 10e6)
+        quiet = first_order(20e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            write_reference(folder, [ringing, quiet, quiet, quiet])
+            figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+        self.assertAlmostEqual(figures["ref_overshoot_pct"], 16.3, delta=0.3)
+
+    def test_overshoot_of_a_falling_step(self):
+        ringing = second_order(0.7, 2 * math.pi * 10e6)
+        quiet = first_order(20e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            write_reference(folder, [quiet, ringing, quiet, quiet])
+            figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+        self.assertAlmostEqual(figures["ref_overshoot_pct"], 4.6, delta=0.2)
+
+    def test_worse_overshoot_in_both_orders(self):
+        light = second_order(0.7, 2 * math.pi * 10e6)
+        heavy = second_order(0.5, 2 * math.pi * 10e6)
+        quiet = first_order(20e-9)
+        for first, second in ((light, heavy), (heavy, light)):
+            with tempfile.TemporaryDirectory() as folder:
+                write_reference(folder, [first, second, quiet, quiet])
+                figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+            self.assertAlmostEqual(figures["ref_overshoot_pct"], 16.3, delta=0.3)
+
+    def test_damped_loop_does_not_overshoot(self):
+        quiet = first_order(20e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            write_reference(folder, [quiet] * 4)
+            figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+        self.assertLess(figures["ref_overshoot_pct"], 1e-6)
+
+    def test_error_after_200_ns(self):
+        # four time constants of 50 ns leave exp(-4), 1.83%, on the slow large step
+        quiet = first_order(20e-9)
+        slow = first_order(50e-9)
+        for responses in ([quiet, quiet, slow, quiet], [quiet, quiet, quiet, slow]):
+            with tempfile.TemporaryDirectory() as folder:
+                write_reference(folder, responses)
+                figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+            self.assertAlmostEqual(figures["ref_settle_pct"], 100 * math.exp(-4), delta=0.03)
+
+    def test_input_without_a_step_fails(self):
+        quiet = first_order(20e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            write_reference(folder, [quiet] * 4, steps=(10e-3, -10e-3, 0.0, 0.0))
+            with self.assertRaises(measure.MeasureError):
+                measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+
+    def test_missing_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+
+    def test_garbled_run_fails(self):
+        quiet = first_order(20e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            write_reference(folder, [quiet] * 4)
+            with open(os.path.join(folder, "trim_ref.txt"), "a") as handle:
+                handle.write(" 1.7e-05 1.2\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
 
 
 class TrimFigures(unittest.TestCase):
@@ -79,6 +177,7 @@ class TrimFigures(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             for code in measure.TRIM_CODES:
                 write_offset(folder, code, read(code))
+            write_reference(folder, [first_order(20e-9)] * 4)
             figures = measure.bench_trim(folder)
         self.assertAlmostEqual(figures["lsb_mv"], 0.35, places=6)
         self.assertAlmostEqual(figures["span_mv"], 31 * 0.35, places=5)
