@@ -251,6 +251,16 @@ make the binary weights, so the DAC is monotonic by design. Against its value at
 gm1 follows the supply a little. A correction made at 27 C and 1.8 V therefore leaves up to about 7% of itself at
 the cold, low-supply end of the range, which the row trimmed_offset shows on every sample.
 
+The correction follows VIN, while the offset it cancels does not. The DAC's reference current is VIN / R_T, so a
+step grows by 8.3% for each 100 mV that VIN rises. Trim the part at the VIN it will run at. A part trimmed at
+1.2 V and run at 1.3 V keeps 8.3% of its correction, about 0.9 mV at full code.
+
+A trimmed part settles as fast as an untrimmed one. The reference current follows each step of VIN, and its
+loop is compensated at the gate of its pass devices, so the DAC current arrives without overshoot and within
+3% of its change 200 ns after the step. The rows settle_up_trim and settle_down_trim hold the 0.1% settling time
+of the electrical table at codes -31, -8, +8 and +31 into 2 pF and 20 pF at every corner, and the rows
+trim_ref_overshoot and trim_ref_settle hold the reference loop's overshoot and its error 200 ns after a step.
+
 .. figure:: trim_histogram.png
 
    Offset (VOUT - VIN at 1.2 V) of the fixed-seed mismatch samples at code 0 and with the code found by the trim
@@ -266,7 +276,8 @@ settled transient.
 
 In production, trim each part as follows:
 
-1. At 27 C and 1.8 V, with VIN at 1.2 V, put VOUT on the test bus (atb_sel 01) and read VOUT - VIN.
+1. At 27 C and 1.8 V, with VIN at the voltage the part will run at (1.2 V in the runs here), put VOUT on the test
+   bus (atb_sel 01) and read VOUT - VIN.
 2. Search the code with the bus on VOUT, as above, loading each trial word through the serial port. Each word
    takes effect at its load edge, and VOUT settles within a few microseconds.
 3. Write the code into the chip's one-time memory. The chip's controller must load it into the register after
@@ -284,7 +295,8 @@ in Icarus (``iverilog -g2012``). It slews where the transistors do, keeps the co
 law from the drawn sizes, and drives atb as the voltage that a tester with a 100 kOhm input reads. Its parameters
 are measured by the model bench at the corner it runs, and the defaults are those of tt. The row model_settling
 compares its 0.1% settling time into 10 pF with the extracted core's at tt. Its input trim[5:0] moves VOUT - VIN
-by (trim[5] ? +1 : -1) x trim[4:0] x LSB, with the step LSB measured on the transistors by the model bench, and the
+by (trim[5] ? +1 : -1) x trim[4:0] x LSB x vin / 1.2 V, with the step LSB at 1.2 V measured on the transistors by
+the model bench, and the
 row model_trim compares the model's shift at full code (sign 0, magnitude 31) with the transistors'. The page
 Real-number model of the project gives its equations and parameters.
 

@@ -176,6 +176,29 @@ extremes are +6.5% at -40 C and 1.6 V and -3.3% at 125 C and 1.95 V, so the plan
 each supply but not over temperature and supply together. A correction made at 27 C and 1.8 V therefore leaves
 up to 6.5% of itself at the cold, low-supply end, which the row trimmed_offset measures on every sample.
 
+A trimmed part missed the settling time. Every step row ran at code 0, where the DAC sinks nothing, so nothing
+looked at a trimmed part until a look at other codes (``signoff sim signoff/refbuf.toml step --at trim=...`` on
+the extracted core, 20 pF, down step) gave 266 ns at code 8 and 401 ns at code 31 at tt, and 339 and 571 ns at
+ss_hot, against 102 and 146 ns at code 0. The correction is I_REF / gm1 with I_REF = V(INP) / R_T, so a 100 mV
+step of VIN moves it by 1/12 of itself. With the Miller capacitor CR from G to RT, the pass device MP1 carried
+the compensation current of CR besides V(RT) / R_T, and its copy MP2 passed all of it to the units. The DAC
+current first jumped by 2.4 to 2.9 times its final change and fell back with CR / gm of the amplifier (about
+115 ns at tt and 190 ns at ss_hot), and VOUT followed it. More amplifier current or a smaller CR would have
+pushed the right-half-plane zero of CR below the crossover. The loop is now compensated at G instead, by a MIM
+from G in series with a res_high_po to VDD, whose zero sits near the pole at RT. MP1 then carries V(RT) / R_T and
+the charge of the few tens of fF at RT, and MP2 copies only that.
+
+The capacitor and resistor were sized by a sweep of a trial deck (one transient at code +31 with 10 mV and
+100 mV steps of VIN, the whole buffer on its schematics, all five corners). A 26 x 26 um MIM (about 1.4 pF) with
+7.5 kOhm left the top of R_T 3.2% from its final value 200 ns after a step at ss_hot, because the loop then
+behaves as one pole at C / (gm_a gm_p R_T). A 14 x 14 um MIM overshot by 11.6 to 16.4% at ff_cold, where the
+pole of G's own gate capacitance with the resistor comes close. An 18 x 18 um MIM (about 0.65 pF) with a
+res_high_po of W 0.35 um and L 8 um (about 7.5 kOhm) overshoots by 2.3% at most (ff_cold) and leaves 0.014% at
+most 200 ns after a step (ss_hot). On the schematic the slowest step over codes -31, -8, 0, 8 and 31 at 2 and
+20 pF is then 145.1 ns (ss_hot, 2 pF, code +31), against 140.3 ns at code 0 there, and startup_trim reads
+2.68 us at ss_cold. The rows settle_up_trim, settle_down_trim, trim_ref_overshoot and trim_ref_settle now hold
+this at every corner.
+
 Layout of the DAC. The traps below were met while drawing the DAC into the core, each found by
 ``signoff run signoff/refbuf_core.toml --only drc,lvs,pex`` on the GDS of that moment.
 

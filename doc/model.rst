@@ -30,7 +30,7 @@ the parameters in the table further down, with ``rz = K / GM8``, ``g1 = GM1 / A1
     i8    = I9 (1 + GM8 (v(X1) - VX1Q) / (2 I9))^2, >= 0    M8
     i9    = I9 - GM9 vbp                                    M9
     vout  = (vload / RLINE + i9 - i8 + g2 VOUTQ + im) / (1 / RLINE + g2)
-    vtrim = (trim[5] ? +1 : -1) trim[4:0] LSB               offset trim
+    vtrim = (trim[5] ? +1 : -1) trim[4:0] LSB vin / 1.2 V    offset trim
     i1    = ITAIL tanh(GM1 (vin + vtrim - vout - VOS) / ITAIL)   stage 1
     d i1f / dt    = 2 pi P1F (i1 - i1f)                     folding nodes and mirror
     CX1 d v(X1) / dt = -i1f - g1 (v(X1) - VX1Q) - im
@@ -65,8 +65,10 @@ Offset trim
 
 The input ``trim`` moves VOUT - VIN by ``vtrim``, which the model adds to the input of stage 1, so a new code
 settles with the loop's own dynamics. Sign 1 raises VOUT and sign 0 lowers it, as on the transistors, and a
-magnitude of 0 moves nothing with either sign. The step is the parameter ``LSB`` (0.36 mV by default). The model
-has no DNL, no drift of the LSB over supply or temperature, and no settling of the trim reference after power-up.
+magnitude of 0 moves nothing with either sign. The step is the parameter ``LSB`` (0.36 mV by default) at a VIN of
+1.2 V, scaled by vin / 1.2 V, because the DAC's reference current is VIN / R_T: the correction of a part trimmed at
+1.2 V grows by 8.3% at 1.3 V. The model has no DNL, no drift of the LSB over supply or temperature, and no
+settling of the trim reference after power-up or after a step of VIN.
 
 Parameters
 ----------

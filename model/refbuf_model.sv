@@ -27,7 +27,7 @@ module refbuf_model #(
     parameter real IBIAS = 4.844e-6,    // bias unit current on the tap (A)
     parameter real RTESTER = 100.0e3,   // tester input resistance on ATB (Ohm)
     parameter real VDD_GOOD = 1.4,      // lowest supply at which the buffer works (V)
-    parameter real LSB = 0.36e-3        // one trim step at VOUT (V)
+    parameter real LSB = 0.36e-3        // one trim step at VOUT with vin at 1.2 V (V)
 ) (
     input  real  vdd,
     input  real  vin,
@@ -96,7 +96,8 @@ module refbuf_model #(
             iline = (vout - vload) / RLINE;
 
             // trim as a shift of the input: sign 1 raises VOUT, magnitude 0 moves nothing
-            vtrim = (trim[5] === 1'b1 ? 1.0 : -1.0) * trim[4:0] * LSB;
+            // The DAC's reference is VIN / R_T, so its step follows vin.
+            vtrim = (trim[5] === 1'b1 ? 1.0 : -1.0) * trim[4:0] * LSB * vin / 1.2;
 
             // stage 1 pulls X1 down as vin rises above vout
             i1 = ITAIL * $tanh(GM1 * (vin + vtrim - vout - VOS) / ITAIL);

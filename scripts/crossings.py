@@ -10,7 +10,10 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "sweeps/crossings.toml"
 OUTPUT = os.path.join(ROOT, "doc", "crossings.rst")
-BENCHES = [("startup", "refbuf_bias"), ("loop", "refbuf_core"), ("atb", "refbuf_atb")]
+# the step runs at code 0 and at both full trim codes, the trim bench carries the reference loop
+BENCHES = [("startup", "refbuf_bias", []), ("loop", "refbuf_core", []),
+           ("step", "refbuf_core", ["--at", "trim=-31,0,31", "--at", "cload=2p,20p"]),
+           ("trim", "refbuf_trim", []), ("atb", "refbuf_atb", [])]
 FIGURE = re.compile(r"^(\w+) (\w+)( [^:]*)?: (.+)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.+)$")
 
@@ -29,8 +32,8 @@ def layout_cells():
     return [cell["name"] for cell in cells if cell.get("layout")]
 
 
-def run(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+def run(bench, corner, extra):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"] + extra
     print(f"crossings: {bench} at {corner}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -63,7 +66,8 @@ def main():
              "Each block's shortest bench was run once at the crossings of the specification's ranges that the",
              "five sign-off corners leave out. The corners below are added by sweeps/crossings.toml, which includes",
              "signoff/refbuf.toml, and each run is ``signoff sim sweeps/crossings.toml BENCH --corner CORNER",
-             f"--samples 0``. The figures come from {source}.", "",
+             "--samples 0``, and the step bench adds ``--at trim=-31,0,31 --at cload=2p,20p``.",
+             f"The figures come from {source}.", "",
              "Corners", "-------", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Process", "     - VDD (V)", "     - Temperature (C)", "     - Passives"]
@@ -71,13 +75,13 @@ def main():
         lines += [f"   * - {corner['name']}", f"     - {corner['process']}", f"     - {corner['vdd']}",
                   f"     - {corner['temp']}", f"     - {corner.get('res', 'nominal')}"]
     missed = []
-    for bench, cell in BENCHES:
+    for bench, cell, extra in BENCHES:
         lines += ["", f"{bench} ({cell})", "-" * (len(bench) + len(cell) + 3), "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - Corner", "     - Parameters", "     - Figures"]
         verdicts = []
         for corner in corners:
-            figures, rows = run(bench, corner["name"])
+            figures, rows = run(bench, corner["name"], extra)
             for parameters, values in figures:
                 lines += [f"   * - {corner['name']}", f"     - {parameters}", f"     - {', '.join(values)}"]
             for name, status, detail in rows:
