@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := func startup idle loop step offset psrr atb trim mixed
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all sim check test signoff pending optable results crossings layout layout-png plots cosim
+.PHONY: all sim check test signoff pending optable results crossings trimlin layout layout-png plots cosim
 
 all: check
 
@@ -60,6 +60,10 @@ results:
 # Crossings of the ranges, outside sign-off, into doc/crossings.rst
 crossings: layout
 	$(PYTHON) scripts/crossings.py
+
+# Every trim code on 30 mismatch samples at tt, outside sign-off, into doc/trimlin.rst
+trimlin: layout
+	$(PYTHON) scripts/trimlin.py
 
 # Curves and electrical table of the datasheet, from the last sign-off run
 plots:

@@ -396,6 +396,141 @@ def reference_figures(path):
     return {"ref_overshoot_pct": overshoot, "ref_settle_pct": error}
 
 
+# Every code in one run: a six-bit counter on the trim pins, sign first, one slot a count
+TRIMLIN_SLOTS = 64
+TRIMLIN_FULL_CODE = 31
+TRIMLIN_CARRIES = [(-16, -15), (15, 16)]
+TRIMLIN_OFFSETS = "trimlin_offsets.csv"
+
+
+def slot_code(slot):
+    """Signed trim code of a counter slot: bit 5 is the sign, and a set sign raises VOUT."""
+    magnitude = slot % 32
+    return magnitude if slot >= 32 else -magnitude
+
+
+def counter_runs(times, pins):
+    """Spans of time over which the pins hold one count, TRIM5 first, as (count, first, last) times."""
+    top = max(max(pin) for pin in pins)
+    if top < 0.5:
+        raise MeasureError("the trim pins never rise")
+    runs = []
+    for index, when in enumerate(times):
+        count = 0
+        for pin in pins:
+            count = 2 * count + (1 if pin[index] > top / 2 else 0)
+        if runs and runs[-1][0] == count:
+            runs[-1][2] = when
+        else:
+            runs.append([count, when, when])
+    # Drop the counts seen only while several pins cross at once, then join what they split.
+    longest = max(last - first for _, first, last in runs)
+    steady = []
+    for count, first, last in runs:
+        if last - first < 1e-3 * longest:
+            continue
+        if steady and steady[-1][0] == count:
+            steady[-1][2] = last
+        else:
+            steady.append([count, first, last])
+    return steady
+
+
+def trimlin_slots(times, error, pins):
+    """Offset in mV of every counter slot, the mean of VOUT - VIN over the last quarter of the slot."""
+    runs = counter_runs(times, pins)
+    counts = [count for count, _, _ in runs]
+    if counts != list(range(TRIMLIN_SLOTS)):
+        raise MeasureError(f"the trim pins count {counts[:8]}... rather than 0 to {TRIMLIN_SLOTS - 1}")
+    ends = [(run[2] + following[1]) / 2 for run, following in zip(runs, runs[1:])] + [runs[-1][2]]
+    slot = sorted(later - earlier for earlier, later in zip(ends, ends[1:]))[(TRIMLIN_SLOTS - 1) // 2]
+    # Stay clear of the next edge, which is centred on the boundary.
+    guard = 0.02 * slot
+    offsets = []
+    for index, end in enumerate(ends):
+        start = end - guard - slot / 4
+        if start < runs[index][1]:
+            raise MeasureError(f"slot {index} is shorter than the window")
+        offsets.append(1e3 * window_mean(times, error, start, end - guard))
+    return offsets
+
+
+def trimlin_offsets(slots):
+    """Offset in mV by signed code; code 0, which two slots share, is their mean."""
+    if len(slots) != TRIMLIN_SLOTS:
+        raise MeasureError(f"{len(slots)} slots rather than {TRIMLIN_SLOTS}")
+    offsets = {}
+    for slot, value in enumerate(slots):
+        offsets.setdefault(slot_code(slot), []).append(value)
+    return {code: sum(values) / len(values) for code, values in offsets.items()}
+
+
+def trimlin_steps(offsets):
+    """LSB in mV and the step from each code to the next, in LSB, keyed by the lower code."""
+    codes = list(range(-TRIMLIN_FULL_CODE, TRIMLIN_FULL_CODE + 1))
+    missing = [code for code in codes if code not in offsets]
+    if missing:
+        raise MeasureError(f"no offset for trim codes {missing}")
+    lsb = (offsets[TRIMLIN_FULL_CODE] - offsets[-TRIMLIN_FULL_CODE]) / (2 * TRIMLIN_FULL_CODE)
+    # a dead or reversed DAC has no LSB to count steps in
+    if not lsb > 0:
+        raise MeasureError(f"the full codes move VOUT by {2 * TRIMLIN_FULL_CODE * lsb:.4g} mV from -31 to +31")
+    return lsb, {code: (offsets[code + 1] - offsets[code]) / lsb for code in codes[:-1]}
+
+
+def trimlin_figures(offsets):
+    """LSB, largest step and its lower code, worst major-carry DNL and the code-0 offset."""
+    lsb, steps = trimlin_steps(offsets)
+    where = max(steps, key=lambda code: steps[code])
+    carries = [steps[low] - 1 for low, _ in TRIMLIN_CARRIES]
+    return {
+        "lsb_mv": lsb,
+        "max_step_lsb": steps[where],
+        "max_step_code": where,
+        "carry_dnl_lsb": max(carries, key=abs),
+        "offset_mv": offsets[0],
+    }
+
+
+def write_trimlin_offsets(path, slots):
+    with open(path, "w") as handle:
+        handle.write("slot,code,offset_mv\n")
+        for slot, value in enumerate(slots):
+            handle.write(f"{slot},{slot_code(slot)},{value:.6f}\n")
+
+
+def read_trimlin_offsets(path):
+    """Slot offsets in mV from a run's offsets file, checked against the counter's codes."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines or lines[0] != "slot,code,offset_mv":
+        raise MeasureError(f"{path}: no header")
+    slots = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            slot, code, value = int(fields[0]), int(fields[1]), float(fields[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: unreadable")
+        if len(fields) != 3 or slot != len(slots) or code != slot_code(slot) or not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: not slot {len(slots)}")
+        slots.append(value)
+    if len(slots) != TRIMLIN_SLOTS:
+        raise MeasureError(f"{path}: {len(slots)} slots rather than {TRIMLIN_SLOTS}")
+    return slots
+
+
+def bench_trimlin(folder):
+    times, error, *pins = read_table(os.path.join(folder, "trimlin.txt"), 8)
+    slots = trimlin_slots(times, error, pins)
+    write_trimlin_offsets(os.path.join(folder, TRIMLIN_OFFSETS), slots)
+    figures = trimlin_figures(trimlin_offsets(slots))
+    del figures["max_step_code"]
+    return figures
+
+
 BENCHES = {
     "func": bench_func,
     "step": bench_step,
@@ -409,6 +544,7 @@ BENCHES = {
     "glitch": bench_glitch,
     "mixed": bench_mixed,
     "trim": bench_trim,
+    "trimlin": bench_trimlin,
 }
 
 
