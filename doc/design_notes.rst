@@ -206,3 +206,96 @@ Noise of R_T. A one-off .noise run of the whole buffer at ss_cold with code +31 
 lists thermal noise for each of the ten segments of R_T: 0.22 uV RMS each for the body and 0.03 uV for its
 contact heads, 0.70 uV RMS for the whole resistor against 34.9 uV in all. The kit gives the resistor no flicker
 noise.
+
+Phase-margin spread into 20 pF
+------------------------------
+
+The stretch goal holds pm_20p_high - pm_20p, the spread of the phase margin into 20 pF over the five corners, to
+10 deg. It is 11.8 deg on the extracted core and 10.76 deg on the schematic, from 65.39 deg at ff_cold to
+76.15 deg at ss_hot. Three changes to the nuller were tried on the schematic. Each brought the spread under
+10 deg, and each took some margin from another row, so none was kept and the nuller is unchanged.
+
+Most of the spread is the MIM's corner. CC spans 1.778 to 2.231 fF/um2 between the kit's low and high capacitor
+corners while the load stays at 20 pF, so p2 / wu is 25% higher at ss than at ff. A hand calculation of the
+small-signal loop (X1, Z and OUT with one stage-1 pole, gm1, gm8 and RZ from the operating points below) gives
+9.4 deg for the unchanged core and 3.0 deg with CC held at its typical value. No device of the core follows the
+MIM's corner the other way, so that part stays. The rest comes from the nuller. One-off operating points of a
+copy of the loop deck at each corner (schematic) show RZ gm8 following temperature rather than process, so the
+zero sits lowest against wu at the hot corners, which have the most margin, and highest at ff_cold, which has
+the least. Each attempt flattens RZ gm8 over temperature at about the same mean.
+
+RZ gm8 in the same operating points, at VIN 1.2 V
+
+=========  ====  =======  ======  =======  ======
+Core       tt    ss_cold  ss_hot  ff_cold  ff_hot
+=========  ====  =======  ======  =======  ======
+Unchanged  4.52  4.21     4.82    4.36     4.90
+Attempt 1  4.50  4.57     4.69    4.43     4.54
+Attempt 2  4.53  4.64     4.71    4.48     4.57
+Attempt 3  4.55  4.44     4.67    4.54     4.67
+=========  ====  =======  ======  =======  ======
+
+Attempt 1 made M12 longer than MZ. M12 went from W 6 um, L 1 um to W 12 um, L 2 um, and MZ from W 12 to
+14.4 um to bring RZ gm8 back to 4.5 at tt. M12 in saturation at L 2 um has a threshold 21 to 27 mV below that of
+MZ at L 1 um and VDS 0, which takes a nearly fixed voltage off VEFF,Z. VEFF,Z is smallest at the cold corners
+(86 mV at ss_cold against 193 mV at ss_hot), so RZ rises most there.
+
+Attempt 2 kept MZ at W 12 um and set M12 to W 9.2 um, L 2 um. Attempt 1 had lost loop gain at the hot corners
+only. The wider MZ adds junction between X1 and the pocket at VA, and at 125 C that junction loads X1, so MZ was
+left alone. The narrower M12 runs at a larger VEFF instead, which costs 4 mV of M11's headroom at ss_hot
+(0.103 V against 0.107 V, headroom item 1 of the operating-point table).
+
+Attempt 3 put half of RZ in poly. MZ was doubled to W 24 um in four 6 um fingers, and a res_high_po of R1's kind
+(W 1.41 um, L 3.5 um, about 1.1 kOhm at tt) was placed between MZ and the MIM's top plate. gm8 follows 1/R1 in
+the constant-gm bias, and R1 gm8 stays between 22.3 and 23.4 over the five corners in the same operating points,
+so the poly half holds its share at every corner. M12 was left as it was.
+
+Every figure below is from the schematic, with the bias and test bus as schematics too, from
+``signoff sim signoff/refbuf.toml BENCH --schematic --samples 0``: loop, step and func at the five corners,
+startup at ss_cold and idle at tt and ff_hot, each run on the unchanged files and on each attempt.
+
+pm_20p in deg (bench loop, 20 pF)
+
+=======  =========  =========  =========  =========
+Corner   Unchanged  Attempt 1  Attempt 2  Attempt 3
+=======  =========  =========  =========  =========
+tt       70.47      70.31      70.50      69.66
+ss_cold  72.92      74.84      75.23      73.29
+ss_hot   76.15      75.40      75.54      74.49
+ff_cold  65.39      65.66      66.03      65.22
+ff_hot   67.84      65.88      66.09      65.54
+Spread   10.76      9.74       9.50       9.27
+=======  =========  =========  =========  =========
+
+Rows whose worst figure moved towards its limit in at least one attempt
+
+======================  ============================  =========  =========  =========  =========
+Row                     Bench and corner              Unchanged  Attempt 1  Attempt 2  Attempt 3
+======================  ============================  =========  =========  =========  =========
+gain_dc (dB)            loop, ss_hot, VIN 1.3 V       94.672     94.619     94.673     94.552
+pm_20p (deg)            loop, ff_cold                 65.385     65.660     66.033     65.223
+pm_20p_trim (deg)       loop, ff_cold, code +31       65.178     65.444     65.818     65.033
+pm_20p_vin (deg)        loop, ff_cold, VIN 1.3 V      64.931     65.154     65.570     64.919
+pm_atb_20p (deg)        loop, ff_cold, VOUT on bus    69.654     69.935     70.266     69.646
+startup (us)            startup, ss_cold, 1 us ramp   1.8176     1.8193     1.8219     1.8233
+supply_current (uA)     idle, tt                      329.453    329.478    329.453    329.453
+supply_current_corners  idle, ff_hot                  475.977    475.999    475.960    475.977
+======================  ============================  =========  =========  =========  =========
+
+Every other row run gained margin in all three attempts, among them settle_up at ss_hot into 2 pF (140.3 ns
+unchanged, 137.1 to 138.7 ns), pm_2p at ff_cold (99.8 deg unchanged, 100.4 to 100.8 deg) and ugf_10p (10.39 MHz
+at ss_cold unchanged, 10.44 to 10.51 MHz).
+
+Start-up at ss_cold slowed in all three, by 1.7 to 5.7 ns. Each attempt raises RZ gm8 at ss_cold and so lowers
+the zero there, and the step at ss_cold into 2 pF slowed as well (128.2 ns up, unchanged, against 133.6, 134.1
+and 129.8 ns), while ss_hot stays the slowest corner. The start-up figure was not traced further. Attempt 1's loss
+of 0.05 dB and 0.02 uA follows from the wider MZ and from M11's larger VSD at the lower VZ, since attempt 2, with
+MZ unchanged and VZ higher, lost neither. In attempt 3 the doubled MZ adds gate and junction capacitance to X1 and to the node
+between MZ and the resistor, which lowers the third pole. The hand calculation left that out and had expected
+ff_cold to gain 0.9 deg, and it lost 0.16 deg instead.
+
+None of the three reaches 10 deg without a loss elsewhere, so the stretch goal stays open. The best spread is
+9.27 deg (attempt 3), and the smallest cost is attempt 2's, 9.50 deg for 4.3 ns of start-up at ss_cold. The
+extracted core has run about 1 deg wider than the schematic (11.8 against 10.76 deg), so each of the three can be
+expected above 10 deg once drawn. The mismatch rows, the crossings, the model bench and the extracted core were
+not run for any attempt.
