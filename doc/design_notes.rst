@@ -83,6 +83,18 @@ Two via stacks in one place. Where a metal 2 ring via and a metal 3 stack were p
 of different sizes, their via1 arrays overlapped into cuts longer than 0.15 um (via.1a_b, 16 places). Only one
 stack is drawn at each spot now.
 
+RT wiring of the trim reference. Once the reference loop was compensated at G, RT became the node of the loop's
+second pole. The first drawing kept the RT wire of the Miller capacitor's time: metal 3 from the amplifier's gate
+across to x 19.8 um, down past the pass devices, and back along their drain strap in metal 2. Magic extracted
+8.8 fF of wiring on RT, and RT overshot by 10.2% at ff_cold against the row's 10%
+(``signoff sim signoff/refbuf.toml trim --corner tt,ss_hot,ff_cold``, extracted core). One-off runs of the same
+bench with ``--schematic``, its probe renamed to the schematic's node, gave 1.8% as drawn in the schematic and
+10.1% with 9 fF added from RT to ground, so the wire was the cause. RT now leaves the top of the pass drain strip
+straight up in metal 3 and runs across to R_T, which leaves 6.7 fF and an overshoot of 8.6% at ff_cold.
+Cut into its three branches in a one-off extraction, the drain side carried 3.2 fF, the R_T side 2.2 fF and the
+gate side 1.4 fF, each with its device's strip, head or bar, and a trial with the long runs in metal 4 took off
+only 0.07 fF. More margin therefore has to come from the loop itself.
+
 Rows after extraction
 ---------------------
 

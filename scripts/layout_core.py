@@ -523,7 +523,7 @@ def inverter(d, x_n, x_p, y_top):
 def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
     """Offset-trim DAC below the VSS rail.
 
-    The reference (OTA, pass device and copy, R_T and the MIM of its loop) sits on the left
+    The reference (OTA, pass device and copy, R_T, the MIM and resistor of its loop) sits on the left
     under the INP and VBN ports, the switches midway between the FA and FB tracks, and the
     unit array on the right. Returns the y of the FA and FB wires and the TRIM ports."""
     wire_y = -1.2
@@ -640,14 +640,14 @@ def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
     # take G from the pair down to the mirror, the pass gates and the MIM
     x_g = pair.strip_x[0]
     d.box("met2", x_g - 0.15, mirror.strap_y["G"][0], x_g + 0.15, pair.strap_y["G"][1])
-    x_g2 = 8.3
+    x_g2 = 9.0
     strap_to(d, mirror, "G", x_g2)
     pass_bar = bar(passes, "G")
     d.box("met2", x_g2 - 0.15, mirror.strap_y["G"][0], x_g2 + 0.15, pass_bar["y2"])
     d.via(x_g2 - 0.2, pass_bar["y1"], x_g2 + 0.2, pass_bar["y2"], "met1", "met2")
-    x_cr = 13.8
-    d.via(x_cr - 0.3, pass_bar["y1"], x_cr + 0.3, pass_bar["y2"], "met1", "met4")
-    d.box("met3", x_cr - 0.3, pass_bar["y1"] - 0.1, x_cr + 0.3, pass_bar["y2"] + 0.1)
+    x_cg = 10.0
+    d.via(x_cg - 0.3, pass_bar["y1"], x_cg + 0.3, pass_bar["y2"], "met1", "met4")
+    d.box("met3", x_cg - 0.3, pass_bar["y1"] - 0.1, x_cg + 0.3, pass_bar["y2"] + 0.1)
 
     # take OD from the pair down to the mirror's bar and diode strip
     x_od, x_od2, y_od = pair.strip_x[2], mirror.strip_x[2], -10.3
@@ -690,20 +690,43 @@ def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
         d.box("li", xs[-1], head[0], rt_ring[2], head[1])
     d.box("met1", ota_ring[2], ota_ring[3] - TAP, rt_ring[0], ota_ring[3])
 
-    # join RT in metal 3 to the pair, the pass drain, R_T and the MIM's bottom plate
-    x_rt, y_rt = 19.8, -5.0
+    # join RT in metal 3 to the pair, the pass drain and R_T
+    # RT's capacitance sets the second pole of the reference loop, so the wire leaves the top of
+    # the pass drain strip and runs straight up and across. It sits 0.25 um right of the strip
+    # to clear the VDD stack on the ring above.
+    x_rt, y_rt, y_pass = snap(passes.strip_x[0] + 0.25), -5.6, snap(passes.y2 - 0.35)
     gate = bar(pair, "RT")
     stack(d, gate["x1"] + 0.2, (gate["y1"] + gate["y2"]) / 2)
     d.box("met3", gate["x1"], gate["y1"], x_rt + 0.15, gate["y2"])
+    stack(d, x_rt, y_pass)
+    d.box("met3", x_rt - 0.15, y_pass, x_rt + 0.15, y_rt + 0.15)
     stack(d, xs[1] + 0.175, y_rt, bottom="li", width=0.35, height=0.6)
     d.box("met3", x_rt - 0.15, y_rt - 0.15, xs[1] + 0.35, y_rt + 0.15)
-    y_rt2 = strap_to(d, passes, "RT", x_rt)
-    stack(d, x_rt, y_rt2, bottom="met2", height=0.4)
 
-    # draw the reference's Miller capacitor, top plate on G
-    cap_plate, _ = mim(d, 1.5, -45.0, 22, 22)
-    d.box("met3", x_rt - 0.15, cap_plate[3] - 0.5, x_rt + 0.15, y_rt + 0.15)
-    d.box("met4", x_cr - 0.3, cap_plate[3] - 0.7, x_cr + 0.3, pass_bar["y2"])
+    # draw the loop's MIM below the pass devices, top plate on G
+    cap_plate, _ = mim(d, snap(x_cg - 9.0), -45.0, 18, 18)
+    d.box("met4", x_cg - 0.3, cap_plate[3] - 0.7, x_cg + 0.3, pass_bar["y2"])
+
+    # draw the zero resistor beside it, a dummy strip at each side
+    rg_top = -21.5
+    rg_xs, rg_top_head, rg_bottom_head = resistor_column(d, 20.9, rg_top, 8, 3)
+    rg_ring = tap_ring(d, rg_xs[0] - RING_GAP, rg_bottom_head[0] - RING_GAP, rg_xs[-1] + 0.35 + RING_GAP,
+                       rg_top + RING_GAP, "p")
+    d.box("met1", rg_ring[2], rg_ring[3] - TAP, rt_ring[0], rg_ring[3])
+
+    # Its implant reaches R_T's ring, because the gap between the two rings is below the psdm spacing.
+    d.box("psdm", rg_ring[0] - 0.125, rg_ring[1] - 0.125, rt_ring[0], rg_ring[3] + 0.125)
+
+    # tie both heads of each dummy to VSS
+    for head in (rg_top_head, rg_bottom_head):
+        d.box("li", rg_ring[0], head[0], rg_xs[0] + 0.35, head[1])
+        d.box("li", rg_xs[-1], head[0], rg_ring[2], head[1])
+
+    # join its bottom head to the MIM's bottom plate (GC) in metal 3
+    x_rg = rg_xs[1] + 0.175
+    y_gc = snap(sum(rg_bottom_head) / 2)
+    stack(d, x_rg, y_gc, bottom="li", width=0.35, height=0.6)
+    d.box("met3", cap_plate[2] - 0.5, y_gc - 0.3, rg_xs[1] + 0.35, y_gc + 0.3)
 
     # run NG from the copy across to the array's spine
     x_ng = 21.15
@@ -728,6 +751,11 @@ def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
     ring_via(d, pmos_ring, "right", y_vdd)
     ring_via(d, p_inv_ring, "left", y_vdd)
     d.box("met2", pmos_ring[2] - TAP, y_vdd - 0.15, p_inv_ring[0] + TAP, y_vdd + 0.15)
+
+    # take the zero resistor's top head up to that VDD wire
+    y_rg = snap(rg_top - 1.0)
+    stack(d, x_rg, y_rg, top="met2", bottom="li", width=0.35, height=0.6)
+    d.box("met2", x_rg - 0.15, y_rg, x_rg + 0.15, y_vdd + 0.15)
 
     # fan the TRIM wires out to the bottom edge, the rightmost turning first
     bottom = cap_plate[1]
