@@ -27,6 +27,7 @@ foreach code 0 -1 1 -2 2 -4 4 -8 8 -16 16 15 -31 31
 end
 
 * Step the reference at full code by 10 mV, then by 100 mV, both ways
+* RT is probed by its name in the extracted core; the schematic names it xdut.xcore.xstage1.xtrim.rt.
 alterparam trim = 31
 alterparam vstep = 10m
 alterparam vbig = 100m

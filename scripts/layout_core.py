@@ -709,7 +709,7 @@ def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
 
     # draw the zero resistor beside it, a dummy strip at each side
     rg_top = -21.5
-    rg_xs, rg_top_head, rg_bottom_head = resistor_column(d, 20.9, rg_top, 8, 3)
+    rg_xs, rg_top_head, rg_bottom_head = resistor_column(d, 20.9, rg_top, 12, 3)
     rg_ring = tap_ring(d, rg_xs[0] - RING_GAP, rg_bottom_head[0] - RING_GAP, rg_xs[-1] + 0.35 + RING_GAP,
                        rg_top + RING_GAP, "p")
     d.box("met1", rg_ring[2], rg_ring[3] - TAP, rt_ring[0], rg_ring[3])

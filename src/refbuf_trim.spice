@@ -22,7 +22,7 @@ XMP2 NG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16
 
 * compensation of the reference loop at G, to VDD through a zero resistor
 XCG G GC sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XRG GC VDD VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XRG GC VDD VSS sky130_fd_pr__res_high_po w=0.35 l=12
 
 * R_T, ten equal segments of res_high_po, the kind of R1 in the bias
 XRT1 RT R1 VSS sky130_fd_pr__res_high_po w=0.35 l=33.5
