@@ -381,8 +381,11 @@ REFERENCE_LARGE_EDGES = [12e-6, 14e-6]
 
 
 def reference_figures(path):
-    """Overshoot of RT on the small steps and its error 200 ns after every step, in percent of each step."""
-    times, vin, rt = read_table(path, 3)
+    """Overshoot of RT on the small steps, and the error of the units' gate line 200 ns after every step.
+
+    Both are in percent of each step. The units' gate NG sets the DAC current, and a few percent of its own
+    small step stand for the same share of the current's step."""
+    times, vin, rt, gate = read_table(path, 4)
     edges = REFERENCE_SMALL_EDGES + REFERENCE_LARGE_EDGES
     stops = edges[1:] + [times[-1]]
     for edge, stop in zip(edges, stops):
@@ -392,7 +395,7 @@ def reference_figures(path):
     # read each step from its mid-edge to the next edge
     overshoot = max(step_overshoot_pct(times, rt, edge + 0.5e-9, stop)
                     for edge, stop in zip(edges[:2], stops[:2]))
-    error = max(step_error_pct(times, rt, edge + 0.5e-9, 200e-9, stop) for edge, stop in zip(edges, stops))
+    error = max(step_error_pct(times, gate, edge + 0.5e-9, 200e-9, stop) for edge, stop in zip(edges, stops))
     return {"ref_overshoot_pct": overshoot, "ref_settle_pct": error}
 
 

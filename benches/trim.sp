@@ -27,13 +27,14 @@ foreach code 0 -1 1 -2 2 -4 4 -8 8 -16 16 15 -31 31
 end
 
 * Step the reference at full code by 10 mV, then by 100 mV, both ways
-* RT is probed by its name in the extracted core; the schematic names it xdut.xcore.xstage1.xtrim.rt.
+* RT and the units' gate line NG are probed by their names in the extracted core; the schematic
+* names them xdut.xcore.xstage1.xtrim.rt and xdut.xcore.xstage1.xtrim.ng.
 alterparam trim = 31
 alterparam vstep = 10m
 alterparam vbig = 100m
 reset
-save v(vin) v(xdut.xcore.xstage1_xtrim_rt)
+save v(vin) v(xdut.xcore.xstage1_xtrim_rt) v(xdut.xcore.xstage1_xtrim_ng)
 tran 1n 16u
-wrdata trim_ref.txt v(vin) v(xdut.xcore.xstage1_xtrim_rt)
+wrdata trim_ref.txt v(vin) v(xdut.xcore.xstage1_xtrim_rt) v(xdut.xcore.xstage1_xtrim_ng)
 .endc
 .end

@@ -93,7 +93,12 @@ bench with ``--schematic``, its probe renamed to the schematic's node, gave 1.8%
 straight up in metal 3 and runs across to R_T, which leaves 6.7 fF and an overshoot of 8.6% at ff_cold.
 Cut into its three branches in a one-off extraction, the drain side carried 3.2 fF, the R_T side 2.2 fF and the
 gate side 1.4 fF, each with its device's strip, head or bar, and a trial with the long runs in metal 4 took off
-only 0.07 fF. More margin therefore has to come from the loop itself.
+only 0.07 fF. More margin therefore had to come from the loop itself. The zero resistor is now 12 um long
+instead of 8 um (about 12.6 kOhm against 8.7 kOhm, worked by hand from the sheet resistances of the kit's model
+card), which puts the zero lower and leaves an overshoot of 5.3% at ff_cold, from ``signoff sim
+signoff/refbuf.toml trim`` at the five corners on the extracted core. The units' gate line NG, which sets the DAC
+current, is then within 0.20% of its step 200 ns after a step of VIN (ss_hot). A larger MIM would have
+damped the loop as well but left no room for the resistor beside it.
 
 Rows after extraction
 ---------------------
@@ -202,14 +207,23 @@ the charge of the few tens of fF at RT, and MP2 copies only that.
 
 The capacitor and resistor were sized by a sweep of a trial deck (one transient at code +31 with 10 mV and
 100 mV steps of VIN, the whole buffer on its schematics, all five corners). A 26 x 26 um MIM (about 1.4 pF) with
-7.5 kOhm left the top of R_T 3.2% from its final value 200 ns after a step at ss_hot, because the loop then
+the 8 um resistor below left the top of R_T 3.2% from its final value 200 ns after a step at ss_hot, because the loop then
 behaves as one pole at C / (gm_a gm_p R_T). A 14 x 14 um MIM overshot by 11.6 to 16.4% at ff_cold, where the
 pole of G's own gate capacitance with the resistor comes close. An 18 x 18 um MIM (about 0.65 pF) with a
-res_high_po of W 0.35 um and L 8 um (about 7.5 kOhm) overshoots by 2.3% at most (ff_cold) and leaves 0.014% at
+res_high_po of W 0.35 um and L 8 um (about 8.7 kOhm) overshoots by 2.3% at most (ff_cold) and leaves 0.014% at
 most 200 ns after a step (ss_hot). On the schematic the slowest step over codes -31, -8, 0, 8 and 31 at 2 and
 20 pF is then 145.1 ns (ss_hot, 2 pF, code +31), against 140.3 ns at code 0 there, and startup_trim reads
-2.68 us at ss_cold. The rows settle_up_trim, settle_down_trim, trim_ref_overshoot and trim_ref_settle now hold
-this at every corner.
+2.68 us at ss_cold. Once drawn, the wiring on RT lowered the overshoot's margin, and the resistor went to 12 um
+(see Layout of the core). The rows settle_up_trim, settle_down_trim, trim_ref_overshoot and trim_ref_settle now
+hold this at every corner.
+
+A trimmed part still settles a little more slowly at the cold corner. On the extracted core the down step into
+20 pF at ss_cold takes 163.0 ns at code +31 against 135.3 ns at code 0 (``signoff run signoff/refbuf.toml``). The
+DAC current is not late: in a copy of the step deck that also saved the DAC's nodes, NG was within 1.3% of its
+change 100 ns after the edge and within 0.05% at 150 ns. The correction of 0.93 mV that follows VIN arrives
+while the main loop is still settling its own step, and its response adds to the loop's tail. On the schematic,
+with the reference's input held at a fixed 1.15 V in a one-off run, code +31 settled in 119.3 ns, as code 0
+does, against 130.2 ns with the input on INP.
 
 Layout of the DAC. The traps below were met while drawing the DAC into the core, each found by
 ``signoff run signoff/refbuf_core.toml --only drc,lvs,pex`` on the GDS of that moment.

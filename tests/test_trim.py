@@ -49,19 +49,24 @@ def second_order(zeta, natural):
     return response
 
 
-def write_reference(folder, responses, steps=(10e-3, -10e-3, -100e-3, 100e-3)):
-    """The reference run of the trim deck: VIN steps at 8, 10, 12 and 14 us, RT follows each edge."""
+def write_reference(folder, responses, steps=(10e-3, -10e-3, -100e-3, 100e-3), gates=None):
+    """The reference run of the trim deck: VIN steps at 8, 10, 12 and 14 us, RT follows each edge.
+
+    NG moves by a thirtieth of each step with the responses in gates, or with RT's where none are given."""
     edges = measure.REFERENCE_SMALL_EDGES + measure.REFERENCE_LARGE_EDGES
+    gates = gates or responses
     with open(os.path.join(folder, "trim_ref.txt"), "w") as handle:
-        handle.write(" time v(vin) v(xdut.xcore.xstage1_xtrim_rt)\n")
+        handle.write(" time v(vin) v(xdut.xcore.xstage1_xtrim_rt) v(xdut.xcore.xstage1_xtrim_ng)\n")
         for index in range(16001):
             when = index * 1e-9
             vin = rt = 1.2
-            for edge, step, response in zip(edges, steps, responses):
+            gate = 0.6
+            for edge, step, response, gate_response in zip(edges, steps, responses, gates):
                 if when > edge:
                     vin += step
                     rt += step * response(when - edge)
-            handle.write(f" {when:.9e} {vin:.9e} {rt:.9e}\n")
+                    gate += step / 30 * gate_response(when - edge)
+            handle.write(f" {when:.9e} {vin:.9e} {rt:.9e} {gate:.9e}\n")
 
 
 class ReferenceStep(unittest.TestCase):
@@ -103,11 +108,20 @@ class ReferenceStep(unittest.TestCase):
         # four time constants of 50 ns leave exp(-4), 1.83%, on the slow large step
         quiet = first_order(20e-9)
         slow = first_order(50e-9)
-        for responses in ([quiet, quiet, slow, quiet], [quiet, quiet, quiet, slow]):
+        for gates in ([quiet, quiet, slow, quiet], [quiet, quiet, quiet, slow]):
             with tempfile.TemporaryDirectory() as folder:
-                write_reference(folder, responses)
+                write_reference(folder, [quiet] * 4, gates=gates)
                 figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
             self.assertAlmostEqual(figures["ref_settle_pct"], 100 * math.exp(-4), delta=0.03)
+
+    def test_error_is_read_on_the_gate_line(self):
+        # a slow RT beside a quick gate line reads the gate line's small error
+        quiet = first_order(20e-9)
+        slow = first_order(50e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            write_reference(folder, [quiet, quiet, slow, quiet], gates=[quiet] * 4)
+            figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+        self.assertLess(figures["ref_settle_pct"], 0.01)
 
     def test_input_without_a_step_fails(self):
         quiet = first_order(20e-9)
@@ -126,7 +140,7 @@ class ReferenceStep(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_reference(folder, [quiet] * 4)
             with open(os.path.join(folder, "trim_ref.txt"), "a") as handle:
-                handle.write(" 1.7e-05 1.2\n")
+                handle.write(" 1.7e-05 1.2 1.2\n")
             with self.assertRaises(measure.MeasureError):
                 measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
 

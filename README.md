@@ -125,7 +125,9 @@ row, and M12 and MZ share one deep n-well pocket whose p-well is tied to VA. The
 VSS rail. R_T is drawn as ten equal segments with a dummy strip at each end in its own p-tap ring, the 32 diode
 units and 31 sink units are four rows of 16 with a dummy at each row end and the diode units on a checkerboard,
 so that every binary group shares their centroid, and the steering pair is mirrored about its sum node midway
-between the FA and FB tracks. TRIM5..TRIM0 are labelled on metal 3 at the bottom edge, away from X1, INP and INN.
+between the FA and FB tracks. The reference loop's compensation, an 18 x 18 um MIM from G in series with a
+res_high_po to VDD, sits beside R_T, and RT runs straight from the pass device's drain to R_T to keep its wiring
+small. TRIM5..TRIM0 are labelled on metal 3 at the bottom edge, away from X1, INP and INN.
 The core passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in LVS, and every row
 above simulates its extracted netlist.
 
@@ -134,8 +136,8 @@ above simulates its extracted netlist.
 The picture is made by `make layout-png` (`scripts/layout_png.py`) from the built GDS.
 
 The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
-`make crossings`, outside CI, on the core with its trim DAC drawn. Every row that the start-up, loop and test-bus
-benches carry is met there, at code 0 and at both full trim codes; the figures are in `doc/crossings.rst`.
+`make crossings`, outside CI, on the core with its trim DAC drawn. The start-up, loop, step, trim and test-bus
+benches run there, the step at code 0 and at both full trim codes, and the figures are in `doc/crossings.rst`.
 
 ## Ports
 
@@ -181,6 +183,7 @@ with pip for `python3` when it is missing and says so.
 | `make layout-png` | draws the core and writes its picture `doc/layout_core.png` |
 | `make optable` | writes the operating-point table `doc/operating_point.rst` at all five corners |
 | `make crossings` | runs the crossing corners of `sweeps/crossings.toml` and writes `doc/crossings.rst` |
+| `make trimlin` | steps every trim code on 30 mismatch samples at tt (`sweeps/trimlin.toml`) and writes `doc/trimlin.rst` |
 | `make results` | copies the results table of the last `make check` into this file |
 
 On a clean clone with an empty HOME, `.ci/run` (which calls `make check`) took 15 min 27 s of wall time on an 8-core
