@@ -251,6 +251,12 @@ make the binary weights, so the DAC is monotonic by design. Against its value at
 gm1 follows the supply a little. A correction made at 27 C and 1.8 V therefore leaves up to about 7% of itself at
 the cold, low-supply end of the range, which the row trimmed_offset shows on every sample.
 
+Under mismatch the steps are less even, most at the major carry from 15 to 16. Over 30 mismatch samples at tt
+(``make trimlin``, extracted core, doc/trimlin.rst), the DNL of that carry lies between -0.69 and +0.64 LSB at
+worst, and the largest step between adjacent codes is 1.64 LSB. The search uses each part's own steps, so only a
+part whose offset falls in the middle of a wide step keeps more than 0.25 mV, about 1 part in 90,000 for the
+offset spread of that run.
+
 The correction follows VIN, while the offset it cancels does not. The DAC's reference current is VIN / R_T, so a
 step grows by 8.3% for each 100 mV that VIN rises. Trim the part at the VIN it will run at. A part trimmed at
 1.2 V and run at 1.3 V keeps 8.3% of its correction, about 0.9 mV at full code.

@@ -225,6 +225,21 @@ while the main loop is still settling its own step, and its response adds to the
 with the reference's input held at a fixed 1.15 V in a one-off run, code +31 settled in 119.3 ns, as code 0
 does, against 130.2 ns with the input on INP.
 
+Carry step under mismatch. The trim bench reads the DAC without mismatch, where every bit weight and the major
+carry lie within 0.04 LSB of their ideal. Under mismatch the step between adjacent codes is uneven, most at the
+major carry, where the 16 units of bit 4 replace the 15 of bits 3 to 0. ``make trimlin`` steps every signed code
+from -31 to +31 in one transient on each of 30 mismatch samples at tt, on the extracted core, and writes
+doc/trimlin.rst. In that run the largest step between adjacent codes is 1.64 LSB (sample 6, -16 to -15), the
+steps at the major carry span 0.31 to 1.64 LSB (0.11 to 0.63 mV), and the DNL of the carry lies between -0.69
+and +0.64 LSB, beyond the 0.5 LSB of the plan in 3 of 30 samples. The step itself (the full span over 62)
+spreads from 0.316 to 0.421 mV, a sigma of 7%, mostly from the pass device and its copy, whose currents set
+I_REF and the units' current. The search adapts to each sample's own curve, so only the gaps matter. The
+untrimmed offset at code 0 has a sigma of 1.78 mV in the same run, and weighting each sample's gaps wider than
+0.5 mV with that normal density gives a share of 1.1e-5 of parts whose residual after the search can exceed
+0.25 mV (gaps in 3 of the 30 samples), and 1.4e-9 whose offset lies beyond the span. Larger units would narrow
+the spread but slow NG in proportion to their gate area, so the units stay as they are and this record stands
+in place of a row.
+
 Layout of the DAC. The traps below were met while drawing the DAC into the core, each found by
 ``signoff run signoff/refbuf_core.toml --only drc,lvs,pex`` on the GDS of that moment.
 
