@@ -120,24 +120,25 @@ def window_peak(times, values, start, stop):
     return max(inside)
 
 
-def step_overshoot_pct(times, values, edge, stop):
-    """Peak beyond the final value after an edge, in percent of the step, 0 if none."""
-    initial = value_at(times, values, edge)
+def step_between(times, values, edge, stop):
+    """Final value at stop and the step from the value at edge, which must not be nil."""
     final = value_at(times, values, stop)
-    step = final - initial
+    step = final - value_at(times, values, edge)
     if abs(step) < 1e-9 * max(1.0, abs(final)):
         raise MeasureError(f"no step between {edge} and {stop}")
+    return final, step
+
+
+def step_overshoot_pct(times, values, edge, stop):
+    """Peak beyond the final value after an edge, in percent of the step, 0 if none."""
+    final, step = step_between(times, values, edge, stop)
     beyond = [(value - final) / step for when, value in zip(times, values) if edge <= when <= stop]
     return 100 * max(0.0, max(beyond))
 
 
 def step_error_pct(times, values, edge, delay, stop):
     """Distance from the final value at delay after an edge, in percent of the step."""
-    initial = value_at(times, values, edge)
-    final = value_at(times, values, stop)
-    step = final - initial
-    if abs(step) < 1e-9 * max(1.0, abs(final)):
-        raise MeasureError(f"no step between {edge} and {stop}")
+    final, step = step_between(times, values, edge, stop)
     return 100 * abs(value_at(times, values, edge + delay) - final) / abs(step)
 
 

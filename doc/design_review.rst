@@ -11,7 +11,10 @@ in the README, which simulates the core as extracted from its layout (capacitanc
 cells from their schematics, and from the operating-point table (``make optable``, written to
 ``doc/operating_point.rst``), which is taken on the same netlists. The layout cases L1 to L5 come from a second
 review of the plan for the drawn core, the model, the register's benches and the datasheet. The trim cases T1 to
-T3 come from a third review, of the plan for the offset trim.
+T3 come from a third review, of the plan for the offset trim. The cases Q1 to Q3, Q7 and Q9 come from a fifth
+review, of the trim at speed. The cases of the fourth review (P1 to P4, power-down) and Q4 to Q6 and Q8 of the
+fifth (the whole macro drawn, and the wake of a trimmed part) belong to parts that are not built yet, which
+signoff/pending lists, and are not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -203,4 +206,46 @@ T3 come from a third review, of the plan for the offset trim.
        transistors at code +16 and compares the model at code -31. The logic bench loads both signs.
      - Row model_trim at tt: 0.026 mV (the model shifts VOUT by -11.128 mV at code -31, the extracted core by -11.153 mV, with the step measured at +16 as 0.359 mV). Row logic_bench: 0 failures, with the model's ATB moving by +16 and -16 steps
        (5.63 mV each way) when the register loads sign 1 and sign 0 at magnitude 16.
-
+   * - Q1
+     - A trimmed part missed the 250 ns settling. The correction follows VIN / R_T, and with a Miller capacitor
+       from G to RT the pass device's copy passed the capacitor's current to the units, so the DAC current first
+       jumped 2.4 to 2.9 times its final change. Down steps into 20 pF on the extracted core took 266 and 401 ns
+       at codes 8 and 31 at tt, and 339 and 571 ns at ss_hot.
+     - blocks the specification's settling on a production part
+     - The reference loop is compensated at G, by an 18 x 18 um MIM in series with a res_high_po of W 0.35 um and
+       L 12 um to VDD, so the pass device carries V(RT) / R_T alone (design notes).
+     - Rows settle_up_trim and settle_down_trim (step bench at codes -31, -8, +8 and +31, 2 and 20 pF, every
+       corner): at most 140.5 ns up (ss_hot, 20 pF, code -31) and 163.0 ns down (ss_cold, 20 pF, code +31),
+       against 137.3 and 144.4 ns at code 0.
+   * - Q2
+     - More amplifier current or a smaller Miller capacitor would have pushed its right-half-plane zero below the
+       crossover, leaving 4 to 40 deg of margin.
+     - would trade the settling for an unstable reference
+     - The compensation at G has no right-half-plane zero and costs no current. Its capacitor and resistor were
+       sized by a sweep on the schematic at five corners and lengthened once drawn, against the wiring on RT.
+     - Row trim_ref_overshoot (trim bench, 10 mV steps of VIN at code +31, every corner): at most 5.3% at
+       ff_cold. Row trim_ref_settle (the units' gate line 200 ns after 10 mV and 100 mV steps): at most 0.20% of
+       its step at ss_hot, against the 3% asked of the DAC current.
+   * - Q3
+     - Larger units to even out the carry step would not fit the DAC's band, would slow NG in proportion to their
+       gate area, and a 30-sample row on the largest step would fail by chance.
+     - blocks the layout; makes Q1 worse
+     - The units stay as they are. The carry step and the yield it implies are recorded, not gated.
+     - ``make trimlin`` (outside CI, 30 mismatch samples at tt, extracted core, doc/trimlin.rst): carry DNL from
+       -0.69 to +0.64 LSB, largest step 1.64 LSB, and a share of 1.1e-5 of parts whose residual after the search
+       can exceed 0.25 mV for an offset sigma of 1.78 mV (design notes).
+   * - Q7
+     - The correction follows VIN at DC while the offset does not: the step moves by 8.3% per 100 mV, so a part
+       trimmed at 1.2 V and run at 1.3 V keeps about 1 mV at full code.
+     - misleads a user who trims at another VIN
+     - The datasheet tells you to trim at the VIN the part runs at, and the model scales its trim term by
+       vin / 1.2 V.
+     - Row model_trim at tt (the model against the extracted core at VIN 1.2 V): 0.026 mV. The datasheet's
+       trim section and production sequence.
+   * - Q9
+     - No row showed the reference loop's stability. The settling rows would pass a loop near 40 deg whose
+       ringing dies within 250 ns.
+     - the specification asks that every feedback amplifier's stability is shown
+     - A row on the overshoot of RT for a 10 mV step of VIN at code +31, at most 10% (about 60 deg).
+     - Row trim_ref_overshoot at every corner: 5.3% at ff_cold, 1.8% at ff_hot, 0.33% at tt and under 0.03% at
+       the slow corners.

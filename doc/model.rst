@@ -157,8 +157,8 @@ Figure                          Transistors  Model       Error     Schematic
 ==============================  ===========  ==========  ========  ==========
 LSB                             359.0 uV     (the same)            359.0 uV
 Shift at code -31               -11.153 mV   -11.128 mV  0.026 mV  0.026 mV
-0.1% settling up, 10 pF         66.1 ns      68.7 ns     3.9%      3.8%
-0.1% settling down, 10 pF       76.5 ns      78.9 ns     3.2%      2.7%
+0.1% settling up, 10 pF         66.1 ns      68.7 ns     3.9%      3.7%
+0.1% settling down, 10 pF       76.8 ns      78.9 ns     2.8%      2.2%
 ==============================  ===========  ==========  ========  ==========
 
 The RZ gm8 of the core, from the conductance at X1 with Z at AC ground, is 4.52 against the model's 4.56.
