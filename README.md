@@ -137,7 +137,8 @@ The picture is made by `make layout-png` (`scripts/layout_png.py`) from the buil
 
 The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
 `make crossings`, outside CI, on the core with its trim DAC drawn. The start-up, loop, step, trim and test-bus
-benches run there, the step at code 0 and at both full trim codes, and the figures are in `doc/crossings.rst`.
+benches run there, the step at code 0 and at both full trim codes. Every row that they carry is met at every
+crossing, and the figures are in `doc/crossings.rst`.
 
 ## Ports
 
