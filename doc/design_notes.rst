@@ -225,6 +225,11 @@ while the main loop is still settling its own step, and its response adds to the
 with the reference's input held at a fixed 1.15 V in a one-off run, code +31 settled in 119.3 ns, as code 0
 does, against 130.2 ns with the input on INP.
 
+With the new compensation drawn, the extracted netlist holds different devices, so each seed of the mismatch
+runs draws a new set of values (``signoff run signoff/refbuf.toml``). The worst untrimmed offset moved from 4.93
+to 4.29 mV (RMS 1.84 mV) and the worst trimmed offset from 0.47 to 0.37 mV (ss_cold). pm_20p_trim reads 63.89 deg
+at ff_cold and startup_trim 2.85 us at ss_cold.
+
 Carry step under mismatch. The trim bench reads the DAC without mismatch, where every bit weight and the major
 carry lie within 0.04 LSB of their ideal. Under mismatch the step between adjacent codes is uneven, most at the
 major carry, where the 16 units of bit 4 replace the 15 of bits 3 to 0. ``make trimlin`` steps every signed code

@@ -47,7 +47,7 @@ signoff/pending lists, and are not in the table.
      - can block mc_offset
      - The folding sources have their own line VBPF at about 0.3 V of overdrive and 108 um2 each. The pair and
        the mirror devices have 40 um2 each.
-     - Row mc_offset (30 samples, ss_cold): worst 4.19 mV, RMS 1.67 mV (from spec/values.csv of the run). The
+     - Row mc_offset (30 samples, ss_cold): worst 4.29 mV, RMS 1.84 mV (from spec/values.csv of the run). The
        operating-point table gives the breakdown at ss_cold: 0.86 mV for the pair, 0.47 mV for the folding
        sources and 0.56 mV for the mirror, one side each, referred to the input.
    * - R4
@@ -196,7 +196,9 @@ signoff/pending lists, and are not in the table.
        amplifier. Its pass device is a PMOS, because an NMOS follower does not reach 1.3 V from a 1.6 V supply
        (design notes).
      - Row trimmed_offset, 30 samples at every corner (trimsearch bench, code found at 27 C and 1.8 V, offset read
-       at the corner's own supply and temperature): at most 0.47 mV (ss_cold), 0.26 mV at ss_hot, 0.23 mV at ff_hot and 0.20 mV at tt, from untrimmed offsets of up to 4.9 mV. Row trim_residual: at most 0.22 mV at 27 C and 1.8 V. The step drifts by +6.5% at -40 C and 1.6 V and by
+       at the corner's own supply and temperature): at most 0.37 mV (ss_cold), 0.33 mV at ff_hot, 0.23 mV at
+       ff_cold, 0.22 mV at ss_hot and 0.22 mV at tt, from untrimmed offsets of up to 4.3 mV. Row trim_residual:
+       at most 0.22 mV at 27 C and 1.8 V. The step drifts by +6.5% at -40 C and 1.6 V and by
        -3.3% at 125 C and 1.95 V against 27 C and 1.8 V (trim bench on the schematic, design notes).
    * - T3
      - Nothing checked the model's trim sign or step, and taking the step from the trim deck would share results
