@@ -106,8 +106,10 @@ pm_spread_20p_deg (pm_20p_high - pm_20p) is 11.8 deg, against at most 10 deg.
 
 <!-- end of results -->
 
-`signoff/pending` lists what is not built yet: the drawn bias, test-bus and top cells, the locked rows
-startup_bias and settle_macro that come with them, and the top cell's layout fault. The rows model_settling, logic_bench,
+`signoff/pending` lists what is not built yet: the power-down with its EN pin, the drawn bias, test-bus and top
+cells, the locked rows startup_bias and settle_macro that come with them, and the top cell's layout fault. It also
+lists the stretch goal pm_spread_20p_deg, which three recorded attempts did not bring within 10 deg without
+taking margin from another row (design notes). The rows model_settling, logic_bench,
 logic_reset and the flow rows come from command benches: the model bench compares the real-number model with the
 extracted core at tt, the logic bench runs the register's RTL in Icarus, and the flow bench reads the reports of
 the routed register. The mixed rows run the register's RTL in Icarus through d_cosim beside the transistors at
@@ -115,7 +117,8 @@ every corner.
 
 No release is cut while `signoff/pending` holds rows. The last `signoff run --release` was run on a clone of commit
 e963bae, before the offset trim, and ended `SIGNOFF PASS` on both configurations of that time. The stretch goal
-pm_spread_20p_deg stands printed and unmet, because a stretch row gates nothing.
+pm_spread_20p_deg stands printed and unmet, because a stretch row gates nothing, with its best figure of 11.8 deg
+on the extracted core.
 
 The datasheet for integrators is `doc/datasheet.rst`, with its curves in `doc/`.
 
