@@ -194,10 +194,10 @@ with pip for `python3` when it is missing and says so.
 | `make trimlin` | steps every trim code on 30 mismatch samples at tt (`sweeps/trimlin.toml`) and writes `doc/trimlin.rst` |
 | `make results` | copies the results table of the last `make check` into this file |
 
-On a clean clone with an empty HOME, `.ci/run` (which calls `make check`) took 15 min 27 s of wall time on an 8-core
-machine, with both configurations, their six planted faults, the flow and the unit tests. The trim search takes
-most of the added time: 150 mismatch samples of eight to ten settled transients each. Its values.csv was
-identical to that of the run the tables above were made from.
+On a clean clone of commit 6e847b7 with an empty HOME, `.ci/run` (which calls `make check`) took 15 min 18 s of
+wall time on an 8-core machine, with both configurations, their six planted faults, the flow and the unit tests.
+The trim search takes most of the time: 150 mismatch samples of eight to ten settled transients each. Its
+values.csv was identical to that of the run the tables above were made from.
 
 ## Layout of the repository
 
