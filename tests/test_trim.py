@@ -69,22 +69,25 @@ def write_reference(folder, responses, steps=(10e-3, -10e-3, -100e-3, 100e-3), g
             handle.write(f" {when:.9e} {vin:.9e} {rt:.9e} {gate:.9e}\n")
 
 
+def reference_run(responses, gates=None, steps=(10e-3, -10e-3, -100e-3, 100e-3)):
+    """Figures of a reference run written with these responses."""
+    with tempfile.TemporaryDirectory() as folder:
+        write_reference(folder, responses, steps=steps, gates=gates)
+        return measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+
+
 class ReferenceStep(unittest.TestCase):
     def test_overshoot_of_a_known_loop(self):
         # zeta 0.5 overshoots by exp(-pi zeta / sqrt(1 - zeta^2)), 16.3%
         ringing = second_order(0.5, 2 * math.pi * 10e6)
         quiet = first_order(20e-9)
-        with tempfile.TemporaryDirectory() as folder:
-            write_reference(folder, [ringing, quiet, quiet, quiet])
-            figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+        figures = reference_run([ringing, quiet, quiet, quiet])
         self.assertAlmostEqual(figures["ref_overshoot_pct"], 16.3, delta=0.3)
 
     def test_overshoot_of_a_falling_step(self):
         ringing = second_order(0.7, 2 * math.pi * 10e6)
         quiet = first_order(20e-9)
-        with tempfile.TemporaryDirectory() as folder:
-            write_reference(folder, [quiet, ringing, quiet, quiet])
-            figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+        figures = reference_run([quiet, ringing, quiet, quiet])
         self.assertAlmostEqual(figures["ref_overshoot_pct"], 4.6, delta=0.2)
 
     def test_worse_overshoot_in_both_orders(self):
@@ -92,16 +95,12 @@ class ReferenceStep(unittest.TestCase):
         heavy = second_order(0.5, 2 * math.pi * 10e6)
         quiet = first_order(20e-9)
         for first, second in ((light, heavy), (heavy, light)):
-            with tempfile.TemporaryDirectory() as folder:
-                write_reference(folder, [first, second, quiet, quiet])
-                figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+            figures = reference_run([first, second, quiet, quiet])
             self.assertAlmostEqual(figures["ref_overshoot_pct"], 16.3, delta=0.3)
 
     def test_damped_loop_does_not_overshoot(self):
         quiet = first_order(20e-9)
-        with tempfile.TemporaryDirectory() as folder:
-            write_reference(folder, [quiet] * 4)
-            figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+        figures = reference_run([quiet] * 4)
         self.assertLess(figures["ref_overshoot_pct"], 1e-6)
 
     def test_error_after_200_ns(self):
@@ -109,18 +108,14 @@ class ReferenceStep(unittest.TestCase):
         quiet = first_order(20e-9)
         slow = first_order(50e-9)
         for gates in ([quiet, quiet, slow, quiet], [quiet, quiet, quiet, slow]):
-            with tempfile.TemporaryDirectory() as folder:
-                write_reference(folder, [quiet] * 4, gates=gates)
-                figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+            figures = reference_run([quiet] * 4, gates=gates)
             self.assertAlmostEqual(figures["ref_settle_pct"], 100 * math.exp(-4), delta=0.03)
 
     def test_error_is_read_on_the_gate_line(self):
         # a slow RT beside a quick gate line reads the gate line's small error
         quiet = first_order(20e-9)
         slow = first_order(50e-9)
-        with tempfile.TemporaryDirectory() as folder:
-            write_reference(folder, [quiet, quiet, slow, quiet], gates=[quiet] * 4)
-            figures = measure.reference_figures(os.path.join(folder, "trim_ref.txt"))
+        figures = reference_run([quiet, quiet, slow, quiet], gates=[quiet] * 4)
         self.assertLess(figures["ref_settle_pct"], 0.01)
 
     def test_input_without_a_step_fails(self):
