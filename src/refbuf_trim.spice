@@ -3,10 +3,8 @@
 .subckt refbuf_trim VDD VSS INP FA FB VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * reference amplifier, five transistors
-* The pair runs at 0.6 uA a side, so its gm sits well below the pass device's and the
-* right-half-plane zero of the Miller capacitor stays far out. Its gates are small because
-* the gate on INP draws charge through the bandgap's source resistance while RT catches
-* up with an input step.
+* The pair runs at 0.6 uA a side. Its gates are small because the gate on INP draws charge
+* through the bandgap's source resistance while RT catches up with an input step.
 * Low-Vt PMOS mirror keeps the pair's drains above VIN - VT at 1.6 V, ss, -40 C.
 XMA1 OD RT OT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; senses RT, diode side
 XMA2 G INP OT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.84 um2 of gate on INP
@@ -21,8 +19,10 @@ XMP1 RT G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16
 XMP2 NG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; I_REF into the unit diode
 
 * compensation of the reference loop at G, to VDD through a zero resistor
-XCG G GC sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XRG GC VDD VSS sky130_fd_pr__res_high_po w=0.35 l=12
+* A Miller capacitor to RT would pass its own current through MP2 into the units, so the
+* DAC current would overshoot each step of VIN.
+XCG G GC sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; about 0.66 pF, 200 ns after a step at ss_hot well inside 1%
+XRG GC VDD VSS sky130_fd_pr__res_high_po w=0.35 l=12 ; about 12.6 kOhm, zero below the RT pole with RT's wiring
 
 * R_T, ten equal segments of res_high_po, the kind of R1 in the bias
 XRT1 RT R1 VSS sky130_fd_pr__res_high_po w=0.35 l=33.5
