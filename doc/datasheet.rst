@@ -261,11 +261,14 @@ The correction follows VIN, while the offset it cancels does not. The DAC's refe
 step grows by 8.3% for each 100 mV that VIN rises. Trim the part at the VIN it will run at. A part trimmed at
 1.2 V and run at 1.3 V keeps 8.3% of its correction, about 0.9 mV at full code.
 
-A trimmed part settles as fast as an untrimmed one. The reference current follows each step of VIN, and its
-loop is compensated at the gate of its pass devices, so the DAC current arrives without overshoot and within
-3% of its change 200 ns after the step. The rows settle_up_trim and settle_down_trim hold the 0.1% settling time
-of the electrical table at codes -31, -8, +8 and +31 into 2 pF and 20 pF at every corner, and the rows
-trim_ref_overshoot and trim_ref_settle hold the reference loop's overshoot and its error 200 ns after a step.
+A trimmed part settles within the same 250 ns as an untrimmed one. The reference current follows each step of
+VIN, and its loop is compensated at the gate of its pass devices, so the DAC current follows the step without
+first jumping past its new value. In ``signoff run signoff/refbuf.toml`` (extracted core) the reference loop
+overshoots a 10 mV step by at most 5.3% (ff_cold, row trim_ref_overshoot), and the units' gate line is within
+0.20% of its change 200 ns after a step (ss_hot, row trim_ref_settle). The rows settle_up_trim and
+settle_down_trim of the electrical table hold the 0.1% settling time at codes -31, -8, +8 and +31 into 2 pF and
+20 pF at every corner. The slowest is 163 ns (ss_cold, 20 pF, code +31, down step), against 135 ns at code 0
+there.
 
 .. figure:: trim_histogram.png
 
