@@ -12,12 +12,16 @@ Vdd vdd 0 PWL(0 0 1u {vdd})
 Vin_source vin_source 0 PWL(0 0 1n {vin})
 Vlow low 0 0
 
+* EN of the three copies tied to VDD through a source, so each buffer runs as specified
+Ven en_t vdd 0
+Ren en_t en 100
+
 * put the output on a 20 pF bus with a 10 MOhm meter
 Rin_out vin_source vin_out 5k
 Rsel_out sel_out atb_vout_out 100
 Vsel_out sel_out 0 PWL(0 0 4u 0 4.001u {vdd})
 Rsel_out_ib low atb_ibias_out 100
-Xout vdd 0 vin_out vout_out atb_out atb_vout_out atb_ibias_out TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
+Xout vdd 0 vin_out vout_out en atb_out atb_vout_out atb_ibias_out TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 Rline_out vout_out line_out 10
 Cload_out line_out 0 {cload}
 Cbus_out atb_out 0 20p
@@ -28,7 +32,7 @@ Rin_ib vin_source vin_ib 5k
 Rsel_ib sel_ib atb_ibias_ib 100
 Vsel_ib sel_ib 0 PWL(0 0 4u 0 4.001u {vdd})
 Rsel_ib_out low atb_vout_ib 100
-Xib vdd 0 vin_ib vout_ib atb_ib atb_vout_ib atb_ibias_ib TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
+Xib vdd 0 vin_ib vout_ib en atb_ib atb_vout_ib atb_ibias_ib TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 Rline_ib vout_ib line_ib 10
 Cload_ib line_ib 0 {cload}
 Vtester atb_ib 0 0.5
@@ -37,7 +41,7 @@ Vtester atb_ib 0 0.5
 Rin_off vin_source vin_off 5k
 Rsel_off_out low atb_vout_off 100
 Rsel_off_ib low atb_ibias_off 100
-Xoff vdd 0 vin_off vout_off atb_off atb_vout_off atb_ibias_off TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
+Xoff vdd 0 vin_off vout_off en atb_off atb_vout_off atb_ibias_off TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 Rline_off vout_off line_off 10
 Cload_off line_off 0 {cload}
 Vbus bus 0 PWL(0 0 15u 0 15.001u {vdd})

@@ -339,6 +339,72 @@ def bench_mixed(folder):
     }
 
 
+def crossings(times, values, level):
+    """Times at which a waveform crosses level, rising and falling, by linear interpolation."""
+    rising, falling = [], []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) or (before >= 0 > after):
+            share = before / (before - after)
+            when = times[index - 1] + share * (times[index] - times[index - 1])
+            (rising if after >= 0 else falling).append(when)
+    return rising, falling
+
+
+PD_WAKES = ["from a cold power-down", "from a power-down entered while running", "after a 200 ns pulse"]
+
+
+def pd_figures(times, vdd, en, vout, idd, x1, z, band=1.2e-3):
+    """Power-down and wake figures of the three-wake sequence.
+
+    EN's edges are read from its own waveform at half the final supply: three rises (the wakes) and two
+    falls (the entries). Each wake runs until EN next falls, or to the end of the run, and is measured
+    against VOUT's settled value at the end of the run."""
+    rising, falling = crossings(times, en, vdd[-1] / 2)
+    if len(rising) != 3 or len(falling) != 2:
+        raise MeasureError(f"expected 3 rising and 2 falling edges of EN, found {len(rising)} and {len(falling)}")
+    if not (rising[0] < falling[0] < rising[1] < falling[1] < rising[2]):
+        raise MeasureError("EN's edges are out of order")
+    settled = vout[-1]
+    stops = [falling[0], falling[1], times[-1]]
+    waits, peaks = [], []
+    for number, (edge, stop) in enumerate(zip(rising, stops), start=1):
+        error = [value - settled for value in vout]
+        entry = last_entry(times, error, band, edge, stop)
+        if entry is None:
+            raise MeasureError(f"wake {number} ({PD_WAKES[number - 1]}) ends outside {1e3 * band:g} mV of VOUT's settled value")
+        waits.append(entry - edge)
+        # a wake that never rises above the settled value has no overshoot
+        peaks.append(max(0.0, max(v for t, v in zip(times, vout) if edge <= t <= stop) - settled))
+    slowest = max(range(3), key=lambda index: waits[index])
+    highest = max(range(3), key=lambda index: peaks[index])
+    entry_low = min(min(a, b) for t, a, b in zip(times, x1, z)
+                    if any(fall <= t <= rise for fall, rise in zip(falling, rising[1:])))
+    if not inside_span(times, falling[0] + 1e-6, falling[0] + 1e-6) or rising[1] - falling[0] < 3e-6 + 2e-6:
+        raise MeasureError("the power-down entered while running is shorter than 5 us")
+    # supply current flows out of the source's positive terminal; over the window it can be a few pA
+    # either way as floating nodes settle, so its magnitude is what counts
+    idd_pd = abs(window_mean(times, idd, rising[1] - 2e-6, rising[1]))
+    return {
+        "idd_pd_ua": 1e6 * idd_pd,
+        "vout_pd_mv": 1e3 * abs(value_at(times, vout, falling[0] + 1e-6)),
+        "entry_min_mv": 1e3 * entry_low,
+        "t_wake_us": 1e6 * waits[slowest],
+        "t_wake_which": slowest + 1,
+        "overshoot_mv": 1e3 * peaks[highest],
+        "overshoot_which": highest + 1,
+    }
+
+
+def bench_pd(folder):
+    columns = read_table(os.path.join(folder, "pd.txt"), 7)
+    figures = pd_figures(*columns)
+    print(f"pd: slowest wake {figures['t_wake_which']} ({PD_WAKES[figures['t_wake_which'] - 1]}), "
+          f"highest overshoot in wake {figures['overshoot_which']} ({PD_WAKES[figures['overshoot_which'] - 1]})",
+          file=sys.stderr)
+    return figures
+
+
 TRIM_CODES = [0, -1, 1, -2, 2, -4, 4, -8, 8, -16, 16, 15, -31, 31]
 
 
@@ -547,6 +613,7 @@ BENCHES = {
     "noise": bench_noise,
     "glitch": bench_glitch,
     "mixed": bench_mixed,
+    "pd": bench_pd,
     "trim": bench_trim,
     "trimlin": bench_trimlin,
 }

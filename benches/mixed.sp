@@ -46,7 +46,11 @@ rtrim2 REG_TRIM2 TRIM2 100
 rtrim1 REG_TRIM1 TRIM1 100
 rtrim0 REG_TRIM0 TRIM0 100
 
-xdut VDD 0 VIN VOUT ATB ATB_VOUT ATB_IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
+* EN tied to VDD through a source, so the buffer runs as specified
+ven EN_T VDD 0
+ren EN_T EN 100
+
+xdut VDD 0 VIN VOUT EN ATB ATB_VOUT ATB_IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 
 * load through 10 Ohm of line
 rline VOUT LOAD 10

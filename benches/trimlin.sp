@@ -34,7 +34,11 @@ rtrim4 TRIM4_T TRIM4 100
 vtrim5 TRIM5_T 0 pulse(0 {vdd} {tlead+32*tslot-tedge/2} {tedge} {tedge} {32*tslot-tedge} {64*tslot})
 rtrim5 TRIM5_T TRIM5 100
 
-xdut VDD 0 VIN VOUT ATB ATB_VOUT ATB_IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
+* EN tied to VDD through a source, so the buffer runs as specified
+ven EN_T VDD 0
+ren EN_T EN 100
+
+xdut VDD 0 VIN VOUT EN ATB ATB_VOUT ATB_IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 refbuf
 
 * load through 10 Ohm of line
 rline VOUT LOAD 10

@@ -1,10 +1,17 @@
 * refbuf test bus
 
-.subckt refbuf_atb VDD VSS OUT ATB ATB_VOUT ATB_IBIAS VBP
+.subckt refbuf_atb VDD VSS OUT ATB ATB_VOUT ATB_IBIAS VBP EN
 
-* enable inverters
-XM1 atb_vout_b ATB_VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; minimum, drives 0.1 pF of gate
-XM2 atb_vout_b ATB_VOUT VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; twice the n width for balanced edges
+* output gate's controls: on only while ATB_VOUT and EN are both high, so a selected VOUT
+* in power-down leaves the bus open instead of tying it to VSS through the OUT pull-down
+XM1 atb_vout_b ATB_VOUT nand_mid VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; NAND, two in series at twice the inverter's n width
+XM1E nand_mid EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; NAND, EN input
+XM2 atb_vout_b ATB_VOUT VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; NAND, drives the 10 um PMOS gate
+XM2E atb_vout_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; NAND, EN input
+XM1S atb_vout_on atb_vout_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; inverter back to the select, drives the NMOS gate
+XM2S atb_vout_on atb_vout_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; twice the n width
+
+* bias-tap control; with EN low VBP sits at VDD and the tap is off whatever ATB_IBIAS says
 XM3 atb_ibias_b ATB_IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; minimum
 XM4 atb_ibias_b ATB_IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; twice the n width
 
@@ -12,7 +19,7 @@ XM4 atb_ibias_b ATB_IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0
 * At 1.6 V, ss, -40 C a standard PMOS barely turns on with OUT at 1.1 V, so the PMOS is low Vt.
 * L = 1 is kept because the low-Vt PMOS leaks microamps at 125 C near minimum length.
 XM5 OUT atb_vout_b ATB VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 3.5 kOhm worst case at ss, -40 C, drain shared on OUT
-XM6 OUT ATB_VOUT ATB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; helps at fast corners and low OUT, L = 0.5 for leakage
+XM6 OUT atb_vout_on ATB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; helps at fast corners and low OUT, L = 0.5 for leakage
 
 * bias current tap
 * The switch sits in the source so the tap draws nothing while disabled and VBP only sees the tap's gate.

@@ -1,6 +1,6 @@
 * refbuf offset-trim DAC
 
-.subckt refbuf_trim VDD VSS INP FA FB VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt refbuf_trim VDD VSS INP FA FB VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN
 
 * reference amplifier, five transistors
 * The pair runs at 0.6 uA a side. Its gates are small because the gate on INP draws charge
@@ -23,6 +23,11 @@ XMP2 NG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16
 * DAC current would overshoot each step of VIN.
 XCG G GC sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; about 0.66 pF, 200 ns after a step at ss_hot well inside 1%
 XRG GC VDD VSS sky130_fd_pr__res_high_po w=0.35 l=12 ; about 12.6 kOhm, zero below the RT pole with RT's wiring
+
+* power-down and the core's soft start, EN low: G is pulled up and the pass device is shut, because in
+* power-down the OTA loses its tail with VBN and G would float; during the soft start the DAC current
+* would outweigh the reduced tail
+XPG G EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, its leakage moves I_REF by about 0.04% at ff_hot
 
 * R_T, ten equal segments of res_high_po, the kind of R1 in the bias
 XRT1 RT R1 VSS sky130_fd_pr__res_high_po w=0.35 l=33.5
