@@ -382,9 +382,10 @@ def pd_figures(times, vdd, en, vout, idd, x1, z, band=1.2e-3):
                     if any(fall <= t <= rise for fall, rise in zip(falling, rising[1:])))
     if not inside_span(times, falling[0] + 1e-6, falling[0] + 1e-6) or rising[1] - falling[0] < 3e-6 + 2e-6:
         raise MeasureError("the power-down entered while running is shorter than 5 us")
-    # supply current flows out of the source's positive terminal; over the window it can be a few pA
+    # the window closes 10 ns before EN's mid-edge, so that the wake's own current stays out; supply
+    # current flows out of the source's positive terminal, and over the window it can be a few pA
     # either way as floating nodes settle, so its magnitude is what counts
-    idd_pd = abs(window_mean(times, idd, rising[1] - 2e-6, rising[1]))
+    idd_pd = abs(window_mean(times, idd, rising[1] - 2.01e-6, rising[1] - 10e-9))
     return {
         "idd_pd_ua": 1e6 * idd_pd,
         "vout_pd_mv": 1e3 * abs(value_at(times, vout, falling[0] + 1e-6)),
