@@ -368,3 +368,32 @@ None of the three reaches 10 deg without a loss elsewhere, so the stretch goal s
 extracted core has run about 1 deg wider than the schematic (11.8 against 10.76 deg), so each of the three can be
 expected above 10 deg once drawn. The mismatch rows, the crossings, the model bench and the extracted core were
 not run for any attempt.
+
+Power-down
+----------
+
+The entries below were met while adding the EN pin. Unless an entry says otherwise, its figures come from
+``signoff sim signoff/refbuf.toml pd --schematic --samples 0`` at the corner named, with the trim code and load
+given.
+
+Wake overshoot into 20 pF. With every switch of the plan in place, VOUT overshot its settled value by 52 to
+58 mV at tt after each wake into 20 pF, 88 mV at ff_cold and 74 mV at ff_hot, against 12 mV. At 2 pF it stayed
+under 0.1 mV. VOUT slews up from 0 V at ITAIL / CC, about 8.3 V/us, and into 20 pF that needs 166 uA of M9's
+200 uA plus 30 uA for CC, so M8 is left with a few microamps and X1 sinks about 0.18 V below its rest point. When
+VOUT reaches VIN the first stage must lift X1 back through CC, and the output runs on meanwhile. The 100 mV steps
+of the step bench never slew this far, which is why the settling rows did not show it.
+
+Two slower bias lines were tried first. A resistor between the VBPF diode and the folding sources' gates
+(200 kOhm to 1 MOhm, with the gates' 1.8 pF) still left 11 to 25 mV, because while VBPF is late the folding
+sources carry less than the tail, FB collapses, and its recovery at the end of the slew kicks X1 in the same way.
+An RC on the tail's gate (1 MOhm and 1 pF) cured code 0, but at code 31 the DAC's 3.4 uA outweighed the tail while
+it was still small, and VOUT overshot by 94 to 102 mV and took about 5 us to settle.
+
+The core now wakes on two of its six tail units with the DAC held off. A timer (SS, charged from VBPF by a
+W 0.42 um, L 4 um PMOS into an 8 x 8 um MOS capacitor, then two inverters) raises FULL about 1 us after the bias
+lines are up, which switches the other four units to VBN and releases G. At 10 uA the first stage slews at a
+third of the rate M9 can follow into 20 pF. With the timer driven from VBPF, the last bias line to wake, the soft
+phase covers the slew at every corner, where a first version driven from VBP released the full tail 0.1 us too
+early at ss_cold and left 7.1 mV. The overshoot is now at most 1.85 mV (ff_hot, 2 pF, code 0) and the slowest
+wake 2.96 us (ss_cold, 2 pF, code 31), against 1.04 us at tt, code 0 before the change. The timer draws no current
+once SS reaches VDD.

@@ -10,8 +10,9 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "sweeps/crossings.toml"
 OUTPUT = os.path.join(ROOT, "doc", "crossings.rst")
-# the step runs at code 0 and at both full trim codes, the trim bench carries the reference loop
-BENCHES = [("startup", "refbuf_bias", []), ("loop", "refbuf_core", []),
+# the step runs at code 0 and at both full trim codes, the trim bench carries the reference loop,
+# and the pd bench is the bias's shortest run of its power-down mode
+BENCHES = [("startup", "refbuf_bias", []), ("pd", "refbuf_bias", []), ("loop", "refbuf_core", []),
            ("step", "refbuf_core", ["--at", "trim=-31,0,31", "--at", "cload=2p,20p"]),
            ("trim", "refbuf_trim", []), ("atb", "refbuf_atb", [])]
 FIGURE = re.compile(r"^(\w+) (\w+)( [^:]*)?: (.+)$")

@@ -287,6 +287,32 @@ def plot_trim(run, values, path):
     finish(figure, f"Offset before and after the trim search\n{caption('trimsearch', ', '.join(sorted(words)))}", path)
 
 
+# Wake from power-down
+def plot_wake(run, corners, path):
+    figure, axes = new_figure(1, 2, sharey=True)
+    words = set()
+    for axis, load in zip(axes, ("2p", "20p")):
+        for corner in corners:
+            name = f"{corner}_cload_{load}_trim_0"
+            times, vdd, en, vout, _, _, _ = table(run, "pd", name, "pd.txt", 7)
+            words.add(netlist_words(run, "pd", name))
+            # the second wake, from a power-down entered while running
+            rising, _ = measure.crossings(times, en, vdd[-1] / 2)
+            if len(rising) != 3:
+                raise PlotError(f"pd {name}: expected three rising edges of EN, found {len(rising)}")
+            edge = rising[1]
+            window = [(1e6 * (t - edge), v) for t, v in zip(times, vout) if edge - 0.2e-6 <= t <= edge + 4e-6]
+            axis.plot(*zip(*window), color=COLOURS.get(corner), linewidth=1, label=corner)
+        axis.set_title(f"{load[:-1]} pF", fontsize=8)
+        axis.set_xlabel("Time from EN's rising edge (us)", fontsize=8)
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("VOUT (V)", fontsize=8)
+    axes[1].legend(fontsize=7)
+    finish(figure, f"Wake from a power-down entered while running, trim code 0\n{caption('pd', ', '.join(sorted(words)))}",
+           path)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet curves from the last sign-off run")
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "refbuf"))
@@ -306,6 +332,7 @@ def main():
         plot_startup(run, values, os.path.join(options.out, "startup.png"))
         plot_offset(run, values, os.path.join(options.out, "offset_histogram.png"))
         plot_trim(run, values, os.path.join(options.out, "trim_histogram.png"))
+        plot_wake(run, corners, os.path.join(options.out, "wake.png"))
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
