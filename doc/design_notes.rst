@@ -395,5 +395,5 @@ lines are up, which switches the other four units to VBN and releases G. At 10 u
 third of the rate M9 can follow into 20 pF. With the timer driven from VBPF, the last bias line to wake, the soft
 phase covers the slew at every corner, where a first version driven from VBP released the full tail 0.1 us too
 early at ss_cold and left 7.1 mV. The overshoot is now at most 1.85 mV (ff_hot, 2 pF, code 0) and the slowest
-wake 2.96 us (ss_cold, 2 pF, code 31), against 1.04 us at tt, code 0 before the change. The timer draws no current
-once SS reaches VDD.
+wake 2.96 us (ss_cold, 2 pF, code 31), against 2.09 us there before the change. The timer draws no current once SS
+reaches VDD.
