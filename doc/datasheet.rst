@@ -25,9 +25,10 @@ Block diagram
      | refbuf_bias |                     | refbuf_core                      |
      | constant-gm |                     |  stage 1  folded cascode   -> X1 |
      | + start-up  |                     |   refbuf_trim  DAC into FA / FB  |
-     +-------------+                     |  stage 2  NMOS CS (X1)    -> OUT |
-            | VBP                        |  MZ X1 to Z, CC Z to OUT         |
-            |                            |  replica M11 M12 M13      -> VZ  |
+     | EN switches |                     |  stage 2  NMOS CS (X1)    -> OUT |
+     +-------------+                     |  MZ X1 to Z, CC Z to OUT         |
+            | VBP                        |  replica M11 M12 M13      -> VZ  |
+            |                            |  EN: OUT, X1 pulls, soft start   |
             |              VIN --------->| INP                              |
             |                      +---->| INN                          OUT |---+-----> VOUT
             |                      |     +-------------------^--------------+   |
@@ -37,6 +38,7 @@ Block diagram
             +---->| refbuf_atb                  |<------------------------------+
                   | TG_OUT (VOUT to ATB)        |
                   | TG_IB + bias-current tap    |----------------------------------> ATB
+                  | EN gate on TG_OUT           |
                   +-----------------------------+
                         ^ ATB_VOUT   ^ ATB_IBIAS      | TRIM5..TRIM0
                         |            |                |
@@ -44,6 +46,8 @@ Block diagram
      rst_n sclk   | refbuf_tmr                  |
      sdi sle ---->| test-mode register          |----> sdo
                   +-----------------------------+
+
+     EN ----> refbuf_bias, refbuf_core and refbuf_atb, each with its own inverter
 
 The feedback runs from OUT straight to INN. Neither transmission gate is in the loop, so the test bus cannot
 change the loop's gain or offset while it is off.
@@ -58,6 +62,7 @@ VDD        supply     1.6 to 1.95 V
 VSS        supply     ground
 VIN        input      bandgap voltage, 1.1 to 1.3 V, high impedance (gate of the input pair)
 VOUT       output     buffered reference, 2 to 20 pF of line
+EN         input      enable, active high (CMOS level at VDD); low turns every branch off and holds VOUT at VSS
 ATB        inout      the chip's analog test bus
 ATB_VOUT   input      high connects VOUT to ATB (CMOS level at VDD, from the test-mode register)
 ATB_IBIAS  input      high sources one bias unit current into ATB (CMOS level at VDD, from the register)

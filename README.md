@@ -22,18 +22,19 @@ VIN x R1 / R_T and stays nearly flat over temperature like the offset it cancels
  | refbuf_bias |                     | refbuf_core                                  |
  | constant-gm |                     |  stage 1: M1/M2 n-LVT pair, M5 tail,         |
  | + start-up  |                     |           M3/M4 folding sources, M3C/M4C,    |
- +-------------+                     |           M6/M7 wide-swing mirror      -> X1 |
-        | VBP                        |           refbuf_trim: DAC into FA or FB     |
-        |                            |  stage 2: M8 (gate X1), M9 load       -> OUT |
+ | EN switches |                     |           M6/M7 wide-swing mirror      -> X1 |
+ +-------------+                     |           refbuf_trim: DAC into FA or FB     |
+        | VBP                        |  stage 2: M8 (gate X1), M9 load       -> OUT |
         |                  VIN ----->| INP      MZ X1 to Z, CC Z to OUT             |
         |                      +---->| INN      replica M11, M12, M13 sets VZ       |
+        |                      |     |  EN: OUT and X1 switches, soft start         |
         |                      |     +---------------------------^------------+-----+
         |                      |          OUT                    |            |
         |                      +---------------------------------|------------+---------> VOUT
         |                                                        |            |
         |       +------------------------------+                 |            |
         +------>| refbuf_atb  TG_OUT, TG_IB,   |<----------------|------------+
-                | bias-current tap             |-----> ATB       |
+                | bias-current tap, EN gate    |-----> ATB       |
                 +------------------------------+                 |
                      ^ ATB_VOUT     ^ ATB_IBIAS                  | TRIM5..TRIM0
                      |              |                            |
@@ -41,6 +42,8 @@ VIN x R1 / R_T and stays nearly flat over temperature like the offset it cancels
   rst_n sclk -->| refbuf_tmr (SystemVerilog)                         |-----> sdo
   sdi sle ----->| test-mode register                                 |
                 +----------------------------------------------------+
+
+  EN ----> refbuf_bias, refbuf_core and refbuf_atb, each with its own inverter
 ```
 
 ## Results
@@ -155,6 +158,7 @@ crossing, and the figures are in `doc/crossings.rst`.
 | VSS | supply | ground |
 | VIN | input | bandgap voltage, 1.1 to 1.3 V |
 | VOUT | output | buffered reference, 2 to 20 pF of load |
+| EN | input | enable, active high (1.8 V logic); low turns every branch off and holds VOUT at VSS |
 | ATB | inout | chip's analog test bus |
 | ATB_VOUT | input | high connects VOUT to ATB (1.8 V logic from the test-mode register) |
 | ATB_IBIAS | input | high sources one bias unit current (about 5 uA at typical) into ATB |
