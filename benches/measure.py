@@ -325,17 +325,52 @@ def bench_glitch(folder):
     }
 
 
+# power-down with VOUT selected: the pin's current is read over a window from 3 us after EN falls, while
+# the tester holds the bus at 0.5 V, and the bus is compared with VOUT 4 us after EN rises again
+PD_BUS_DELAY = 3e-6
+PD_BUS_SPAN = 1.5e-6
+PD_BUS_FORCE = 0.5
+WAKE_READING = 4e-6
+
+
+def mixed_power_down(times, vout, bus, select, en, pin):
+    """Current into the pin of a selected bus held by the tester while EN is low (A, magnitude), and
+    |V(bus) - V(VOUT)| after the following wake (V)."""
+    level = max(en) / 2
+    rising, falling = crossings(times, en, level)
+    if len(falling) != 1:
+        raise MeasureError(f"EN falls {len(falling)} times, not once")
+    fall = falling[0]
+    wakes = [when for when in rising if when > fall]
+    if not wakes:
+        raise MeasureError("EN does not rise again after it falls")
+    start, stop = fall + PD_BUS_DELAY, fall + PD_BUS_DELAY + PD_BUS_SPAN
+    if stop > wakes[0]:
+        raise MeasureError(f"EN is low for {1e6 * (wakes[0] - fall):.2f} us, too short for the window")
+    # a bus left unselected or not held would pass without showing anything
+    if min(value for when, value in zip(times, select) if start <= when <= stop) < level:
+        raise MeasureError("VOUT is not selected onto the bus while EN is low")
+    held = window_mean(times, bus, start, stop)
+    if abs(held - PD_BUS_FORCE) > 10e-3:
+        raise MeasureError(f"the bus sits at {held:.3f} V while EN is low, not held at {PD_BUS_FORCE} V")
+    reading = wakes[0] + WAKE_READING
+    return abs(window_mean(times, pin, start, stop)), abs(value_at(times, bus, reading) - value_at(times, vout, reading))
+
+
 def bench_mixed(folder):
-    times, vout, bus, tester, _, _, _ = read_table(os.path.join(folder, "mixed.txt"), 7)
+    times, vout, bus, tester, select, _, _, en, pin = read_table(os.path.join(folder, "mixed.txt"), 9)
     # VOUT is on the bus from 9.05 us, trim +16 is loaded at 12.05 us and word 10 at 15.05 us,
     # and the tester's relay forces the bus from 15.2 us
     untrimmed = window_mean(times, bus, 10.5e-6, 11.0e-6)
     trimmed = window_mean(times, bus, 13.5e-6, 14.0e-6)
+    pd_bus, wake_err = mixed_power_down(times, vout, bus, select, en, pin)
     return {
         "vout_err_mv": 1e3 * abs(value_at(times, bus, 14.9e-6) - value_at(times, vout, 14.9e-6)),
         "ibias_ua": 1e6 * value_at(times, tester, 19.9e-6),
         # signed, so that a trim of the wrong sign fails
         "trim_shift_mv": 1e3 * (trimmed - untrimmed),
+        "pd_bus_ua": 1e6 * pd_bus,
+        "vout_wake_err_mv": 1e3 * wake_err,
     }
 
 

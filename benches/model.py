@@ -19,6 +19,7 @@ import optable  # noqa: E402
 MODEL = os.path.join(ROOT, "model", "refbuf_model.sv")
 MODEL_STEP = os.path.join(ROOT, "model", "refbuf_model_step.sv")
 MODEL_TRIM = os.path.join(ROOT, "model", "refbuf_model_trim.sv")
+MODEL_WAKE = os.path.join(ROOT, "model", "refbuf_model_wake.sv")
 DECKS = os.path.join(ROOT, "benches")
 
 RTESTER = 100e3
@@ -31,6 +32,13 @@ TRIM_CODE = -31
 SETTLED = 10e-6
 # inner nets of the core that the probe subcircuit brings out, as the flat netlist names them
 PROBED = ("x1", "z", "xnuller_vz", "xnuller_va")
+# the wake: its load, VOUT's band (0.1% of 1.2 V), the share of M4's final current that ends the
+# bias's wake, and how long before EN falls VOUT's settled value is read
+WAKE_LOAD = 20e-12
+WAKE_BAND = 1.2e-3
+BIAS_SHARE = 0.9
+SETTLED_BEFORE = 100e-9
+RLINE = 10.0
 
 
 # Netlist
@@ -343,6 +351,88 @@ def trim_error(model, transistors):
     return abs(trim_shift(model) - trim_shift(transistors))
 
 
+def enable_edges(times, en):
+    """EN's one rising mid-edge and the falling one after it, or None if EN stays high to the end."""
+    level = max(en) / 2
+    if level < 0.25:
+        raise measure.MeasureError("EN never rises")
+    rising, falling = measure.crossings(times, en, level)
+    if len(rising) != 1:
+        raise measure.MeasureError(f"EN rises {len(rising)} times, not once")
+    later = [when for when in falling if when > rising[0]]
+    if len(later) > 1 or len(falling) > len(later):
+        raise measure.MeasureError("EN falls other than once after it rises")
+    return rising[0], (later[0] if later else None), level
+
+
+def wake_time(times, en, vout, band=WAKE_BAND):
+    """From EN's rising mid-edge until VOUT last enters band of its value just before EN falls again."""
+    rise, fall, _ = enable_edges(times, en)
+    stop = times[-1] if fall is None else fall - SETTLED_BEFORE
+    return measure.settle_time(times, vout, rise, stop, band)
+
+
+def first_rise(times, values, level, after, before):
+    rising, _ = measure.crossings(times, values, level)
+    found = [when for when in rising if after < when < before]
+    if not found:
+        raise measure.MeasureError(f"no rise through {level:.4g} between {after:.4g} and {before:.4g} s")
+    return found[0]
+
+
+def wake_figures(times, en, vout, current, full, band=WAKE_BAND):
+    """Wake time, the bias's wake delay and the end of the soft start, each from EN's rising mid-edge (s).
+
+    The bias has woken once the copy of M4 carries BIAS_SHARE of its current before EN falls, which must
+    flow out of its drain; the soft start ends when FULL rises through half of EN's high level."""
+    rise, fall, level = enable_edges(times, en)
+    if fall is None:
+        raise measure.MeasureError("EN does not fall, so nothing marks the settled state")
+    stop = fall - SETTLED_BEFORE
+    final = measure.value_at(times, current, stop)
+    if final <= 0:
+        raise measure.MeasureError(f"the copy of M4 carries {1e6 * final:.3g} uA at rest, not out of its drain")
+    return {
+        "t_wake": measure.settle_time(times, vout, rise, stop, band),
+        "t_bias": first_rise(times, current, BIAS_SHARE * final, rise, stop) - rise,
+        "t_soft": first_rise(times, full, level, rise, stop) - rise,
+    }
+
+
+def pulldown_resistance(times, en, vout, capacitance, line=RLINE):
+    """Resistance from OUT to VSS that gives the fall of VOUT to 1/e of its value at EN's falling mid-edge,
+    with the load's capacitance behind the line's resistance."""
+    _, fall, _ = enable_edges(times, en)
+    if fall is None:
+        raise measure.MeasureError("EN does not fall")
+    start = measure.value_at(times, vout, fall)
+    if start <= 0.1:
+        raise measure.MeasureError(f"VOUT is at {start:.3g} V when EN falls, so nothing discharges")
+    _, falling = measure.crossings(times, vout, start / math.e)
+    later = [when for when in falling if when > fall]
+    if not later:
+        raise measure.MeasureError("VOUT does not fall to 1/e of its value after EN falls")
+    resistance = (later[0] - fall) / capacitance - line
+    if resistance <= 0:
+        raise measure.MeasureError("VOUT falls faster than the line alone allows")
+    return resistance
+
+
+def wake_error(model, transistors):
+    """100 |t_model - t_transistors| / t_transistors of the wake."""
+    if transistors <= 0:
+        raise measure.MeasureError("the transistors' wake time is not positive")
+    return 100 * abs(model - transistors) / transistors
+
+
+def wake_table(path, capacitance):
+    """Wake figures and the pull-down of a table of time, EN, VOUT, M4's copy and FULL."""
+    times, en, vout, current, full = measure.read_table(path, 5)
+    figures = wake_figures(times, en, vout, current, full)
+    figures["rpd"] = pulldown_resistance(times, en, vout, capacitance)
+    return figures
+
+
 # Runs
 
 def fill(deck, includes, parameters):
@@ -479,6 +569,13 @@ def transistor_step(env):
     return measure.bench_step(folder)
 
 
+def transistor_wake(env, cout):
+    """The wake of the whole macro into WAKE_LOAD, and the pull-down of its entry into power-down."""
+    folder = env["dir"]
+    ngspice(folder, "model_wake.sp", [env["header"], env["netlist"]], {"cload": WAKE_LOAD})
+    return wake_table(os.path.join(folder, "wake.txt"), WAKE_LOAD + cout)
+
+
 def icarus(env, bench, parameters, top, settings):
     """Compile and run one Icarus bench of the model, with this run's parameters as defparams."""
     folder = os.path.join(env["dir"], "model")
@@ -510,6 +607,13 @@ def model_trim(env, parameters):
     return {0: zero, TRIM_CODE: coded}
 
 
+def model_wake(env, parameters):
+    """The wake bench on the model, into the same load as the transistors'."""
+    folder = icarus(env, MODEL_WAKE, dict(parameters, CL=WAKE_LOAD), "refbuf_model_wake",
+                    {"VDD": f"{env['vdd']:.9g}"})
+    return wake_time(*measure.read_table(os.path.join(folder, "wake.txt"), 3))
+
+
 def main():
     started = time.time()
     try:
@@ -517,11 +621,15 @@ def main():
         parameters, rz_gm8 = block_parameters(env)
         offsets = transistor_trim(env)
         parameters["LSB"] = trim_lsb(offsets)
+        wake = transistor_wake(env, parameters["COUT"])
+        parameters.update({"T_BIAS": wake["t_bias"], "T_SOFT": wake["t_soft"], "RPD": wake["rpd"]})
         transistors = transistor_step(env)
         model = model_step(env, parameters)
         error = settle_error(model, transistors)
         model_offsets = model_trim(env, parameters)
         trim_err = trim_error(model_offsets, offsets)
+        model_wake_time = model_wake(env, parameters)
+        wake_err = wake_error(model_wake_time, wake["t_wake"])
     except (BenchError, measure.MeasureError, OSError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -554,6 +662,12 @@ def main():
         "trim_tran_mv": 1e3 * trim_shift(offsets),
         "trim_model_mv": 1e3 * trim_shift(model_offsets),
         "trim_err_mv": 1e3 * trim_err,
+        "rpd_kohm": 1e-3 * parameters["RPD"],
+        "t_bias_us": 1e6 * parameters["T_BIAS"],
+        "t_soft_us": 1e6 * parameters["T_SOFT"],
+        "t_wake_tran_us": 1e6 * wake["t_wake"],
+        "t_wake_model_us": 1e6 * model_wake_time,
+        "wake_err_pct": wake_err,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -12,6 +12,7 @@ Port       Direction  Description
 vdd        input      supply (real, V)
 vin        input      input from the bandgap (real, V)
 vout       output     buffered output (real, V)
+en         input      enable, high for the buffer as specified and low for power-down
 atb_vout   input      high puts VOUT on the test bus
 atb_ibias  input      high puts the bias unit current on the test bus
 trim[5:0]  input      offset trim: trim[5] is the sign, trim[4:0] the magnitude
@@ -53,12 +54,35 @@ time by about 10 ns into 10 pF, so the model carries it (the ``vbp`` line above)
 the extracted core with ideal sources in a one-off transient at tt (not a bench) gave 77.1 ns up and 87.6 ns
 down, against 66.4 ns and 76.9 ns with the bias cell.
 
-Above the supply's good level (1.4 V) the model runs as above. Below it, every state rests and ``vout`` and
-``atb`` are held at 0. After power-up the output slews from 0 V to the input.
+Below the supply's good level (1.4 V) every state rests and ``vout`` and ``atb`` are held at 0. Above it, with
+``en`` high, the model wakes as described below and then runs as above.
 
 The test bus drives ``atb`` as the voltage that a tester with input resistance RTESTER reads. With ``atb_vout``
-high, ``atb = vout RTESTER / (RTESTER + RON)``. With ``atb_ibias`` high, ``atb = IBIAS RTESTER``. With both low,
-the bus is open and ``atb`` is 0. At most one select may be high; if both are, the model adds the two.
+and ``en`` high, ``atb = vout RTESTER / (RTESTER + RON)``. With ``atb_ibias`` high and the bias awake,
+``atb = IBIAS RTESTER``. Otherwise the bus is open and ``atb`` is 0. At most one select may be high; if both
+are, the model adds the two.
+
+Power-down and wake
+-------------------
+
+The model counts ``awake``, the time since the supply was last good with ``en`` high. While the core wakes,
+these lines take the place of the equations above::
+
+    awake < T_BIAS:   vout = vload RPD / (RPD + RLINE)                 core at rest, OUT pulled down
+                      (CL + COUT) d vload / dt = -vout / RPD
+    awake < T_SOFT:   i1 = (ITAIL / 3) tanh(GM1 (vin - vout - VOS) / ITAIL)   soft start, no trim
+
+With ``en`` low the bias lines sit at their off rails, so stage 1 and M9 are off, the switch pulls OUT to VSS and
+the pull-up holds X1 at VDD, which turns M8 on as a second pull-down. The model lumps the two into ``RPD`` and
+discharges the load through it, while X1, Z and VBP rest at their operating points. The test bus is open.
+
+When ``en`` rises, the bias starts as after a supply ramp, and the model holds the core off for ``T_BIAS``.
+Since X1 stays at VDD until stage 1 pulls it down, M8 keeps OUT low meanwhile, and the model keeps the pull-down.
+Stage 1 then slews from where ``vout`` stands on two of its six tail units, so it delivers a third of ITAIL
+and, as in weak inversion, a third of GM1. The trim term is held at 0 because the trim DAC is off too. At
+``T_SOFT`` the soft-start timer of the core switches in the other four units and releases the trim, and the model
+runs as above. A supply that comes up with ``en`` already high goes through the same wake, so after power-up the
+output slews from 0 V to the input once ``T_BIAS`` has passed.
 
 Offset trim
 -----------
@@ -74,7 +98,8 @@ Parameters
 ----------
 
 The defaults are the model's own, measured at tt on the core as extracted before the trim DAC was added, and
-LSB is the design target. The command bench ``model`` measures every parameter again at the corner it runs,
+LSB is the design target. RPD, T_BIAS and T_SOFT come from the schematic at tt, since the core's layout does not
+draw the power-down devices yet. The command bench ``model`` measures every parameter again at the corner it runs,
 from the bias and test-bus schematics and the extracted core, and passes them to the model as defparams.
 Operating points come from the last 5 us of a 15 us transient after a 1 us supply ramp, never from a bare
 operating point. The AC runs use ngspice's own operating point, which the bench checks against that transient
@@ -85,7 +110,8 @@ Parameter  tt          Source
 =========  ==========  ===================================================================================
 GM1        308.9 uS    current into X1 held at AC ground, per volt at INN, at 1 Hz (loop broken at INN)
 P1F        78.4 MHz    the same response: least-squares fit of its phase from 1 to 30 MHz to one pole
-ITAIL      29.27 uA    drain current of M5 (``show`` table of the transient, summed over its fingers)
+ITAIL      29.27 uA    drain current of M5 and its four soft-start units (``show`` table of the transient,
+                       summed over their fingers)
 A1         3009        GM1 over the conductance at X1 at 1 Hz, X1 driven with OUT at AC ground
 CX1        148.7 fF    capacitance at X1 from 1 to 30 MHz, X1 driven with OUT and Z at AC ground
 VX1Q       0.6764 V    V(X1) in the transient
@@ -106,6 +132,11 @@ RON        2.267 kOhm  VOUT through TG_OUT into a 100 kOhm tester (a bias and te
 IBIAS      4.844 uA    the bias tap into a 100 kOhm tester (another copy in the transient)
 LSB        0.36 mV     a sixteenth of the shift of VOUT - VIN from code 0 to sign 1, magnitude 16, on the whole
                        buffer (two settled transients at VIN 1.2 V)
+RPD        0.355 kOhm  the resistance from OUT to VSS that gives the transistors' fall of VOUT to 1/e of its
+                       value into 20 pF and COUT, through the 10 Ohm line, from EN's falling mid-edge
+T_BIAS     0.851 us    from EN's rising mid-edge until a copy of the folding source M4 carries 90% of its
+                       final current, in the transistors' wake of the whole macro into 20 pF
+T_SOFT     1.227 us    from the same edge until FULL, the soft-start timer's output in the core, rises
 RTESTER    100 kOhm    tester input resistance
 CL, RLINE  10 pF,      load and line of the benches
            10 Ohm
@@ -122,14 +153,15 @@ Run the comparison with::
 
 Add ``--schematic`` to compare against the schematic of the core instead of its extraction.
 
-The command ``benches/model.py`` runs plain ngspice decks under ``benches/``: ``model_op.sp``, ``model_ac.sp``
-and ``model_mz.sp`` for the block simulations above, ``model_trim.sp`` for the trim and ``model_step.sp`` for the
-step. It copies each deck into the run folder with the corner's header, the cells' netlist and any file that it
-wrote after the title line, and the values of this run as ``.param`` lines ahead of the control block. The files
-that it writes are the core as one flat subcircuit with X1, Z, VZ and VA as ports (``refbuf_core_probe``), and the
-MZ fingers for the curvature deck. A schematic core is flattened with its nets named as the extraction names its
-labelled nets (``xnuller_vz``), so both are read alike. The Miller capacitor is the one MIM between Z and OUT, and
-the trim reference's own MIM and the trim DAC's transistors are left out of the device sums.
+The command ``benches/model.py`` runs plain ngspice decks under ``benches/``: ``model_op.sp``, ``model_ac.sp`` and
+``model_mz.sp`` for the block simulations above, ``model_trim.sp`` for the trim, ``model_wake.sp`` for the wake and
+``model_step.sp`` for the step. It copies each deck into the run folder with the corner's header, the cells'
+netlist and any file that it wrote after the title line, and the values of this run as ``.param`` lines ahead of
+the control block. The files that it writes are the core as one flat subcircuit with X1, Z, VZ and VA as ports
+(``refbuf_core_probe``), and the MZ fingers for the curvature deck. A schematic core is flattened with its nets
+named as the extraction names its labelled nets (``xnuller_vz``), so both are read alike. The Miller capacitor is
+the one MIM between Z and OUT, and the trim reference's own MIM and the trim DAC's transistors are left out of the
+device sums.
 
 The trim is compared first. ``model_trim.sp`` runs the whole buffer at VIN 1.2 V at codes 0, sign 1 magnitude 16,
 and sign 0 magnitude 31, each as a 15 us transient after a 1 us supply ramp. Each reading is the mean of
@@ -166,6 +198,40 @@ The RZ gm8 of the core, from the conductance at X1 with Z at AC ground, is 4.52 
 The transistors settle as fast as the core did before the DAC was added (66.4 ns and 76.9 ns). A first trim
 reference with a large input pair left a tail of about 165 uV on VOUT after each step, because its gate on INP drew
 charge through the 5 kOhm source of VIN, and model_settling then read 50% (the design notes give the case).
+
+The wake is compared last, but the transistors' wake runs before the step, because RPD, T_BIAS and T_SOFT go to
+every run of the model. ``model_wake.sp`` instantiates the bias, core and test-bus cells at the top of the deck, so
+VBPF is one of its nets, and loads VOUT with 20 pF through 10 Ohm. The supply ramps over 1 us with EN low, EN rises
+at 11 us and falls at 21 us, with 1 ns edges through 100 Ohm. The current of the folding source M4 is read from a
+copy of it (pfet_01v8, W 36, L 3, 8 fingers) outside the macro, because the extraction renumbers the core's
+devices. The copy's gate sits on VBPF through an ideal voltage follower, so VBPF carries no extra load, and its
+drain is held 0.43 V below VDD, where FB rests at tt, through a 0 V source. In saturation the copy's current hardly
+depends on that hold, and moving it from 0.3 to 0.6 V below VDD moved T_BIAS by 2 ns in a look at tt.
+``model/refbuf_model_wake.sv`` applies the same supply and EN to the model with the measured RPD, T_BIAS and T_SOFT
+and a 20 pF load. Each wake time runs from EN's rising mid-edge until VOUT last enters 1.2 mV (0.1%) of its value
+100 ns before EN falls. ``wake_err_pct`` is 100 abs(t_model - t_transistors) / t_transistors, and the row
+model_wake holds it to 20%. The wake adds about 13 s to the command, which took 34 s in all at tt on the schematic.
+
+The figures below come from ``signoff sim signoff/refbuf.toml model --corner tt --schematic``, with every cell
+as a schematic. The core's layout does not draw the power-down devices yet, so there is no extracted column.
+
+==============================  ===========  ==========  ========
+Figure                          Transistors  Model       Error
+==============================  ===========  ==========  ========
+Pull-down RPD                   0.355 kOhm   (the same)
+Bias wake T_BIAS                0.851 us     (the same)
+End of the soft start T_SOFT    1.227 us     (the same)
+Wake into 20 pF                 1.071 us     1.314 us    22.7%
+==============================  ===========  ==========  ========
+
+The model wakes 0.24 us late, and model_wake fails. The cause is the measure of T_BIAS, not the slewing. The
+tail's bias VBN comes up well before VBPF, which carries most of the core's gate load. While M4 is still off, M2
+already draws the tail current out of X1 through M4C, so stage 1 of the transistors slews long before M4 is at
+90%. The model holds stage 1 off until then. A look at tt on the schematic, with the wake deck run in plain
+ngspice and a copy of the tail's two soft-start units added on VBN, shows the start. VOUT leaves 0 V at 0.29 us,
+the tail carries half its current at 0.59 us, and VOUT stands at 0.41 V at 0.70 us, when M4 carries a quarter
+of its current. A second look ran the model alone with T_BIAS set by hand and gave wake errors of 11.9%, 2.5%
+and 6.8% for 0.4, 0.5 and 0.6 us, so a single delay near 0.5 us stands for the transistors' gradual start.
 
 Fault
 -----

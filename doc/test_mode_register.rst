@@ -105,6 +105,13 @@ two edges. That run printed failures = 0 and unknown_after_reset = 0.
 ``signoff sim signoff/refbuf.toml mixed`` runs the RTL in Icarus through d_cosim beside the transistor-level
 buffer. The register loads 00000001, then 11000001 (code +16, VOUT still on the bus), then 00000010. On the
 schematic, ATB rose by 5.75 mV at tt and 6.17 mV at ss_cold at the trim load (figure trim_shift_mv).
+The register then selects VOUT again, EN falls, and the tester holds the bus at 0.5 V from 0.5 us after the
+edge. The current into the macro's ATB pin, averaged from 3 to 4.5 us after the edge, must stay within 0.1 uA
+(figure pd_bus_ua, row mixed_pd_bus), because EN opens the output gate. The tester's own meter is left out of
+that figure. After EN rises again with the bus released, the bus follows the woken VOUT (figure
+vout_wake_err_mv, 4 us after the edge). ``signoff sim signoff/refbuf.toml mixed --corner tt,ss_cold,ff_hot
+--schematic`` gave pd_bus_ua of 0.33 pA at tt, 1.2 pA at ss_cold and 0.24 nA at ff_hot, and vout_wake_err_mv of
+0.27, 0.29 and 0.22 mV, with every cell as a schematic.
 
 ``signoff sim signoff/refbuf.toml flow`` takes the register through the stock OpenROAD flow on sky130hd, timed
 at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate and ``sclk`` at

@@ -27,11 +27,15 @@ module refbuf_model #(
     parameter real IBIAS = 4.844e-6,    // bias unit current on the tap (A)
     parameter real RTESTER = 100.0e3,   // tester input resistance on ATB (Ohm)
     parameter real VDD_GOOD = 1.4,      // lowest supply at which the buffer works (V)
-    parameter real LSB = 0.36e-3        // one trim step at VOUT with vin at 1.2 V (V)
+    parameter real LSB = 0.36e-3,       // one trim step at VOUT with vin at 1.2 V (V)
+    parameter real RPD = 355.0,         // OUT to VSS in power-down, M8 included (Ohm)
+    parameter real T_BIAS = 0.851e-6,   // wake of the bias, from EN or a good supply (s)
+    parameter real T_SOFT = 1.227e-6    // end of the soft start, from the same moment (s)
 ) (
     input  real  vdd,
     input  real  vin,
     output real  vout,
+    input  logic en,
     input  logic atb_vout,
     input  logic atb_ibias,
     input  logic [5:0] trim,
@@ -47,7 +51,8 @@ module refbuf_model #(
     real i1, i1f, im, i8, i9, iline;
     real vx1, vz, vcc, vload, vbp, vout_last;
     real ex, ez, u8;
-    real vtrim;
+    real vtrim, tail;
+    real off, awake;
 
     initial begin
         rz = K / GM8;
@@ -55,26 +60,37 @@ module refbuf_model #(
         g2 = GM8 / A2;
         vout = 0.0;
         atb = 0.0;
+        vload = 0.0;
+        off = 0.0;
         rest();
     end
 
-    // hold every state at rest, with the output low
+    // hold the core at rest
     task rest;
         begin
             i1f = 0.0;
             vx1 = VX1Q;
             vcc = VX1Q;
-            vload = 0.0;
             vbp = 0.0;
-            vout_last = 0.0;
+            vout_last = vout;
         end
     endtask
 
     always #(DT) begin
+        // time since the supply came up with EN high (s)
+        if (vdd < VDD_GOOD || en !== 1'b1) off = $realtime;
+        awake = 1.0e-9 * ($realtime - off);
+
         if (vdd < VDD_GOOD) begin
-            rest();
             vout = 0.0;
-            atb = 0.0;
+            vload = 0.0;
+            rest();
+        end else if (awake < T_BIAS) begin
+            // EN low, or the bias still waking: stage 1 is off and X1 sits at VDD, so M8 and the
+            // pull-down hold OUT low; the model lumps both into RPD
+            vout = vload * RPD / (RPD + RLINE);
+            vload = vload - H * vout / (RPD * (CL + COUT));
+            rest();
         end else begin
             // MZ in triode between X1 and Z: RZ = K / gm8 at rest, lower as the channel opens
             vz = vout + vcc;
@@ -99,8 +115,16 @@ module refbuf_model #(
             // The DAC's reference is VIN / R_T, so its step follows vin.
             vtrim = (trim[5] === 1'b1 ? 1.0 : -1.0) * trim[4:0] * LSB * vin / 1.2;
 
+            // soft start: two of the six tail units and no trim
+            // gm1 falls with the tail, as in weak inversion.
+            tail = ITAIL;
+            if (awake < T_SOFT) begin
+                tail = ITAIL / 3.0;
+                vtrim = 0.0;
+            end
+
             // stage 1 pulls X1 down as vin rises above vout
-            i1 = ITAIL * $tanh(GM1 * (vin + vtrim - vout - VOS) / ITAIL);
+            i1 = tail * $tanh(GM1 * (vin + vtrim - vout - VOS) / ITAIL);
             i1f = i1f + H * 2.0 * PI * P1F * (i1 - i1f);
             vx1 = vx1 + H * (-i1f - g1 * (vx1 - VX1Q) - im) / CX1;
             vcc = vcc + H * im / CC;
@@ -111,11 +135,14 @@ module refbuf_model #(
             // X1 cannot leave the rails
             if (vx1 < 0.0) vx1 = 0.0;
             if (vx1 > vdd) vx1 = vdd;
+        end
 
-            // test bus into the tester's input resistance
-            atb = 0.0;
-            if (atb_vout === 1'b1) atb = atb + vout * RTESTER / (RTESTER + RON);
-            if (atb_ibias === 1'b1) atb = atb + IBIAS * RTESTER;
+        // test bus into the tester's input resistance
+        // EN gates the output switch, and the bias tap carries nothing until the bias is up.
+        atb = 0.0;
+        if (vdd >= VDD_GOOD) begin
+            if (atb_vout === 1'b1 && en === 1'b1) atb = atb + vout * RTESTER / (RTESTER + RON);
+            if (atb_ibias === 1'b1 && awake >= T_BIAS) atb = atb + IBIAS * RTESTER;
         end
     end
 

@@ -11,7 +11,7 @@ module refbuf_model_step #(
     integer dump;
 
     refbuf_model dut (
-        .vdd(vdd), .vin(sig), .vout(vout),
+        .vdd(vdd), .vin(sig), .vout(vout), .en(1'b1),
         .atb_vout(1'b0), .atb_ibias(1'b0), .trim(6'b000000), .atb(atb)
     );
 

@@ -14,7 +14,7 @@ module refbuf_model_trim #(
     integer dump;
 
     refbuf_model dut (
-        .vdd(vdd), .vin(vin), .vout(vout),
+        .vdd(vdd), .vin(vin), .vout(vout), .en(1'b1),
         .atb_vout(1'b0), .atb_ibias(1'b0), .trim(trim), .atb(atb)
     );
 

@@ -19,8 +19,9 @@ def net(name):
     return name.lower().replace("xstage1_", "").replace("xnuller_", "")
 
 
-# every net of the amplifier's 17 devices, without the hierarchy prefixes
-AMPLIFIER_NETS = {"vdd", "vss", "inp", "inn", "out", "vbp", "vbpf", "vbpc", "vbn", "vbnc",
+# every net of the amplifier's 17 devices, without the hierarchy prefixes; the tail's four
+# soft-start units sit on VBNS
+AMPLIFIER_NETS = {"vdd", "vss", "inp", "inn", "out", "vbp", "vbpf", "vbpc", "vbn", "vbns", "vbnc",
                   "x1", "z", "fa", "fb", "tail", "md", "ms", "xs", "vz", "va"}
 
 
@@ -38,7 +39,8 @@ def role(drain, gate, source, model):
         ("xm1", "nfet_01v8_lvt", "inn", None), ("xm2", "nfet_01v8_lvt", "inp", None),
         ("xm8", "nfet_01v8_lvt", "x1", None), ("xm13", "nfet_01v8_lvt", "va", None),
         ("xm12", "nfet_01v8_lvt", "vz", "vz"), ("xmz", "nfet_01v8_lvt", "vz", "x1"),
-        ("xm5", "nfet_01v8", "vbn", None), ("xm6", "nfet_01v8", "md", "ms"), ("xm7", "nfet_01v8", "md", "xs"),
+        ("xm5", "nfet_01v8", "vbn", None), ("xm5", "nfet_01v8", "vbns", None),
+        ("xm6", "nfet_01v8", "md", "ms"), ("xm7", "nfet_01v8", "md", "xs"),
         ("xm6c", "nfet_01v8", "vbnc", "md"), ("xm7c", "nfet_01v8", "vbnc", "x1"),
         ("xm3", "pfet_01v8", "vbpf", "fa"), ("xm4", "pfet_01v8", "vbpf", "fb"),
         ("xm9", "pfet_01v8", "vbp", "out"), ("xm11", "pfet_01v8", "vbp", "vz"),

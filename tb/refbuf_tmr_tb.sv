@@ -37,7 +37,7 @@ module refbuf_tmr_tb;
     );
 
     refbuf_model model (
-        .vdd(vdd), .vin(vin), .vout(vout),
+        .vdd(vdd), .vin(vin), .vout(vout), .en(1'b1),
         .atb_vout(atb_vout), .atb_ibias(atb_ibias), .trim(trim), .atb(atb)
     );
 

@@ -202,72 +202,64 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(figures["leak_na"], 70.0, delta=1e-6)
 
     def test_mixed_figures(self):
-        times = [index / 1e7 for index in range(201)]
-        header = ["time", "v(vout)", "v(atb)", "i(vforce)", "v(atb_vout)", "v(atb_ibias)", "v(sdo)"]
-        # the bus follows VOUT 0.3 mV low while 01 is loaded, and reads the tap once forced
-        bus = [1.1997 if 9.1e-6 < t < 15.05e-6 else 0.5 for t in times]
-        tester = [4.6e-6 if t > 15.2e-6 else 0.0 for t in times]
-        low, high = [0.0] * len(times), [1.8] * len(times)
-        figures = self.run_bench("mixed", "mixed.txt", header,
-                                 [times, [1.2] * len(times), bus, tester, low, high, low])
-        self.assertAlmostEqual(figures["vout_err_mv"], 0.3, delta=1e-6)
-        self.assertAlmostEqual(figures["ibias_ua"], 4.6, delta=1e-6)
+        figures = self.run_bench("mixed", "mixed.txt", MIXED_HEADER, mixed_run(5.8e-3))
+        self.assertAlmostEqual(figures["vout_err_mv"], 0.27, delta=1e-6)
+        self.assertAlmostEqual(figures["ibias_ua"], 4.8, delta=1e-6)
+        self.assertAlmostEqual(figures["trim_shift_mv"], 5.8, delta=1e-3)
+        self.assertAlmostEqual(figures["pd_bus_ua"], 0.04, delta=1e-6)
+        self.assertAlmostEqual(figures["vout_wake_err_mv"], 0.3, delta=1e-6)
 
     def test_mixed_bus_above_vout(self):
-        times = [index / 1e7 for index in range(201)]
-        header = ["time", "v(vout)", "v(atb)", "i(vforce)", "v(atb_vout)", "v(atb_ibias)", "v(sdo)"]
-        flat = [1.2] * len(times)
-        figures = self.run_bench("mixed", "mixed.txt", header,
-                                 [times, flat, [1.2004] * len(times), [-1e-6] * len(times), flat, flat, flat])
+        figures = self.run_bench("mixed", "mixed.txt", MIXED_HEADER, mixed_run(5.8e-3, bus_offset=0.4e-3,
+                                                                                wake_offset=0.5e-3))
         self.assertAlmostEqual(figures["vout_err_mv"], 0.4, delta=1e-6)
-        self.assertAlmostEqual(figures["ibias_ua"], -1.0, delta=1e-6)
+        self.assertAlmostEqual(figures["vout_wake_err_mv"], 0.5, delta=1e-6)
 
     def test_mixed_short_run_fails(self):
         times = [index / 1e7 for index in range(101)]
         flat = [1.2] * len(times)
         with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "mixed.txt", ["time"] + ["v"] * 6, [times] + [flat] * 6)
+            write_table(folder, "mixed.txt", ["time"] + ["v"] * 8, [times] + [flat] * 8)
             with self.assertRaises(measure.MeasureError):
                 measure.bench_mixed(folder)
 
-    def mixed_run(self, shift, stop=20e-6):
-        """VOUT at 1.2 V moved by shift at the trim load (12.05 us) with a spike and a 50 ns tail;
-        the bus follows VOUT 0.27 mV low from 9.05 us and reads the forced tap from 15.2 us."""
-        times = [index * 10e-9 for index in range(int(round(stop / 10e-9)) + 1)]
-        vout, bus, tester = [], [], []
-        for t in times:
-            value = 1.2
-            if t >= 12.05e-6:
-                value += shift + 8e-3 * math.exp(-(t - 12.05e-6) / 50e-9)
-            vout.append(value)
-            if 9.05e-6 <= t < 15.2e-6:
-                bus.append(value - 0.27e-3)
-            else:
-                bus.append(0.5 if t >= 15.2e-6 else 0.0)
-            tester.append(4.8e-6 if t >= 15.2e-6 else 0.0)
-        flat = [0.0] * len(times)
-        return times, [times, vout, bus, tester, flat, flat, flat]
-
-    def test_mixed_trim_shift(self):
-        header = ["time", "v(vout)", "v(atb)", "i(vforce)", "v(atb_vout)", "v(atb_ibias)", "v(sdo)"]
-        _, columns = self.mixed_run(5.8e-3)
-        figures = self.run_bench("mixed", "mixed.txt", header, columns)
-        self.assertAlmostEqual(figures["trim_shift_mv"], 5.8, delta=1e-3)
-        self.assertAlmostEqual(figures["vout_err_mv"], 0.27, delta=1e-6)
-        self.assertAlmostEqual(figures["ibias_ua"], 4.8, delta=1e-6)
-
     def test_mixed_trim_of_wrong_sign_reads_negative(self):
-        header = ["time", "v(vout)", "v(atb)", "i(vforce)", "v(atb_vout)", "v(atb_ibias)", "v(sdo)"]
-        _, columns = self.mixed_run(-5.8e-3)
-        figures = self.run_bench("mixed", "mixed.txt", header, columns)
+        figures = self.run_bench("mixed", "mixed.txt", MIXED_HEADER, mixed_run(-5.8e-3))
         self.assertAlmostEqual(figures["trim_shift_mv"], -5.8, delta=1e-3)
 
     def test_mixed_run_ending_before_the_trimmed_reading_fails(self):
-        times, columns = self.mixed_run(5.8e-3, stop=13.7e-6)
-        with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "mixed.txt", ["time"] + ["v"] * 6, columns)
-            with self.assertRaises(measure.MeasureError):
-                measure.bench_mixed(folder)
+        self.mixed_fails(mixed_run(5.8e-3, stop=13.7e-6))
+
+    def test_mixed_pin_current_of_either_sign(self):
+        sinking = self.run_bench("mixed", "mixed.txt", MIXED_HEADER, mixed_run(5.8e-3, leak=-40e-9))
+        sourcing = self.run_bench("mixed", "mixed.txt", MIXED_HEADER, mixed_run(5.8e-3, leak=60e-9))
+        self.assertAlmostEqual(sinking["pd_bus_ua"], 0.04, delta=1e-6)
+        self.assertAlmostEqual(sourcing["pd_bus_ua"], 0.06, delta=1e-6)
+
+    def test_mixed_pin_current_read_from_3_us_after_the_fall(self):
+        # 5 uA until 24.9 us, 2.9 us after EN falls, must stay out of the reading
+        figures = self.run_bench("mixed", "mixed.txt", MIXED_HEADER, mixed_run(5.8e-3, early=5e-6))
+        self.assertAlmostEqual(figures["pd_bus_ua"], 0.04, delta=1e-6)
+
+    def test_mixed_pin_current_not_the_tester_current(self):
+        # the tester also feeds its own meter, 50 nA at 0.5 V, which is not the macro's
+        figures = self.run_bench("mixed", "mixed.txt", MIXED_HEADER, mixed_run(5.8e-3, meter=50e-9))
+        self.assertAlmostEqual(figures["pd_bus_ua"], 0.04, delta=1e-6)
+
+    def test_mixed_enable_that_never_falls_fails(self):
+        self.mixed_fails(mixed_run(5.8e-3, fall=None))
+
+    def test_mixed_power_down_too_short_fails(self):
+        self.mixed_fails(mixed_run(5.8e-3, wake=24e-6))
+
+    def test_mixed_vout_not_selected_fails(self):
+        self.mixed_fails(mixed_run(5.8e-3, select_again=False))
+
+    def test_mixed_bus_not_held_fails(self):
+        self.mixed_fails(mixed_run(5.8e-3, hold=False))
+
+    def test_mixed_run_ending_before_the_wake_reading_fails(self):
+        self.mixed_fails(mixed_run(5.8e-3, stop=31e-6))
 
     def test_mixed_missing_table_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -281,11 +273,62 @@ class Benches(unittest.TestCase):
                 measure.bench_mixed(folder)
 
     def test_mixed_table_without_a_column_fails(self):
-        _, columns = self.mixed_run(5.8e-3)
         with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "mixed.txt", ["time"] + ["v"] * 5, columns[:6])
+            write_table(folder, "mixed.txt", MIXED_HEADER[:-1], mixed_run(5.8e-3)[:-1])
             with self.assertRaises(measure.MeasureError):
                 measure.bench_mixed(folder)
+
+    def mixed_fails(self, columns):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "mixed.txt", MIXED_HEADER, columns)
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_mixed(folder)
+
+
+MIXED_HEADER = ["time", "v(vout)", "v(atb)", "i(vforce)", "v(atb_vout)", "v(atb_ibias)", "v(sdo)", "v(en)",
+                "i(vpin)"]
+
+
+def mixed_run(shift, stop=32e-6, bus_offset=-0.27e-3, wake_offset=-0.3e-3, leak=-40e-9, early=0.0, meter=0.0,
+              fall=22e-6, wake=27.5e-6, select_again=True, hold=True):
+    """The mixed bench's table on a 10 ns grid.
+
+    VOUT at 1.2 V moves by shift at the trim load (12.05 us) with a spike and a 50 ns tail, and the bus
+    follows it by bus_offset from 9.05 us and reads the forced tap from 15.2 to 20 us. VOUT is selected
+    again at 21.05 us; EN falls at fall and VOUT with it, the tester holds the bus at 0.5 V from 22.5 to
+    27 us while the pin carries leak (and early until 24.9 us), and EN rises at wake, after which VOUT is
+    back at 1.2 V within 1 us and the bus follows it by wake_offset."""
+    times = [index * 10e-9 for index in range(int(round(stop / 10e-9)) + 1)]
+    columns = [times] + [[] for _ in MIXED_HEADER[1:]]
+    for t in times:
+        down = fall is not None and fall <= t < wake
+        woken = fall is not None and t >= wake
+        value = 1.2
+        if t >= 12.05e-6:
+            value += shift + 8e-3 * math.exp(-(t - 12.05e-6) / 50e-9)
+        if down:
+            value = 0.0
+        elif woken:
+            value = 1.2 * min((t - wake) / 1e-6, 1.0)
+        selected = 9.05e-6 <= t < 15.05e-6 or (select_again and t >= 21.05e-6)
+        held = 15.2e-6 <= t < 20e-6 or (hold and 22.5e-6 <= t < 27e-6)
+        if held:
+            bus = 0.5
+        elif woken and selected:
+            bus = value + wake_offset
+        elif selected and not down:
+            bus = value + bus_offset
+        else:
+            bus = 0.0
+        tester = 4.8e-6 if 15.2e-6 <= t < 20e-6 else 0.0
+        pin = 0.0
+        if down and held:
+            pin = leak + (early if t < 24.9e-6 else 0.0)
+            tester = pin + meter
+        row = [value, bus, tester, 1.8 if selected else 0.0, 0.0, 0.0, 0.0 if down else 1.8, pin]
+        for column, entry in zip(columns[1:], row):
+            column.append(entry)
+    return columns
 
 
 def noise_sweep(density, points_per_decade=20, vout=1.2, vin=1.2):

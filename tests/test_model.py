@@ -322,7 +322,7 @@ class Decks(unittest.TestCase):
         self.assertEqual(lines[-1], ".end")
 
     def test_every_deck_fills(self):
-        for deck in ("model_op.sp", "model_ac.sp", "model_mz.sp", "model_step.sp", "model_trim.sp"):
+        for deck in ("model_op.sp", "model_ac.sp", "model_mz.sp", "model_step.sp", "model_trim.sp", "model_wake.sp"):
             text = bench.fill(deck, ["header.spice"], {})
             self.assertEqual(text.count(".control"), 1, deck)
 
