@@ -380,21 +380,32 @@ def first_rise(times, values, level, after, before):
     return found[0]
 
 
-def wake_figures(times, en, vout, current, full, band=WAKE_BAND):
+def wake_figures(times, en, vout, folding, tail, full, band=WAKE_BAND):
     """Wake time, the bias's wake delay and the end of the soft start, each from EN's rising mid-edge (s).
 
-    The bias has woken once the copy of M4 carries BIAS_SHARE of its current before EN falls, which must
-    flow out of its drain; the soft start ends when FULL rises through half of EN's high level."""
+    The pair pulls X1 down from VDD through M4C as soon as the tail conducts, while M4 is still off, so
+    the bias's delay for the model is read on a copy of the two tail units that run from the wake. It is
+    the dead time after which the tail's final current would have delivered the same charge as the copy by
+    the time it reaches BIAS_SHARE of that current (the middle of a linear rise). The copy of M4 gives the
+    moment the folding current reaches the same share, which is printed beside it. Both currents must flow
+    into the copies' drains as they do in the core. The soft start ends when FULL rises through half of
+    EN's high level."""
     rise, fall, level = enable_edges(times, en)
     if fall is None:
         raise measure.MeasureError("EN does not fall, so nothing marks the settled state")
     stop = fall - SETTLED_BEFORE
-    final = measure.value_at(times, current, stop)
-    if final <= 0:
-        raise measure.MeasureError(f"the copy of M4 carries {1e6 * final:.3g} uA at rest, not out of its drain")
+    finals = {}
+    for current, device in ((tail, "the tail units"), (folding, "M4")):
+        finals[device] = measure.value_at(times, current, stop)
+        if finals[device] <= 0:
+            raise measure.MeasureError(f"the copy of {device} carries {1e6 * finals[device]:.3g} uA at rest, "
+                                       "not into its drain")
+    tail_up = first_rise(times, tail, BIAS_SHARE * finals["the tail units"], rise, stop)
+    charge = measure.window_mean(times, tail, rise, tail_up) * (tail_up - rise)
     return {
         "t_wake": measure.settle_time(times, vout, rise, stop, band),
-        "t_bias": first_rise(times, current, BIAS_SHARE * final, rise, stop) - rise,
+        "t_bias": tail_up - charge / finals["the tail units"] - rise,
+        "t_folding": first_rise(times, folding, BIAS_SHARE * finals["M4"], rise, stop) - rise,
         "t_soft": first_rise(times, full, level, rise, stop) - rise,
     }
 
@@ -426,9 +437,9 @@ def wake_error(model, transistors):
 
 
 def wake_table(path, capacitance):
-    """Wake figures and the pull-down of a table of time, EN, VOUT, M4's copy and FULL."""
-    times, en, vout, current, full = measure.read_table(path, 5)
-    figures = wake_figures(times, en, vout, current, full)
+    """Wake figures and the pull-down of a table of time, EN, VOUT, the copies of M4 and the tail, and FULL."""
+    times, en, vout, folding, tail, full = measure.read_table(path, 6)
+    figures = wake_figures(times, en, vout, folding, tail, full)
     figures["rpd"] = pulldown_resistance(times, en, vout, capacitance)
     return figures
 
@@ -664,6 +675,7 @@ def main():
         "trim_err_mv": 1e3 * trim_err,
         "rpd_kohm": 1e-3 * parameters["RPD"],
         "t_bias_us": 1e6 * parameters["T_BIAS"],
+        "t_folding_us": 1e6 * wake["t_folding"],
         "t_soft_us": 1e6 * parameters["T_SOFT"],
         "t_wake_tran_us": 1e6 * wake["t_wake"],
         "t_wake_model_us": 1e6 * model_wake_time,

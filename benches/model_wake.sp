@@ -37,11 +37,18 @@ xm4copy DCOPY GCOPY VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=3 nf=8 ad=5.22 as=6.5
 vm4copy DCOPY FOLD 0
 vfold VDD FOLD 0.43
 
+* copy of the two tail units that run from the wake, its gate on VBN through a follower and its drain
+* held at 0.6 V, about where TAIL rests
+efollowt TGATE 0 VBN 0 1
+xtailcopy TDCOPY TGATE 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+vtailcopy THOLD TDCOPY 0
+vthold THOLD 0 0.6
+
 .control
-save v(en) v(vout) i(vm4copy) v(xcore.full)
+save v(en) v(vout) i(vm4copy) i(vtailcopy) v(xcore.full)
 tran 2n 23u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(en) v(vout) i(vm4copy) v(xcore.full)
+wrdata wake.txt v(en) v(vout) i(vm4copy) i(vtailcopy) v(xcore.full)
 .endc
 .end

@@ -397,3 +397,11 @@ phase covers the slew at every corner, where a first version driven from VBP rel
 early at ss_cold and left 7.1 mV. The overshoot is now at most 1.85 mV (ff_hot, 2 pF, code 0) and the slowest
 wake 2.96 us (ss_cold, 2 pF, code 31), against 2.09 us there before the change. The timer draws no current once SS
 reaches VDD.
+
+Model wake 22.7% late. The plan took the model's bias delay T_BIAS from EN's edge until the folding source M4
+carries 90% of its current (0.851 us at tt), because it expected stage 1 to wait for VBPF. In this core X1 starts
+at VDD, and the pair pulls it down through M4C as soon as the tail conducts, with M4 still off, so VOUT left 0 V at
+0.29 us. The model held stage 1 off until 0.851 us and woke in 1.314 us against the transistors' 1.071 us (run
+``signoff sim signoff/refbuf.toml model --corner tt --schematic``). T_BIAS now comes from a copy of the two tail
+units that run from the wake: the moment it reaches 90% of its current, less the time its final current would take
+to carry the charge it has carried by then. That gives 0.580 us and a wake of 1.124 us, 4.9% late, in the same run.

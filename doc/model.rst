@@ -134,8 +134,10 @@ LSB        0.36 mV     a sixteenth of the shift of VOUT - VIN from code 0 to sig
                        buffer (two settled transients at VIN 1.2 V)
 RPD        0.355 kOhm  the resistance from OUT to VSS that gives the transistors' fall of VOUT to 1/e of its
                        value into 20 pF and COUT, through the 10 Ohm line, from EN's falling mid-edge
-T_BIAS     0.851 us    from EN's rising mid-edge until a copy of the folding source M4 carries 90% of its
-                       final current, in the transistors' wake of the whole macro into 20 pF
+T_BIAS     0.580 us    from EN's rising mid-edge, the dead time after which the tail's final soft-start
+                       current would have carried the same charge as a copy of the two tail units by the time
+                       the copy reaches 90% of that current, in the transistors' wake of the whole macro into
+                       20 pF
 T_SOFT     1.227 us    from the same edge until FULL, the soft-start timer's output in the core, rises
 RTESTER    100 kOhm    tester input resistance
 CL, RLINE  10 pF,      load and line of the benches
@@ -201,16 +203,23 @@ charge through the 5 kOhm source of VIN, and model_settling then read 50% (the d
 
 The wake is compared last, but the transistors' wake runs before the step, because RPD, T_BIAS and T_SOFT go to
 every run of the model. ``model_wake.sp`` instantiates the bias, core and test-bus cells at the top of the deck, so
-VBPF is one of its nets, and loads VOUT with 20 pF through 10 Ohm. The supply ramps over 1 us with EN low, EN rises
-at 11 us and falls at 21 us, with 1 ns edges through 100 Ohm. The current of the folding source M4 is read from a
-copy of it (pfet_01v8, W 36, L 3, 8 fingers) outside the macro, because the extraction renumbers the core's
-devices. The copy's gate sits on VBPF through an ideal voltage follower, so VBPF carries no extra load, and its
-drain is held 0.43 V below VDD, where FB rests at tt, through a 0 V source. In saturation the copy's current hardly
-depends on that hold, and moving it from 0.3 to 0.6 V below VDD moved T_BIAS by 2 ns in a look at tt.
+the bias lines are its nets, and loads VOUT with 20 pF through 10 Ohm. The supply ramps over 1 us with EN low, EN
+rises at 11 us and falls at 21 us, with 1 ns edges through 100 Ohm. The extraction renumbers the core's devices, so
+their currents are read from copies outside the macro, each with its gate on the bias line through an ideal
+voltage follower, so the line carries no extra load, and its drain held through a 0 V source: the two tail units
+that run from the wake (nfet_01v8, W 4, L 2, 2 fingers) on VBN with the drain at 0.6 V, about where TAIL rests,
+and the folding source M4 (pfet_01v8, W 36, L 3, 8 fingers) on VBPF with the drain 0.43 V below VDD, where FB
+rests at tt. In saturation neither current depends much on its hold.
+
+The pair pulls X1 down from VDD through M4C as soon as the tail conducts, while M4 is still off, so the tail sets
+when stage 1 starts. Its current rises over a few hundred nanoseconds, and the model's single delay stands for
+that rise by charge: T_BIAS is the moment the tail copy reaches 90% of its final current, less the time its final
+current would take to carry the charge the copy has carried by then (the middle of a linear rise). The bench also
+prints t_folding_us, when the copy of M4 reaches 90% of its current, for comparison.
 ``model/refbuf_model_wake.sv`` applies the same supply and EN to the model with the measured RPD, T_BIAS and T_SOFT
 and a 20 pF load. Each wake time runs from EN's rising mid-edge until VOUT last enters 1.2 mV (0.1%) of its value
 100 ns before EN falls. ``wake_err_pct`` is 100 abs(t_model - t_transistors) / t_transistors, and the row
-model_wake holds it to 20%. The wake adds about 13 s to the command, which took 34 s in all at tt on the schematic.
+model_wake holds it to 20%.
 
 The figures below come from ``signoff sim signoff/refbuf.toml model --corner tt --schematic``, with every cell
 as a schematic. The core's layout does not draw the power-down devices yet, so there is no extracted column.
@@ -219,19 +228,14 @@ as a schematic. The core's layout does not draw the power-down devices yet, so t
 Figure                          Transistors  Model       Error
 ==============================  ===========  ==========  ========
 Pull-down RPD                   0.355 kOhm   (the same)
-Bias wake T_BIAS                0.851 us     (the same)
+Bias wake T_BIAS                0.580 us     (the same)
+Folding source at 90%           0.851 us
 End of the soft start T_SOFT    1.227 us     (the same)
-Wake into 20 pF                 1.071 us     1.314 us    22.7%
+Wake into 20 pF                 1.071 us     1.124 us    4.9%
 ==============================  ===========  ==========  ========
 
-The model wakes 0.24 us late, and model_wake fails. The cause is the measure of T_BIAS, not the slewing. The
-tail's bias VBN comes up well before VBPF, which carries most of the core's gate load. While M4 is still off, M2
-already draws the tail current out of X1 through M4C, so stage 1 of the transistors slews long before M4 is at
-90%. The model holds stage 1 off until then. A look at tt on the schematic, with the wake deck run in plain
-ngspice and a copy of the tail's two soft-start units added on VBN, shows the start. VOUT leaves 0 V at 0.29 us,
-the tail carries half its current at 0.59 us, and VOUT stands at 0.41 V at 0.70 us, when M4 carries a quarter
-of its current. A second look ran the model alone with T_BIAS set by hand and gave wake errors of 11.9%, 2.5%
-and 6.8% for 0.4, 0.5 and 0.6 us, so a single delay near 0.5 us stands for the transistors' gradual start.
+A first T_BIAS, taken when the copy of M4 reached 90% of its current (0.851 us), held stage 1 off for 0.27 us too
+long, and the model woke 0.24 us late, a 22.7% error (the design notes give the case).
 
 Fault
 -----

@@ -34,11 +34,12 @@ def ramp(t, start, low, high, span=1e-9):
     return low + (high - low) * (t - start) / span
 
 
-def wake_run(tau=0.1e-6, fall_tau=8e-9, current=38e-6, full_at=12.2e-6, stop=23e-6, en_fall=True):
+def wake_run(tau=0.1e-6, fall_tau=8e-9, current=38e-6, tail=10e-6, full_at=12.2e-6, stop=23e-6, en_fall=True):
     """EN up at 11 us and down at 21 us; VOUT leaves 0 V at 11.3 us towards 1.2 V with tau and falls
-    with fall_tau after EN falls; M4's copy rises in a line from 11.5 to 12 us; FULL rises at full_at."""
+    with fall_tau after EN falls; M4's copy rises in a line from 11.5 to 12 us, the tail's copy from
+    11.1 to 11.3 us; FULL rises at full_at."""
     times = [index * 1e-9 for index in range(int(round(stop / 1e-9)) + 1)]
-    columns = [times, [], [], [], []]
+    columns = [times, [], [], [], [], []]
     for t in times:
         en = ramp(t, 11e-6, 0.0, 1.8)
         if en_fall:
@@ -49,7 +50,8 @@ def wake_run(tau=0.1e-6, fall_tau=8e-9, current=38e-6, full_at=12.2e-6, stop=23e
         columns[1].append(en)
         columns[2].append(vout)
         columns[3].append(current * min(max((t - 11.5e-6) / 0.5e-6, 0.0), 1.0))
-        columns[4].append(ramp(t, full_at, 0.0, 1.8))
+        columns[4].append(tail * min(max((t - 11.1e-6) / 0.2e-6, 0.0), 1.0))
+        columns[5].append(ramp(t, full_at, 0.0, 1.8))
     return columns
 
 
@@ -67,8 +69,10 @@ class WakeFigures(unittest.TestCase):
         figures = bench.wake_figures(*wake_run())
         # VOUT enters 1.2 mV of 1.2 V after tau ln(1000) from 11.3 us
         self.assertAlmostEqual(figures["t_wake"], 11.3e-6 + 0.1e-6 * math.log(1000) - RISE, delta=2e-9)
-        # 90% of the copy's current 0.45 us into its 0.5 us rise from 11.5 us
-        self.assertAlmostEqual(figures["t_bias"], 11.95e-6 - RISE, delta=1e-10)
+        # the tail's copy reaches 90% 0.18 us into its linear rise from 11.1 us, having carried the charge of
+        # its final current over 0.081 us; M4's reaches 90% 0.45 us into its rise from 11.5 us
+        self.assertAlmostEqual(figures["t_bias"], 11.28e-6 - 0.081e-6 - RISE, delta=2e-10)
+        self.assertAlmostEqual(figures["t_folding"], 11.95e-6 - RISE, delta=1e-10)
         self.assertAlmostEqual(figures["t_soft"], 12.2005e-6 - RISE, delta=1e-10)
 
     def test_slower_wake_reads_longer(self):
@@ -79,6 +83,10 @@ class WakeFigures(unittest.TestCase):
     def test_current_of_the_wrong_sign_fails(self):
         with self.assertRaises(measure.MeasureError):
             bench.wake_figures(*wake_run(current=-38e-6))
+
+    def test_tail_current_of_the_wrong_sign_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            bench.wake_figures(*wake_run(tail=-10e-6))
 
     def test_full_that_never_rises_fails(self):
         with self.assertRaises(measure.MeasureError):
@@ -101,35 +109,35 @@ class WakeFigures(unittest.TestCase):
 
 class WakeTime(unittest.TestCase):
     def test_to_the_end_of_a_run_without_a_fall(self):
-        times, en, vout, _, _ = wake_run(en_fall=False, stop=16e-6)
+        times, en, vout, *_ = wake_run(en_fall=False, stop=16e-6)
         self.assertAlmostEqual(bench.wake_time(times, en, vout), 11.3e-6 + 0.1e-6 * math.log(1000) - RISE,
                                delta=2e-9)
 
     def test_enable_that_never_rises_fails(self):
-        times, _, vout, _, _ = wake_run()
+        times, _, vout, *_ = wake_run()
         with self.assertRaises(measure.MeasureError):
             bench.wake_time(times, [0.0] * len(times), vout)
 
 
 class PullDown(unittest.TestCase):
     def test_known_answer(self):
-        times, en, vout, _, _ = wake_run(fall_tau=8e-9)
+        times, en, vout, *_ = wake_run(fall_tau=8e-9)
         self.assertAlmostEqual(bench.pulldown_resistance(times, en, vout, LOAD), (8e-9 + LAG) / LOAD - 10,
                                delta=1.0)
 
     def test_slower_fall_reads_higher(self):
-        times, en, fast, _, _ = wake_run(fall_tau=8e-9)
-        _, _, slow, _, _ = wake_run(fall_tau=16e-9)
+        times, en, fast, *_ = wake_run(fall_tau=8e-9)
+        _, _, slow, *_ = wake_run(fall_tau=16e-9)
         self.assertAlmostEqual(bench.pulldown_resistance(times, en, slow, LOAD)
                                - bench.pulldown_resistance(times, en, fast, LOAD), 8e-9 / LOAD, delta=2.0)
 
     def test_output_that_stays_up_fails(self):
-        times, en, vout, _, _ = wake_run(fall_tau=1.0)
+        times, en, vout, *_ = wake_run(fall_tau=1.0)
         with self.assertRaises(measure.MeasureError):
             bench.pulldown_resistance(times, en, vout, LOAD)
 
     def test_output_low_at_the_fall_fails(self):
-        times, en, vout, _, _ = wake_run()
+        times, en, vout, *_ = wake_run()
         with self.assertRaises(measure.MeasureError):
             bench.pulldown_resistance(times, en, [0.0] * len(times), LOAD)
 
@@ -152,13 +160,16 @@ class WakeError(unittest.TestCase):
 
 
 class WakeTable(unittest.TestCase):
-    HEADER = ["time", "v(en)", "v(vout)", "i(vm4copy)", "v(xcore.full)"]
+    HEADER = ["time", "v(en)", "v(vout)", "i(vm4copy)", "i(vtailcopy)", "v(xcore.full)"]
 
     def test_known_answers(self):
         with tempfile.TemporaryDirectory() as folder:
             path = write_table(folder, "wake.txt", self.HEADER, wake_run())
             figures = bench.wake_table(path, LOAD)
-        self.assertAlmostEqual(figures["t_bias"], 11.95e-6 - RISE, delta=1e-10)
+        # the tail's copy reaches 90% 0.18 us into its linear rise from 11.1 us, having carried the charge of
+        # its final current over 0.081 us; M4's reaches 90% 0.45 us into its rise from 11.5 us
+        self.assertAlmostEqual(figures["t_bias"], 11.28e-6 - 0.081e-6 - RISE, delta=2e-10)
+        self.assertAlmostEqual(figures["t_folding"], 11.95e-6 - RISE, delta=1e-10)
         self.assertAlmostEqual(figures["rpd"], (8e-9 + LAG) / LOAD - 10, delta=1.0)
 
     def test_garbled_table_fails(self):
@@ -167,7 +178,7 @@ class WakeTable(unittest.TestCase):
 
     def test_table_without_full_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            path = write_table(folder, "wake.txt", self.HEADER[:4], wake_run()[:4])
+            path = write_table(folder, "wake.txt", self.HEADER[:5], wake_run()[:5])
             with self.assertRaises(measure.MeasureError):
                 bench.wake_table(path, LOAD)
 
