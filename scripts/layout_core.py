@@ -525,7 +525,8 @@ def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
 
     The reference (OTA, pass device and copy, R_T, the MIM and resistor of its loop) sits on the left
     under the INP and VBN ports, the switches midway between the FA and FB tracks, and the
-    unit array on the right. Returns the y of the FA and FB wires and the TRIM ports."""
+    unit array on the right. Returns the y of the FA and FB wires, the TRIM ports and the metal 4 landing of
+    FULL for the pull-up of G."""
     wire_y = -1.2
     x_mid = snap((x_fa + x_fb) / 2)
 
@@ -707,6 +708,23 @@ def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
     cap_plate, _ = mim(d, snap(x_cg - 9.0), -45.0, 18, 18)
     d.box("met4", x_cg - 0.3, cap_plate[3] - 0.7, x_cg + 0.3, pass_bar["y2"])
 
+    # draw the pull-up of G below the pass devices, its drain on the MIM's top-plate wire
+    pull_up = mos_row(d, snap(x_cg + 0.6), -22.9, "pfet_01v8", 0.42, 0.15, ["G", "VDD"], [("FULL", "bottom", None)],
+                      strap_nets=[])
+    widen_bar(d, pull_up, "bottom")
+    d.box("nwell", pull_up.x1 - 0.3, pull_up.y1 - 0.2, pull_up.x2 + 0.3, pmos_ring[1])
+    strip_run(d, pull_up.strip_x[1], pull_up.y2, pmos_ring[1] + TAP)
+    d.box("met1", x_cg - 0.3, pull_up.y1, pull_up.strip_x[0] + 0.13, pull_up.y2)
+    d.via(x_cg - 0.3, pull_up.y1 - 0.09, x_cg + 0.3, pull_up.y2 + 0.09, "met1", "met4")
+
+    # take its gate (FULL) right of the n-well and up to a metal 4 landing
+    gate = bar(pull_up, "FULL")
+    y_gate = (gate["y1"] + gate["y2"]) / 2
+    full_end = (snap(pmos_ring[2] + 1.35), -20.8)
+    d.via(gate["x1"], gate["y1"], gate["x2"], gate["y2"], "met1", "met2")
+    d.wire("met2", [(gate["x1"] + 0.15, y_gate), (full_end[0], y_gate), full_end], 0.3)
+    d.via(full_end[0] - 0.3, full_end[1] - 0.3, full_end[0] + 0.3, full_end[1] + 0.3, "met2", "met4")
+
     # draw the zero resistor beside it, a dummy strip at each side
     rg_top = -21.5
     rg_xs, rg_top_head, rg_bottom_head = resistor_column(d, 20.9, rg_top, 12, 3)
@@ -768,7 +786,138 @@ def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
         x_port = snap(78.0 - 6.0 * index)
         d.wire("met3", [(x, y_from), (x, y_turn), (x_port, y_turn), (x_port, bottom + 0.15)], 0.3)
         trim_ports[net] = ("met3", x_port, bottom + 0.2)
-    return wire_y, trim_ports
+    return wire_y, trim_ports, full_end
+
+
+def enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line):
+    """EN inverter, soft-start timer, tail switches and the X1 pull-up, right of the pair.
+
+    The NMOS sit in one p-tap ring, the PMOS with the timer capacitor in one n-well ring, and the
+    nets between them run on metal 1 tracks in the gap. The two devices of each inverter share a
+    height, gates on top. Returns the y of the EN port wire, the start of the ENB wire to the OUT
+    pull-down, the foot of the FULL track and the y of the X1 branch."""
+    x_en = snap(ring_pair[2] + 0.5)
+    x_n = snap(ring_pair[2] + 1.0 + TAP + RING_GAP)
+    x_p = snap(x_n + 6.09)
+    tracks = {"FULL": snap(x_n + 3.0), "ENB": snap(x_n + 3.55), "FULLB": snap(x_n + 4.1), "SS": snap(x_n + 4.65)}
+    joints = {net: [] for net in tracks}
+
+    # place the tail switches where VBN and VBNS come in, the inverters and the timer's reset above
+    xts = mos_row(d, x_n, 3.7, "nfet_01v8", 0.42, 0.15, ["VBN", "VBNS"], [("FULL", "bottom", None)], strap_nets=[])
+    xtd = mos_row(d, snap(x_n + 0.44), 7.5, "nfet_01v8", 0.42, 0.15, ["VBNS", "VSS"], [("FULLB", "top", None)],
+                  strap_nets=[])
+    xns1 = mos_row(d, x_n, 8.95, "nfet_01v8", 0.42, 1, ["VSS", "FULLB"], [("SS", "top", None)], strap_nets=[])
+    xps1 = mos_row(d, x_p, 8.95, "pfet_01v8", 0.42, 1, ["VDD", "FULLB"], [("SS", "top", None)], strap_nets=[])
+    xns2 = mos_row(d, x_n, 10.82, "nfet_01v8", 0.42, 0.15, ["VSS", "FULL"], [("FULLB", "top", None)], strap_nets=[])
+    xps2 = mos_row(d, x_p, 10.4, "pfet_01v8", 0.84, 0.15, ["VDD", "FULL"], [("FULLB", "top", None)], strap_nets=[])
+    xnt = mos_row(d, x_n, 12.27, "nfet_01v8", 0.42, 0.15, ["VSS", "SS"], [("ENB", "top", None)], strap_nets=[])
+    xnei = mos_row(d, x_n, 14.37, "nfet_01v8", 0.65, 0.15, ["VSS", "ENB"], [("EN", "top", None)], strap_nets=[])
+    xpei = mos_row(d, x_p, 13.72, "pfet_01v8", 1.3, 0.15, ["VDD", "ENB"], [("EN", "top", None)], strap_nets=[])
+
+    # place the timer capacitor, its charging device above it and the X1 pull-up in one n-well
+    xct = mos_row(d, snap(x_p + 2.25), 1.5, "pfet_01v8", 8, 8, ["VDD", "VDD"], [("SS", "top", None)], strap_nets=[])
+    xpt = mos_row(d, snap(x_p + 2.51), 10.6, "pfet_01v8", 0.42, 4, ["SS", "VDD"], [("VBPF", "top", None)],
+                  strap_nets=[])
+    xpx = mos_row(d, snap(xct.x2 - 0.75), 14.6, "pfet_01v8", 0.42, 0.15, ["VDD", "X1"], [("EN", "top", None)],
+                  strap_nets=[])
+    widen_bar(d, xts, "bottom")
+    for row in (xtd, xns2, xps2, xnt, xnei, xpei, xpx):
+        widen_bar(d, row, "top")
+    n_ring = tap_ring(d, x_n - RING_GAP, xts.bottom - RING_GAP, xns1.x2 + RING_GAP, xnei.top + RING_GAP, "p")
+    p_ring = tap_ring(d, x_p - RING_GAP, xct.bottom - RING_GAP, xct.x2 + RING_GAP, xpei.top + RING_GAP, "n")
+    d.box("nwell", p_ring[0] - 0.18, p_ring[1] - 0.18, p_ring[2] + 0.18, p_ring[3] + 0.18)
+
+    # tie the sources to their rings
+    for row in (xns1, xns2, xnt, xnei):
+        d.box("met1", n_ring[0] + TAP, row.y1, row.strip_x[0] + 0.13, row.y2)
+    d.box("met1", xtd.strip_x[1] - 0.13, xtd.y1, n_ring[2] - TAP, xtd.y2)
+    for row in (xps1, xps2, xpei):
+        d.box("met1", p_ring[0] + TAP, row.y1, row.strip_x[0] + 0.13, row.y2)
+    for x in xct.strip_x:
+        strip_run(d, x, xct.y1, p_ring[1] + TAP)
+    d.box("met1", xpt.strip_x[1] - 0.13, xpt.y1, p_ring[2] - TAP, xpt.y2)
+    strip_run(d, xpx.strip_x[0], xpx.y1, xpt.y2)
+
+    # take VSS down to the rail and VDD across from the supply line
+    x_vss = snap((n_ring[0] + n_ring[2]) / 2)
+    ring_via(d, n_ring, "bottom", x_vss, "met3")
+    d.box("met3", x_vss - 0.5, 0.5, x_vss + 0.5, n_ring[1] + 0.4)
+    ring_via(d, p_ring, "right", 6.0, "met3", length=0.6)
+    d.box("met3", p_ring[2] - 0.4, 5.7, vdd_line[0] + 0.5, 6.3)
+
+    # bring VBN from the middle unit's gate, under the right dummy, and VBNS from the outer units' gates
+    gate = bar(tail, "VBN", "bottom")
+    y_vbn = snap((gate["y1"] + gate["y2"]) / 2)
+    d.via(gate["x2"] - 0.4, gate["y1"], gate["x2"], gate["y2"], "met1", "met2")
+    d.wire("met2", [(gate["x2"] - 0.2, y_vbn), (ring_pair[2] - 0.7, y_vbn), (ring_pair[2] - 0.7, xts.y1 + 0.21),
+                    (xts.strip_x[0], xts.y1 + 0.21)], 0.3)
+    d.box("met2", xts.strip_x[0] - 0.16, xts.y1 + 0.06, xts.strip_x[0] + 0.16, xts.y1 + 0.36)
+    strip_via(d, xts.strip_x[0], xts.y1 + 0.21)
+    gate = bar(tail, "VBNS", "top")
+    d.via(gate["x2"] - 0.4, gate["y1"], gate["x2"], gate["y2"], "met1", "met2")
+    d.box("met2", gate["x2"] - 0.4, gate["y1"], xts.strip_x[1] + 0.16, gate["y2"])
+    strip_run(d, xts.strip_x[1], xts.y2, xtd.y1)
+    strip_via(d, xts.strip_x[1], (gate["y1"] + gate["y2"]) / 2)
+
+    # run EN from the left edge under the pair, up beside it and across the three EN gates
+    y_en = 3.0
+    d.box("met2", 0.0, y_en - 0.15, x_en + 0.2, y_en + 0.15)
+    gates = [bar(row, "EN") for row in (xnei, xpei, xpx)]
+    y_gate = (gates[0]["y1"] + gates[0]["y2"]) / 2
+    track(d, x_en, y_en, y_gate)
+    track_via(d, x_en, y_en)
+    track_via(d, x_en, y_gate)
+    d.box("met2", x_en, gates[0]["y1"], gates[-1]["x2"], gates[0]["y2"])
+    for item in gates:
+        d.via(item["x1"], item["y1"], item["x2"], item["y2"], "met1", "met2")
+
+    # join the drains of each inverter across the gap
+    for n_row, p_row, net in ((xns1, xps1, "FULLB"), (xns2, xps2, "FULL"), (xnei, xpei, "ENB")):
+        y = snap((max(n_row.y1, p_row.y1) + min(n_row.y2, p_row.y2)) / 2)
+        d.box("met2", n_row.strip_x[1] - 0.16, y - 0.15, p_row.strip_x[1] + 0.16, y + 0.15)
+        strip_via(d, n_row.strip_x[1], y)
+        strip_via(d, p_row.strip_x[1], y)
+        joints[net].append(y)
+    y = snap((xnt.y1 + xnt.y2) / 2)
+    d.box("met2", xnt.strip_x[1] - 0.16, y - 0.15, tracks["SS"] + 0.2, y + 0.15)
+    strip_via(d, xnt.strip_x[1], y)
+    joints["SS"].append(y)
+
+    # join the gates to their tracks, SS on to the timer capacitor
+    for items, net in (([bar(xts, "FULL")], "FULL"), ([bar(xtd, "FULLB")], "FULLB"), ([bar(xnt, "ENB")], "ENB"),
+                       ([bar(xns2, "FULLB"), bar(xps2, "FULLB")], "FULLB"),
+                       ([bar(xns1, "SS"), bar(xps1, "SS")], "SS")):
+        d.box("met2", items[0]["x1"], items[0]["y1"], max(items[-1]["x2"], tracks[net] + 0.2), items[0]["y2"])
+        for item in items:
+            d.via(item["x1"], item["y1"], item["x2"], item["y2"], "met1", "met2")
+        joints[net].append((items[0]["y1"] + items[0]["y2"]) / 2)
+    gate, item = bar(xct, "SS"), bar(xps1, "SS")
+    d.via(gate["x1"] + 0.2, gate["y1"], gate["x1"] + 0.6, gate["y2"], "met1", "met2")
+    d.box("met2", item["x2"], item["y1"], gate["x1"] + 0.6, item["y2"])
+    strip_run(d, xpt.strip_x[0], xpt.y1, gate["y2"])
+
+    # draw the tracks, ENB leaving under the rail and FULL dropping to metal 4 below it
+    y_enb, y_full = 2.0, -0.1
+    joints["ENB"].append(y_enb)
+    for net, x in tracks.items():
+        ys = joints[net] + ([y_full] if net == "FULL" else [])
+        track(d, x, min(ys), max(ys))
+        for y in joints[net]:
+            track_via(d, x, y)
+    d.via(tracks["FULL"] - 0.3, y_full - 0.3, tracks["FULL"] + 0.3, y_full + 0.3, "met1", "met4")
+
+    # bring VBPF down from the folding sources' gate line in metal 4
+    x_vbpf = snap(xpt.x1 + 2.3)
+    for item in (bar(sources, "VBPF"), bar(xpt, "VBPF")):
+        d.box("met1", x_vbpf - 0.3, item["y1"], x_vbpf + 0.3, item["y1"] + 0.6)
+        d.via(x_vbpf - 0.3, item["y1"], x_vbpf + 0.3, item["y1"] + 0.6, "met1", "met4")
+    d.box("met4", x_vbpf - 0.3, bar(xpt, "VBPF")["y1"], x_vbpf + 0.3, bar(sources, "VBPF")["y1"] + 0.6)
+
+    # run X1 from the pull-up across to its track
+    y_x1 = snap((xpx.y1 + xpx.y2) / 2)
+    strip_via(d, xpx.strip_x[1], y_x1)
+    d.box("met2", xpx.strip_x[1] - 0.16, y_x1 - 0.15, x_x1 + 0.2, y_x1 + 0.15)
+    return y_en, (tracks["ENB"], y_enb), (tracks["FULL"], y_full), y_x1
 
 
 def draw():
@@ -781,10 +930,13 @@ def draw():
     clear = RING_GAP + TAP
 
     # pair and tail in one ring
+    # The middle tail unit stays on VBN with its gate bar below, so the four soft-start units share one VBNS
+    # bar on top.
     tail_length = 8 * 2.29 + SD
     tail = mos_row(d, snap(axis - tail_length / 2), 5.0, "nfet_01v8", 2, 2,
                    ["VSS"] + units("AAA", {"A": "TAIL"}, "VSS") + ["VSS"],
-                   [("VSS", "bottom", "right")] + [("VBN", "top", None)] * 6 + [("VSS", "bottom", "left")],
+                   [("VSS", "bottom", "right")] + [("VBNS", "top", None)] * 2 + [("VBN", "bottom", None)] * 2
+                   + [("VBNS", "top", None)] * 2 + [("VSS", "bottom", "left")],
                    strap_nets=[["VSS"], ["TAIL"]])
     pair_length = 10 * 1.29 + SD
     pair_y = snap(tail.top + 1.0 + bar_room)
@@ -875,9 +1027,14 @@ def draw():
     # bias and inputs to the left edge
     ports = {}
     for net, row, side in (("VBP", load, "top"), ("VBPF", sources, "top"), ("VBPC", m3c, "top"),
-                           ("VBNC", m6c, "top"), ("VBN", tail, "top"), ("INN", pair, "top"),
+                           ("VBNC", m6c, "top"), ("VBN", tail, "bottom"), ("INN", pair, "top"),
                            ("INP", pair, "bottom")):
         ports[net] = ("met2", 0.2, bar_to(d, bar(row, net, side), 0.0, "left"))
+
+    # EN inverter, soft-start timer, tail switches and X1 pull-up between the pair and the channel
+    y_en, enb_start, full_start, y_x1 = enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line)
+    ports["EN"] = ("met2", 0.2, y_en)
+    x1_wires.append(y_x1)
 
     # Miller capacitor, bottom plate on OUT
     plate, cap_centre = mim(d, cap_x, cap_y, 42, 43)
@@ -928,6 +1085,23 @@ def draw():
     d.via(x_out8 - 0.3, y_out8 - 0.3, x_out8 + 0.3, y_out8 + 0.3, "met2", "met3")
     d.box("met3", x_out8 - 0.3, y_out8 - 0.3, x_out8 + 0.3, plate[1] + 0.5)
 
+    # pull OUT down in power-down, the drain right under the OUT riser
+    xno = mos_row(d, snap(x_out8 - SD / 2), 15.5, "nfet_01v8", 1, 0.5, ["OUT", "VSS"], [("ENB", "bottom", None)],
+                  strap_nets=[])
+    ring_no = tap_ring(d, xno.x1 - RING_GAP, xno.bottom - RING_GAP, xno.x2 + RING_GAP, xno.top + RING_GAP, "p")
+    strip_run(d, xno.strip_x[1], xno.y2, ring_no[3] - TAP)
+    d.via(x_out8 - 0.2, xno.y1 + 0.2, x_out8 + 0.2, xno.y2 - 0.2, "met1", "met3")
+    d.box("met3", x_out8 - 0.3, xno.y1 + 0.2, x_out8 + 0.3, y_out8)
+    x_vss = ring_no[2] - TAP - 0.5
+    ring_via(d, ring_no, "bottom", x_vss, "met3", length=0.6)
+    d.box("met3", x_vss - 0.3, 0.5, x_vss + 0.3, ring_no[1] + 0.4)
+
+    # run ENB from the EN inverter under the VSS rail and up to the pull-down's gate
+    gate = bar(xno, "ENB")
+    d.via(gate["x1"], gate["y1"], gate["x2"], gate["y2"], "met1", "met2")
+    x_enb = snap((gate["x1"] + gate["x2"]) / 2)
+    d.wire("met2", [enb_start, (x_enb, enb_start[1]), (x_enb, gate["y1"])], 0.3)
+
     # replica diode drain to the pocket's well tap
     x_va = p_ring[2] - 0.15
     y_va8 = strap_to(d, m8, "VA", ring_m8[0] - 1.0)
@@ -936,10 +1110,13 @@ def draw():
     d.via(p_ring[2] - 0.29, p_ring[3] - 0.6, p_ring[2], p_ring[3], "met1", "met2")
 
     # offset-trim DAC below the VSS rail
-    wire_y, trim_ports = trim_dac(d, x_fa, x_fb, ports, vdd_line, 0.5, plate[2] + 1.0, n_ring)
+    wire_y, trim_ports, full_end = trim_dac(d, x_fa, x_fb, ports, vdd_line, 0.5, plate[2] + 1.0, n_ring)
     fa.append(wire_y)
     fb.append(wire_y)
     ports.update(trim_ports)
+
+    # run FULL from the soft-start timer down to the trim's pull-up in metal 4
+    d.wire("met4", [full_start, (full_start[0], full_end[1]), full_end], 0.6)
 
     # channel tracks and their branches
     for x, ys in ((x_fa, fa), (x_md, md), (x_fb, fb), (x_x1, x1_wires), (x_vz, vz)):
