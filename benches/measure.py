@@ -268,6 +268,15 @@ def bench_idle(folder):
     return {"idd_ua": -1e6 * window_mean(times, current, 15e-6, 20e-6)}
 
 
+def bench_bias(folder):
+    times, current = read_table(os.path.join(folder, "bias.txt"), 2)
+    # the unit sources into the holding source's positive terminal
+    unit = window_mean(times, current, 13e-6, 15e-6)
+    if unit <= 0:
+        raise MeasureError(f"unit current {1e6 * unit:.4g} uA, the bias is not running")
+    return {"iu_ua": 1e6 * unit}
+
+
 def bench_offset(folder):
     times, vout, vin = read_table(os.path.join(folder, "offset.txt"), 3)
     return {"vos_abs_mv": 1e3 * worst_error(times, vout, vin, [times[-1]])}
@@ -607,6 +616,7 @@ BENCHES = {
     "startup": bench_startup,
     "loop": bench_loop,
     "idle": bench_idle,
+    "bias": bench_bias,
     "offset": bench_offset,
     "psrr": bench_psrr,
     "atb": bench_atb,

@@ -368,3 +368,120 @@ None of the three reaches 10 deg without a loss elsewhere, so the stretch goal s
 extracted core has run about 1 deg wider than the schematic (11.8 against 10.76 deg), so each of the three can be
 expected above 10 deg once drawn. The mismatch rows, the crossings, the model bench and the extracted core were
 not run for any attempt.
+
+Supply sensitivity of the bias
+------------------------------
+
+The unit current IU of the constant-gm bias rises with the supply. gm1 rises with it, and the trim step, the DAC
+current over gm1, moves the other way (3.1% from 1.8 to 1.6 V at 27 C, see Offset trim). One attempt with cascodes
+on MP1 and MN2 made IU flat over the supply range, but the loop bench lost its operating point at three corners and
+the start-up slowed, so it was not kept and the bias is unchanged. Every figure below is from the schematics of the
+bias, core and test bus, from ``signoff sim signoff/refbuf.toml BENCH --schematic --samples 0`` at the five
+corners, each bench run on the unchanged files and on the attempt. The trim bench was not run, because it probes
+the extracted core's net names and cannot run with ``--schematic``, so the trim step itself was not measured for
+the attempt.
+
+MN2's drain sits at VBP, one VSG of MP2 below VDD, so its VDS follows the supply one for one (0.40 V at 1.6 V and
+0.74 V at 1.95 V at tt), and MP1's VSD does the same. MN2 runs in weak inversion (gm/ID about 24 at tt), where the
+low-Vt device at L 2 um has a gds/ID of 0.17 to 0.34 per volt from its drain-induced threshold shift, against 0.02
+per volt for MP1. The shift is gds/gm, about 11 mV per volt at tt, against the 52 mV across R1, which gives the 20%
+per volt that IU shows. MN2 therefore carries about nine tenths of the slope. These device figures are one-off
+operating points of the bias cell alone, from the last point of a 15 us transient.
+
+The bench bias measures IU directly. It holds the bias cell alone and one VBP unit whose drain a controlled source
+holds at VBP, so the unit carries the diode's current at the diode's own VSD, and it prints iu_ua, the mean over
+the last 2 us of a 15 us transient after a 1 us supply ramp. No row reads it. The tap columns are the test bus's
+copy of IU (bench atb, figure ibias_ua), one VBP unit sourcing into a tester held at 0.5 V. The tap's own VSD is
+VDD - 0.5 V, so its channel-length modulation adds about 1.1 to 1.4% from 1.6 to 1.95 V to what IU does.
+
+IU and its tap copy in uA, from ``signoff sim signoff/refbuf.toml bias --schematic --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.6,1.8,1.95 --samples 0`` and the same command for bench atb
+
+=======  =======  ============  ===========  ===========  ==========
+Corner   VDD (V)  Bias, before  Bias, after  Tap, before  Tap, after
+=======  =======  ============  ===========  ===========  ==========
+tt       1.6      4.744         4.830        4.621        4.703
+tt       1.8      4.936         4.839        4.843        4.748
+tt       1.95     5.073         4.844        4.996        4.774
+ss_cold  1.6      3.542         3.547        3.439        3.443
+ss_cold  1.8      3.731         3.556        3.652        3.483
+ss_cold  1.95     3.863         3.561        3.798        3.505
+ss_hot   1.6      4.931         5.066        4.820        4.950
+ss_hot   1.8      5.081         5.074        5.001        4.993
+ss_hot   1.95     5.189         5.078        5.126        5.018
+ff_cold  1.6      4.833         4.872        4.692        4.730
+ff_cold  1.8      5.085         4.884        4.975        4.782
+ff_cold  1.95     5.263         4.891        5.174        4.813
+ff_hot   1.6      6.648         6.890        6.497        6.729
+ff_hot   1.8      6.852         6.902        6.742        6.790
+ff_hot   1.95     7.001         6.908        6.917        6.827
+=======  =======  ============  ===========  ===========  ==========
+
+From 1.6 to 1.95 V, IU rose by 5.2 to 9.1% unchanged and by 0.23 to 0.39% with the cascodes, most at the cold
+corners. The tap copy rose by 6.4 to 10.5% unchanged and by 1.4 to 1.8% with the cascodes.
+
+Longer channels in MP1, MP2, MN1 and MN2 at the same W/L were set aside by hand. MP2 is the VBP diode, which M9,
+M11, MP3, MP6 and the tap repeat in 5/1 units, and MN1 is copied by MN4 and MN5 at 20/2, so a longer L there moves
+the threshold away from every copy and shifts their currents. Cascodes leave every unit as drawn. Each repeats the
+kind and current density of the core's cascode on the same line, so the line's own design sets the voltage left
+below it.
+
+- MN2C, nfet_01v8 W 4 um, L 1 um, from VBP to MN2's drain with its gate on VBNC, at the density of the mirror
+  cascodes M7C (W 20 um at 25 uA). MN2 keeps 0.15 to 0.30 V of VDS, four times its VDS,sat or more. VBP sits
+  only 0.36 V above VSS at ss_cold, and MN2C keeps 0.096 V beyond its VDS,sat there.
+- MP1C, pfet_01v8_lvt W 4 um, L 1 um, from MP1's drain to GATE with its gate on VBPC, at the density of the
+  folding cascodes M3C. MP1 keeps a VSD of 0.31 V or more against a VSD,sat of 0.12 to 0.22 V.
+- R1 from 46 to 42.6 um. At their lower VDS and VSD, MN2 and MP1 set IU 5 to 8% lower at 1.6 V, so R1 was
+  shortened until IU at ss_cold and 1.6 V, where the trimmed steps settle slowest and the unity-gain frequency is
+  lowest, was back where it was.
+- MS4 and MS5, nfet_01v8 W 1 um, L 1 um like MS3, with their gates on SENSE. In the zero-current state VBNC sits
+  at VSS, so MN2C is off and MS3's kick no longer lets MN2 pull VBP down. In one-off transients of the bias cell
+  with lumped loads for the core's gates, VBP then took 15.6 us after the end of a 1 us ramp at ss_cold to come
+  within 5 mV of its final value, against 2.0 us unchanged. MS4 joins VBP to MN2's drain and MS5 lifts VBNC while
+  SENSE is high, which brought that to about 2.4 us (4.2 us with MS4 alone). Power-down holds SENSE low, so both
+  are off there, and the power-down switches were not changed.
+
+The four devices add about 10 um2 of gate, and R1 loses 4.8 um2 of poly.
+
+The loop bench gave no value in 29 of its 55 runs (all 11 at ss_cold, 8 at tt and 10 at ff_cold), so gain_dc,
+ugf_10p, pm_2p, pm_20p, pm_atb_20p, pm_20p_vin and pm_20p_trim were not measured at those corners. The bench takes
+its operating point from ``op``. With the attempt, ngspice's Newton iteration, gmin stepping and source stepping
+all failed, and its fallback, a transient operating point, left the core with X1 at 35 mV and VOUT at VDD while the
+bias sat at its running point (tt, VIN 1.2 V, in a copy of the deck that printed the operating point). In one-off
+runs of copies of the loop deck at tt, ss_cold and ff_cold, the unchanged bias converged directly or by gmin
+stepping, MP1C alone converged by gmin or source stepping, MN2C alone lost the operating point at ss_cold, and MS5
+lost it at tt and ff_cold as well. The transient benches start and run the buffer at every corner, so the loss lies
+in the DC solution that the AC bench needs, but the rows could not be measured.
+
+Rows whose worst figure moved towards its limit, from the runs above: startup, pd at tt, ss_cold and ff_hot, step
+and loop, and ``signoff sim sweeps/crossings.toml startup --schematic --samples 0`` at the seven crossings
+
+======================  ====================================  =======  =======
+Row                     Bench and worst case                  Before   After
+======================  ====================================  =======  =======
+startup (us)            startup, ss_cold, 1 us ramp           1.853    2.433
+startup_trim (us)       startup, ss_cold, 1 us ramp           3.108    3.587
+startup (us)            crossings, ss_lowrc_cold, 1 us ramp   1.605    2.292
+startup_trim (us)       crossings, ss_lowrc_cold, 1 us ramp   4.013    4.381
+wake_up (us)            pd, ss_cold, 2 pF, code 31            2.956    3.293
+wake_overshoot (mV)     pd, ff_hot, 2 pF, code 0              1.845    2.169
+pd_entry (mV)           pd, ff_hot, 20 pF                     -209.9   -217.1
+settle_up_trim (ns)     step, ss_cold, 20 pF, code -31        201.3    202.3
+settle_down_trim (ns)   step, ss_cold, 20 pF, code -31        186.3    191.5
+gain_dc (dB)            loop, ss_hot, VIN 1.3 V               94.669   94.493
+pm_20p (deg)            loop, ff_hot (ff_cold not measured)   67.838   67.484
+======================  ====================================  =======  =======
+
+Every start-up stayed well inside its 10 us, the largest move being 1.29 to 2.19 us at ff_1v6_cold. The other rows
+run held or gained. settle_up and settle_down at ss_hot into 2 pF went from 140.6 and 139.4 ns to 137.4 and 136.1
+ns, psrr_100k at ss_hot from 71.9 to 78.1 dB, supply_current at tt from 329.4 to 320.6 uA, supply_current_corners
+at ff_hot from 471.3 to 461.9 uA, function from 0.0298 to 0.0290 mV, atb_ibias_min from 3.439 to 3.443 uA and
+atb_ibias_max from 6.917 to 6.827 uA (benches idle, psrr, func and atb at the five corners). atb_vout,
+atb_isolation and pd_current at ff_hot held. pd_current_tt read 3.2 nA before and 5.6 nA after, against 0.1 uA, and
+over the bench's loads and codes at tt the same figure spans 2.0 to 5.3 nA before and 0.9 to 5.9 nA after.
+
+The attempt was not kept. It made IU flat, but the loop rows could no longer be measured at tt, ss_cold and
+ff_cold, and the start-up, the wake and the settling of trimmed steps at ss_cold lost margin. A later attempt must
+leave a DC solution that the loop bench's ``op`` finds at every corner. The mismatch rows, the trim, trimsearch,
+offset, mixed and model benches, the crossings of the other benches and the extracted core were not run for the
+attempt.

@@ -431,6 +431,45 @@ class GlitchBench(unittest.TestCase):
         self.assertEqual(out.getvalue(), "")
 
 
+class BiasBench(unittest.TestCase):
+    def run_failing(self, folder):
+        os.environ["SIGNOFF_DIR"] = folder
+        with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()) as out:
+            status = measure.main(["measure.py", "bias"])
+        del os.environ["SIGNOFF_DIR"]
+        self.assertNotEqual(status, 0)
+        self.assertEqual(out.getvalue(), "")
+
+    def test_mean_over_the_last_two_microseconds(self):
+        # twice the current until 13 us, then a ramp from 4.8 to 5.0 uA
+        times = [index * 1e-7 for index in range(151)]
+        current = [9.8e-6 if t < 13e-6 - 1e-12 else 4.8e-6 + 0.1 * (t - 13e-6) for t in times]
+        figures = run_main(self, "bias", "bias.txt", ["time", "i(eunit)"], [times, current])
+        self.assertAlmostEqual(figures["iu_ua"], 4.9, delta=0.005)
+
+    def test_stalled_bias_fails(self):
+        times = [index * 1e-7 for index in range(151)]
+        for level in (0.0, -4.9e-6):
+            with tempfile.TemporaryDirectory() as folder:
+                write_table(folder, "bias.txt", ["time", "i(eunit)"], [times, [level] * len(times)])
+                self.run_failing(folder)
+
+    def test_short_run_fails(self):
+        times = [index * 1e-7 for index in range(121)]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "bias.txt", ["time", "i(eunit)"], [times, [4.9e-6] * len(times)])
+            self.run_failing(folder)
+
+    def test_garbled_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy_case(folder, "bias_garbled.txt", "bias.txt")
+            self.run_failing(folder)
+
+    def test_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.run_failing(folder)
+
+
 class Inputs(unittest.TestCase):
     def test_missing_file(self):
         with self.assertRaises(measure.MeasureError):
