@@ -21,8 +21,8 @@ XPX X1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218
 * until SS crosses the first inverter's threshold and FULL rises. SS is charged from VBPF, the last
 * bias line to wake, so the delay counts from the moment the first stage can slew; it stops drawing
 * current once SS reaches VDD, and is reset in power-down.
-XPT SS VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; well under 1 uA, about 1 us to the threshold
-XCT VDD SS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; MOS capacitor, inverted while SS is below the threshold
+XPT SS VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; well under 1 uA, about 1.5 us to the threshold
+XCT VSS SS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; MOS capacitor to VSS, so a supply ramp does not carry SS up with it
 XNT SS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset in power-down
 XPS1 FULLB SS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, as SS crosses slowly
 XNS1 FULLB SS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, as SS crosses slowly

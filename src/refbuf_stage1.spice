@@ -14,7 +14,7 @@ XM2 FB INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=4
 * so VOUT does not overshoot its wake.
 XM5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XM5S TAIL VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XTS VBNS FULL VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; joins the four units to VBN, no DC current
+XTS VBNS FULL VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; joins the four units to VBN; wide, because a kick on VBNS through their Cgd must die within the settling time at ss_cold
 XTD VBNS FULLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds them off until then
 
 * folding sources, 8 units of VBPF in unit fingers (40 uA); 0.3 V overdrive keeps gm near gm1, 108 um2 for offset
