@@ -390,13 +390,30 @@ An RC on the tail's gate (1 MOhm and 1 pF) cured code 0, but at code 31 the DAC'
 it was still small, and VOUT overshot by 94 to 102 mV and took about 5 us to settle.
 
 The core now wakes on two of its six tail units with the DAC held off. A timer (SS, charged from VBPF by a
-W 0.42 um, L 4 um PMOS into an 8 x 8 um MOS capacitor, then two inverters) raises FULL about 1 us after the bias
-lines are up, which switches the other four units to VBN and releases G. At 10 uA the first stage slews at a
-third of the rate M9 can follow into 20 pF. With the timer driven from VBPF, the last bias line to wake, the soft
-phase covers the slew at every corner, where a first version driven from VBP released the full tail 0.1 us too
-early at ss_cold and left 7.1 mV. The overshoot is now at most 1.85 mV (ff_hot, 2 pF, code 0) and the slowest
-wake 2.96 us (ss_cold, 2 pF, code 31), against 2.09 us there before the change. The timer draws no current once SS
-reaches VDD.
+W 0.42 um, L 8 um PMOS into an 8 x 8 um NMOS capacitor to VSS, then two inverters) raises FULL about 1.5 us after
+the bias lines are up, which switches the other four units to VBN and releases G. At 10 uA the first stage slews
+at a third of the rate M9 can follow into 20 pF. With the timer driven from VBPF, the last bias line to wake, the
+soft phase covers the slew at every corner, where a first version driven from VBP released the full tail 0.1 us
+too early at ss_cold and left 7.1 mV. On the schematic the overshoot is now at most 2.0 mV (ff_hot, 2 pF, code 0)
+and the slowest wake 3.01 us (ss_cold, 2 pF, code 31), against 2.09 us there before the change. The timer draws no
+current once SS reaches VDD.
+
+Soft start skipped at power-up. The first timer capacitor was a PMOS from SS to VDD. With EN tied high, a supply
+ramp carried SS up with VDD through it, so FULL rose about 1 us into the ramp at ss_cold, while VBPF was still
+at 1.5 V, and a buffer powered up with EN high woke on its full tail (a copy of the step deck that saved SS, FULL
+and VBPF, extracted core, ss_cold). The capacitor is now an NMOS to VSS. It holds less charge below its threshold,
+so the charging PMOS went from L 4 to L 8 um to keep the soft phase over the slew: with the NMOS capacitor and
+L 4 um the wake into 20 pF overshot by 21.5 mV at ss_cold and 15.1 mV at ff_cold. The start-up now runs through
+the soft start too, and startup_trim at ss_cold with a 1 us ramp went from 2.85 to 4.23 us on the schematic.
+
+Trimmed steps slow at ss_cold. On the extracted core the settling of steps at codes -31 and +31 at ss_cold rose to
+330 to 387 ns, against 119 to 163 ns before the soft start, while codes -8 and +8 and the other corners stayed
+within 150 ns (``signoff run signoff/refbuf.toml``). Each step of VIN moves TAIL by about 70 mV, and through the
+Cgd of the four switched tail units it kicked their gate line VBNS up by 2.7 mV. The minimum switch XTS that joins
+VBNS to VBN sits near its threshold at ss_cold, so the kick died away over microseconds, and with it the tail
+current and gm1 moved. At code 0 that does not show, but at full code the trim's 11 mV shift is the DAC current
+over gm1 and moved with it. XTS is now W 2 um, and the steps at codes -31 and +31 settle in 125 to 136 ns at
+ss_cold on the schematic (``signoff sim ... step --schematic``).
 
 Model wake 22.7% late. The plan took the model's bias delay T_BIAS from EN's edge until the folding source M4
 carries 90% of its current (0.851 us at tt), because it expected stage 1 to wait for VBPF. In this core X1 starts
