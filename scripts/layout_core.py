@@ -792,10 +792,11 @@ def trim_dac(d, x_fa, x_fb, ports, vdd_line, rail_y, right_edge, n_ring_core):
 def enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line):
     """EN inverter, soft-start timer, tail switches and the X1 pull-up, right of the pair.
 
-    The NMOS sit in one p-tap ring, the PMOS with the timer capacitor in one n-well ring, and the
-    nets between them run on metal 1 tracks in the gap. The two devices of each inverter share a
-    height, gates on top. Returns the y of the EN port wire, the start of the ENB wire to the OUT
-    pull-down, the foot of the FULL track and the y of the X1 branch."""
+    The NMOS sit in one p-tap ring, the PMOS in one n-well ring, and the nets between them run on
+    metal 1 tracks in the gap. The two devices of each inverter share a height, gates on top. The
+    timer capacitor, an NMOS to VSS, has a p-tap ring of its own above the block and the FB wire.
+    Returns the y of the EN port wire, the start of the ENB wire to the OUT pull-down, the foot of the
+    FULL track and the y of the X1 branch."""
     x_en = snap(ring_pair[2] + 0.5)
     x_n = snap(ring_pair[2] + 1.0 + TAP + RING_GAP)
     x_p = snap(x_n + 6.09)
@@ -803,7 +804,7 @@ def enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line):
     joints = {net: [] for net in tracks}
 
     # place the tail switches where VBN and VBNS come in, the inverters and the timer's reset above
-    xts = mos_row(d, x_n, 3.7, "nfet_01v8", 0.42, 0.15, ["VBN", "VBNS"], [("FULL", "bottom", None)], strap_nets=[])
+    xts = mos_row(d, x_n, 3.7, "nfet_01v8", 2, 0.15, ["VBN", "VBNS"], [("FULL", "bottom", None)], strap_nets=[])
     xtd = mos_row(d, snap(x_n + 0.44), 7.5, "nfet_01v8", 0.42, 0.15, ["VBNS", "VSS"], [("FULLB", "top", None)],
                   strap_nets=[])
     xns1 = mos_row(d, x_n, 8.95, "nfet_01v8", 0.42, 1, ["VSS", "FULLB"], [("SS", "top", None)], strap_nets=[])
@@ -814,17 +815,16 @@ def enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line):
     xnei = mos_row(d, x_n, 14.37, "nfet_01v8", 0.65, 0.15, ["VSS", "ENB"], [("EN", "top", None)], strap_nets=[])
     xpei = mos_row(d, x_p, 13.72, "pfet_01v8", 1.3, 0.15, ["VDD", "ENB"], [("EN", "top", None)], strap_nets=[])
 
-    # place the timer capacitor, its charging device above it and the X1 pull-up in one n-well
-    xct = mos_row(d, snap(x_p + 2.25), 1.5, "pfet_01v8", 8, 8, ["VDD", "VDD"], [("SS", "top", None)], strap_nets=[])
-    xpt = mos_row(d, snap(x_p + 2.51), 10.6, "pfet_01v8", 0.42, 4, ["SS", "VDD"], [("VBPF", "top", None)],
+    # place the charging device beside the PMOS, the X1 pull-up above its VDD strip clear of its gate bar
+    xpt = mos_row(d, snap(x_p + 2.25), 10.6, "pfet_01v8", 0.42, 8, ["SS", "VDD"], [("VBPF", "top", None)],
                   strap_nets=[])
-    xpx = mos_row(d, snap(xct.x2 - 0.75), 14.6, "pfet_01v8", 0.42, 0.15, ["VDD", "X1"], [("EN", "top", None)],
+    xpx = mos_row(d, snap(xpt.x2 - SD + 0.2), 14.6, "pfet_01v8", 0.42, 0.15, ["VDD", "X1"], [("EN", "top", None)],
                   strap_nets=[])
     widen_bar(d, xts, "bottom")
     for row in (xtd, xns2, xps2, xnt, xnei, xpei, xpx):
         widen_bar(d, row, "top")
     n_ring = tap_ring(d, x_n - RING_GAP, xts.bottom - RING_GAP, xns1.x2 + RING_GAP, xnei.top + RING_GAP, "p")
-    p_ring = tap_ring(d, x_p - RING_GAP, xct.bottom - RING_GAP, xct.x2 + RING_GAP, xpei.top + RING_GAP, "n")
+    p_ring = tap_ring(d, x_p - RING_GAP, xps1.bottom - RING_GAP, xpx.x2 + RING_GAP, xpei.top + RING_GAP, "n")
     d.box("nwell", p_ring[0] - 0.18, p_ring[1] - 0.18, p_ring[2] + 0.18, p_ring[3] + 0.18)
 
     # tie the sources to their rings
@@ -833,8 +833,6 @@ def enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line):
     d.box("met1", xtd.strip_x[1] - 0.13, xtd.y1, n_ring[2] - TAP, xtd.y2)
     for row in (xps1, xps2, xpei):
         d.box("met1", p_ring[0] + TAP, row.y1, row.strip_x[0] + 0.13, row.y2)
-    for x in xct.strip_x:
-        strip_run(d, x, xct.y1, p_ring[1] + TAP)
     d.box("met1", xpt.strip_x[1] - 0.13, xpt.y1, p_ring[2] - TAP, xpt.y2)
     strip_run(d, xpx.strip_x[0], xpx.y1, xpt.y2)
 
@@ -842,8 +840,17 @@ def enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line):
     x_vss = snap((n_ring[0] + n_ring[2]) / 2)
     ring_via(d, n_ring, "bottom", x_vss, "met3")
     d.box("met3", x_vss - 0.5, 0.5, x_vss + 0.5, n_ring[1] + 0.4)
-    ring_via(d, p_ring, "right", 6.0, "met3", length=0.6)
-    d.box("met3", p_ring[2] - 0.4, 5.7, vdd_line[0] + 0.5, 6.3)
+    ring_via(d, p_ring, "right", 9.0, "met3", length=0.6)
+    d.box("met3", p_ring[2] - 0.4, 8.7, vdd_line[0] + 0.5, 9.3)
+
+    # place the timer capacitor above the FB wire, its ring tied down to the NMOS ring
+    # The SS via sits midway between the FB wire and the capacitor's ring.
+    y_lift = 19.55
+    xct = mos_row(d, x_n, 21.6, "nfet_01v8", 8, 8, ["VSS", "VSS"], [("SS", "bottom", None)], strap_nets=[])
+    ct_ring = tap_ring(d, x_n - RING_GAP, xct.bottom - RING_GAP, xct.x2 + RING_GAP, xct.top + RING_GAP, "p")
+    for x in xct.strip_x:
+        strip_run(d, x, xct.y2, ct_ring[3] - TAP)
+    d.box("met1", ct_ring[0], n_ring[3], ct_ring[0] + TAP, ct_ring[1])
 
     # bring VBN from the middle unit's gate, under the right dummy, and VBNS from the outer units' gates
     gate = bar(tail, "VBN", "bottom")
@@ -883,7 +890,7 @@ def enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line):
     strip_via(d, xnt.strip_x[1], y)
     joints["SS"].append(y)
 
-    # join the gates to their tracks, SS on to the timer capacitor
+    # join the gates to their tracks, SS on to the charging device
     for items, net in (([bar(xts, "FULL")], "FULL"), ([bar(xtd, "FULLB")], "FULLB"), ([bar(xnt, "ENB")], "ENB"),
                        ([bar(xns2, "FULLB"), bar(xps2, "FULLB")], "FULLB"),
                        ([bar(xns1, "SS"), bar(xps1, "SS")], "SS")):
@@ -891,10 +898,16 @@ def enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line):
         for item in items:
             d.via(item["x1"], item["y1"], item["x2"], item["y2"], "met1", "met2")
         joints[net].append((items[0]["y1"] + items[0]["y2"]) / 2)
-    gate, item = bar(xct, "SS"), bar(xps1, "SS")
-    d.via(gate["x1"] + 0.2, gate["y1"], gate["x1"] + 0.6, gate["y2"], "met1", "met2")
-    d.box("met2", item["x2"], item["y1"], gate["x1"] + 0.6, item["y2"])
-    strip_run(d, xpt.strip_x[0], xpt.y1, gate["y2"])
+    item, x_ss = bar(xps1, "SS"), xpt.strip_x[0]
+    d.box("met2", item["x2"], item["y1"], x_ss + 0.2, item["y2"])
+    d.via(x_ss - 0.2, item["y1"], x_ss + 0.2, item["y2"], "met1", "met2")
+    strip_run(d, x_ss, xpt.y1, item["y1"])
+
+    # lift SS off its track over the capacitor's ring to the gate bar
+    gate = bar(xct, "SS")
+    joints["SS"].append(y_lift)
+    d.box("met2", tracks["SS"] - 0.2, y_lift - 0.2, tracks["SS"] + 0.2, gate["y2"])
+    d.via(tracks["SS"] - 0.2, gate["y1"], tracks["SS"] + 0.2, gate["y2"], "met1", "met2")
 
     # draw the tracks, ENB leaving under the rail and FULL dropping to metal 4 below it
     y_enb, y_full = 2.0, -0.1
