@@ -109,8 +109,8 @@ pm_spread_20p_deg (pm_20p_high - pm_20p) is 11.8 deg, against at most 10 deg.
 
 <!-- end of results -->
 
-`signoff/pending` lists what is not built yet: the power-down with its EN pin, the drawn bias, test-bus and top
-cells, the locked rows startup_bias and settle_macro that come with them, and the top cell's layout fault. It also
+`signoff/pending` lists what is not built yet: the drawn bias, test-bus and top cells, the locked rows
+startup_bias and settle_macro that come with them, and the top cell's layout fault. It also
 lists the stretch goal pm_spread_20p_deg, which three recorded attempts did not bring within 10 deg without
 taking margin from another row (design notes). The rows model_settling, logic_bench,
 logic_reset and the flow rows come from command benches: the model bench compares the real-number model with the
@@ -138,6 +138,10 @@ so that every binary group shares their centroid, and the steering pair is mirro
 between the FA and FB tracks. The reference loop's compensation, an 18 x 18 um MIM from G in series with a
 res_high_po to VDD, sits beside R_T, and RT runs straight from the pass device's drain to R_T to keep its wiring
 small. TRIM5..TRIM0 are labelled on metal 3 at the bottom edge, away from X1, INP and INN.
+The power-down and soft-start devices (the EN inverter, the timer with its 8 x 8 um NMOS capacitor, the tail's two
+switches, and the X1 pull-up) sit in a logic block between the pair's ring and the FB track, the OUT pull-down in
+its own ring under M8's OUT riser, and G's pull-up below the trim reference's pass devices. EN is labelled on
+metal 2 at the left edge beside the bias ports.
 The core passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in LVS, and every row
 above simulates its extracted netlist.
 
@@ -164,6 +168,11 @@ crossing, and the figures are in `doc/crossings.rst`.
 | ATB_IBIAS | input | high sources one bias unit current (about 5 uA at typical) into ATB |
 | TRIM5 | input | trim sign: high raises VOUT, low lowers it (1.8 V logic from the test-mode register) |
 | TRIM4..TRIM0 | input | trim magnitude, 0 to 31 steps of about 0.36 mV, TRIM4 the most significant |
+
+Drive EN low to power the buffer down: every branch turns off, VOUT is pulled to VSS, and the trim code and the
+register keep their state. After EN rises, the bias starts as after a supply ramp, and the core runs on a third
+of its tail with the trim held off until a soft-start timer releases both, so that VOUT does not overshoot into
+20 pF. The power-down current, wake-up time and overshoot are in the results below and in the datasheet.
 
 Hold ATB at 0.5 V while you read the bias current. At most one of ATB_VOUT and ATB_IBIAS may be high. Note that
 switching VOUT onto a discharged bus pulls VOUT down for a moment, because the output stage sources a fixed
