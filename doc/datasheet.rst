@@ -227,7 +227,8 @@ the rows logic_bench, logic_reset, flow_violations, flow_slack_slow and flow_sla
 In the mixed-signal bench the register runs in Icarus through ngspice's d_cosim beside the transistor-level
 buffer, with the bridges at the supply's levels. It loads 01 and then 10 through its serial port at every
 corner, and the buffer puts VOUT and then the bias current on ATB (rows mixed_vout, mixed_ibias_min and
-mixed_ibias_max).
+mixed_ibias_max). It then selects VOUT again, pulls EN low while the tester holds the bus at 0.5 V, and reads the
+current into the bus (row mixed_pd_bus) before EN wakes the buffer.
 
 Offset trim
 -----------
@@ -300,19 +301,68 @@ In production, trim each part as follows:
 A sample whose offset lies beyond the span ends at full code and keeps the rest. The specification allows an
 untrimmed offset of up to 10 mV, inside the span at every corner.
 
+Power-down
+----------
+
+EN is a 1.8 V CMOS input, active high, with its own inverter in each cell. With EN low the bias lines sit at their
+off rails, so every branch of the bias, the core and the test bus is off, VOUT is pulled to VSS through an NMOS
+and through M8, whose gate X1 is pulled to VDD, and the trim DAC's gate line is pulled up. The trim code and the
+test-mode register keep their state, since they are held outside the buffer. A test bus selected onto VOUT opens
+while EN is low, so the bus is not tied to VSS and other macros on it are not loaded.
+
+When EN rises, the bias starts as after a supply ramp. The core then runs on two of its six tail units, with the
+trim DAC held off, until a soft-start timer in the core switches in the other four units and releases the DAC,
+about 1.5 us after the bias lines are up. At a third of its tail the first stage slews slowly enough for the
+output stage to follow into 20 pF, so VOUT rises from 0 V to VIN without overshoot. A buffer that powers up with
+EN tied high goes through the same soft start.
+
+The figures below come from the pd bench of ``signoff run signoff/refbuf.toml`` (extracted core, bias and test bus
+from their schematics) at the five corners, at 2 and 20 pF and at trim codes 0 and +31. The deck ramps the supply
+with EN low and wakes the buffer three times: from that cold power-down, from a power-down of 6 us entered while
+running, and after a 200 ns low pulse. Each wake figure is the worst of the three.
+
+=======================================  =====  =========  =========  =========  ======  ==========================
+Figure                                   Load   Minimum    tt         Maximum    Unit    Worst at
+=======================================  =====  =========  =========  =========  ======  ==========================
+Supply current, EN low (pd_current)      2 pF   0.0011     0.0024     0.704      uA      ff_hot, code +31
+VOUT 1 us after EN falls (pd_vout)       20 pF  0.00002    0.0010     0.0010     mV      tt, code 0
+Lowest X1 or Z at the entry (pd_entry)   2 pF   -141.6     108.3      116.2      mV      ss_cold, code +31
+Wake-up to 0.1% (wake_up)                2 pF   1.10       1.98       3.23       us      ss_cold, code +31
+Wake-up to 0.1% (wake_up)                20 pF  0.85       1.97       3.21       us      ss_cold, code +31
+Overshoot after a wake (wake_overshoot)  2 pF   0.002      1.29       1.92       mV      ff_hot, code 0
+Overshoot after a wake (wake_overshoot)  20 pF  0.002      0.86       1.22       mV      ss_hot, code 0
+=======================================  =====  =========  =========  =========  ======  ==========================
+
+The tt column gives the worse of codes 0 and +31 at tt, and the other columns span every corner and both codes. The rows hold the power-down current to 0.1 uA at
+tt and 1 uA at every corner, VOUT to 10 mV, X1 and Z to -300 mV or above, the wake to 5 us and the overshoot to
+12 mV.
+
+The power-down current is the leakage of the devices that hold the supply across them. It is highest at ff_hot,
+and higher there at trim code +31 than at code 0. With VOUT selected onto a bus held at 0.5 V and EN low, the
+bus draws at most 0.24 nA, at ff_hot (row mixed_pd_bus, mixed-signal bench, every corner). A wake at code +31
+takes 0.6 to 1.2 us longer than at code 0, because the DAC is released only when the soft start ends and its
+reference then settles.
+
+.. figure:: wake.png
+
+   Wake from a power-down entered while running, into 2 and 20 pF at trim code 0, at the five corners. The pd
+   bench of ``signoff run signoff/refbuf.toml``, extracted core.
+
 Real-number model
 -----------------
 
 ``model/refbuf_model.sv`` (module ``refbuf_model``) stands in for the buffer in chip simulations. It has the
-real ports vdd, vin, vout and atb and the logic inputs atb_vout, atb_ibias and trim[5:0], and it runs with a fixed time step
+real ports vdd, vin, vout and atb and the logic inputs en, atb_vout, atb_ibias and trim[5:0], and it runs with a fixed time step
 in Icarus (``iverilog -g2012``). It slews where the transistors do, keeps the compensation zero of the tracking
 law from the drawn sizes, and drives atb as the voltage that a tester with a 100 kOhm input reads. Its parameters
 are measured by the model bench at the corner it runs, and the defaults are those of tt. The row model_settling
 compares its 0.1% settling time into 10 pF with the extracted core's at tt. Its input trim[5:0] moves VOUT - VIN
 by (trim[5] ? +1 : -1) x trim[4:0] x LSB x vin / 1.2 V, with the step LSB at 1.2 V measured on the transistors by
 the model bench, and the
-row model_trim compares the model's shift at full code (sign 0, magnitude 31) with the transistors'. The page
-Real-number model of the project gives its equations and parameters.
+row model_trim compares the model's shift at full code (sign 0, magnitude 31) with the transistors'. With en low
+the model discharges vout to 0 V; after en rises it holds its first stage off for the bias's wake delay, runs it
+on a third of its tail until the soft start ends, and then as before. The row model_wake compares its wake into
+20 pF with the transistors' at tt. The page Real-number model of the project gives its equations and parameters.
 
 Limits of use
 -------------

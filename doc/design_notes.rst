@@ -395,7 +395,8 @@ the bias lines are up, which switches the other four units to VBN and releases G
 at a third of the rate M9 can follow into 20 pF. With the timer driven from VBPF, the last bias line to wake, the
 soft phase covers the slew at every corner, where a first version driven from VBP released the full tail 0.1 us
 too early at ss_cold and left 7.1 mV. On the schematic the overshoot is now at most 2.0 mV (ff_hot, 2 pF, code 0)
-and the slowest wake 3.01 us (ss_cold, 2 pF, code 31), against 2.09 us there before the change. The timer draws no
+and the slowest wake 3.01 us (ss_cold, 2 pF, code 31), against 2.09 us there before the change. On the extracted
+core (``signoff run signoff/refbuf.toml``) they are 1.92 mV and 3.23 us at the same corners. The timer draws no
 current once SS reaches VDD.
 
 Soft start skipped at power-up. The first timer capacitor was a PMOS from SS to VDD. With EN tied high, a supply

@@ -12,8 +12,9 @@ cells from their schematics, and from the operating-point table (``make optable`
 ``doc/operating_point.rst``), which is taken on the same netlists. The layout cases L1 to L5 come from a second
 review of the plan for the drawn core, the model, the register's benches and the datasheet. The trim cases T1 to
 T3 come from a third review, of the plan for the offset trim. The cases Q1 to Q3, Q7 and Q9 come from a fifth
-review, of the trim at speed. The cases of the fourth review (P1 to P4, power-down) and Q4 to Q6 and Q8 of the
-fifth (the whole macro drawn, and the wake of a trimmed part) belong to parts that are not built yet, which
+review, of the trim at speed, and Q8 of the same review with the cases P1 to P4 of the fourth, of the power-down.
+The runs of the power-down also met a case that no review had found, the overshoot of a wake into 20 pF, which is
+P5. The cases Q4 to Q6 of the fifth review (the whole macro drawn) belong to parts that are not built yet, which
 signoff/pending lists, and are not in the table.
 
 .. list-table::
@@ -47,7 +48,7 @@ signoff/pending lists, and are not in the table.
      - can block mc_offset
      - The folding sources have their own line VBPF at about 0.3 V of overdrive and 108 um2 each. The pair and
        the mirror devices have 40 um2 each.
-     - Row mc_offset (30 samples, ss_cold): worst 4.29 mV, RMS 1.84 mV (from spec/values.csv of the run). The
+     - Row mc_offset (30 samples, ss_cold): worst 3.37 mV, RMS 1.54 mV (from spec/values.csv of the run). The
        operating-point table gives the breakdown at ss_cold: 0.86 mV for the pair, 0.47 mV for the folding
        sources and 0.56 mV for the mirror, one side each, referred to the input.
    * - R4
@@ -73,16 +74,16 @@ signoff/pending lists, and are not in the table.
        the target. No further change was made, because a smaller M12 costs replica-stack margin at ss_hot, and
        MZ still holds VDS at half its VEFF there.
      - Operating-point table (ratio 0.94 at ss_cold, 1.09 to 1.27 elsewhere). Rows settle_up and settle_down at
-       ss_cold: 126.7 and 125.2 ns at 2 pF. The model carries MZ as a triode channel whose curvature the model
-       bench measures on the extracted fingers, and model_settling is 3.69% at tt.
+       ss_cold: 126.4 and 125.3 ns at 2 pF. The model carries MZ as a triode channel whose curvature the model
+       bench measures on the extracted fingers, and model_settling is 3.82% at tt.
    * - R7
      - On a 100 us ramp the buffer holds VIN before the ramp ends, so a start-up figure taken from the end of the
        ramp goes negative.
      - blocks startup
      - t_ready_us is the last entry of VOUT into 2 mV of VIN less tramp, clamped at 0. The run lasts tramp + 20 us
        and prints nothing if VOUT ends outside the band.
-     - Row startup at tramp 1 us and 100 us, every corner: 0 at 100 us, worst 2.02 us at ss_cold after a 1 us
-       ramp. The unit tests of benches/measure.py cover the clamp and the missing figure.
+     - Row startup at tramp 1 us and 100 us, every corner: 0 at 100 us, worst 3.26 us at ss_cold after a 1 us
+       ramp, which includes the core's soft start. The unit tests of benches/measure.py cover the clamp and the missing figure.
    * - R8
      - The 2 mV of the function rows is used up by the gain error over the input range plus the systematic offset.
      - loses margin
@@ -217,8 +218,8 @@ signoff/pending lists, and are not in the table.
      - The reference loop is compensated at G, by an 18 x 18 um MIM in series with a res_high_po of W 0.35 um and
        L 12 um to VDD, so the pass device carries V(RT) / R_T alone (design notes).
      - Rows settle_up_trim and settle_down_trim (step bench at codes -31, -8, +8 and +31, 2 and 20 pF, every
-       corner): at most 140.5 ns up (ss_hot, 20 pF, code -31) and 163.0 ns down (ss_cold, 20 pF, code +31),
-       against 137.3 and 144.4 ns at code 0.
+       corner): at most 140.5 ns up (ss_hot, 20 pF, code -31) and 165.8 ns down (ss_cold, 20 pF, code +31),
+       against 137.4 and 144.6 ns at code 0.
    * - Q2
      - More amplifier current or a smaller Miller capacitor would have pushed its right-half-plane zero below the
        crossover, leaving 4 to 40 deg of margin.
@@ -251,3 +252,53 @@ signoff/pending lists, and are not in the table.
      - A row on the overshoot of RT for a 10 mV step of VIN at code +31, at most 10% (about 60 deg).
      - Row trim_ref_overshoot at every corner: 5.3% at ff_cold, 1.8% at ff_hot, 0.33% at tt and under 0.03% at
        the slow corners.
+   * - P1
+     - As first planned, the pd bench left no power-down after an entry from running: EN fell and rose again
+       200 ns later, so VOUT 1 us after the edge was read during the next wake, and a current window at the
+       entry would catch RT decaying after G's pull-up (about 0.87 uA against 0.1 uA at tt).
+     - blocks pd_vout and pd_current_tt on a healthy macro; hides the fault
+     - EN stays low for 6 us after the entry. VOUT is read 1 us after the edge and the current is averaged over
+       the last 2 us before EN rises, ending 10 ns before its edge. The deck wakes three times, from a cold
+       power-down, from a power-down entered while running and after a 200 ns pulse, and names the worst.
+     - Rows pd_vout, pd_current_tt, pd_current and wake_up at every corner, at 2 and 20 pF and codes 0 and +31:
+       at most 0.001 mV (tt, 20 pF), 2.5 nA at tt, at most 0.70 uA (ff_hot, code +31) and at most 3.23 us (ss_cold, 2 pF, code +31). The fault pd_startup_ungated (MS1's series switch held on) draws
+       0.54 uA at tt and fails pd_current_tt. Confirmed.
+   * - P2
+     - The model's wake delay taken from the bias cell alone would miss the core's gate load on VBPF and VBP.
+     - blocks model_wake (20% at tt)
+     - The model bench runs its own wake of the whole macro. The plan's moment, the folding source M4 at 90% of
+       its current, held the model's first stage off too long, because the pair pulls X1 down through M4C as
+       soon as the tail conducts, while M4 is still off; the model then woke 22.7% late on the schematic. T_BIAS
+       is now read on a copy of the two tail units that run from the wake (design notes, model page).
+     - Row model_wake at tt: 2.6% on the extracted core. The need for the whole macro was confirmed; the plan's moment of M4
+       was not.
+   * - P3
+     - With VBNC at VSS and VBPC at VDD, X1 has no DC path in power-down, and OUT's fall at the entry couples X1
+       and Z through CC to about -0.5 V, forward-biasing MZ's junctions in the isolated p-well.
+     - loses margin on the wake; a reliability hazard
+     - A minimum pfet_01v8 gated by EN pulls X1 to VDD, so M8 helps hold OUT low and every wake starts from one
+       state.
+     - Row pd_entry at every corner, at 2 and 20 pF and codes 0 and +31: at least -141.6 mV (ss_cold, 2 pF, code +31) against -300 mV. The macro
+       was not run without the pull-up, so the -0.5 V of the case was not measured.
+   * - P4
+     - A selected test bus in power-down would tie ATB to VSS through TG_OUT and the OUT pull-down, about 77 uA
+       from a tester holding 0.5 V.
+     - misleads the test program; loads a shared bus
+     - TG_OUT is driven by ATB_VOUT and EN together through a NAND in the test-bus cell.
+     - Row mixed_pd_bus at every corner: at most 0.24 nA (ff_hot). In a one-off copy of the mixed bench with TG_OUT left on
+       ATB_VOUT alone, the same figure read 369 uA at tt on the schematic. Confirmed.
+   * - P5
+     - Found in the runs, not by a review, which had estimated 6 mV. A wake into 20 pF slews at ITAIL / CC,
+       about as fast as M9 can drive 20 pF, so M8 starves, X1 sinks about 0.18 V below its rest point and VOUT
+       overshot by 52 to 88 mV (schematic, every corner).
+     - blocks wake_overshoot (12 mV)
+     - A soft start in the core: two of the six tail units run from the wake, and a timer charged from VBPF
+       switches in the other four and releases the trim DAC about 1.5 us later (design notes).
+     - Row wake_overshoot at every corner, at 2 and 20 pF and codes 0 and +31: at most 1.92 mV (ff_hot, 2 pF, code 0).
+   * - Q8
+     - The pd bench as first planned ran at code 0 and measured the wake against VIN, which a part at code +31,
+       11 mV from VIN, never reaches.
+     - a trimmed part's wake unmeasured
+     - The pd rows run at codes 0 and +31, and the wake is measured to VOUT's own settled value.
+     - Rows wake_up and wake_overshoot: at most 3.23 us (ss_cold, 2 pF, code +31) and at most 1.92 mV (ff_hot, 2 pF, code 0). The code adds about 0.6 us at tt and 1.2 us at ss_cold to the wake,
+       because the trim DAC is released only when the soft start ends and its reference then settles. Confirmed.

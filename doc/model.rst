@@ -98,8 +98,8 @@ Parameters
 ----------
 
 The defaults are the model's own, measured at tt on the core as extracted before the trim DAC was added, and
-LSB is the design target. RPD, T_BIAS and T_SOFT come from the schematic at tt, since the core's layout does not
-draw the power-down devices yet. The command bench ``model`` measures every parameter again at the corner it runs,
+LSB is the design target. RPD, T_BIAS and T_SOFT come from the extracted core at tt, in the model bench of
+``signoff run signoff/refbuf.toml``. The command bench ``model`` measures every parameter again at the corner it runs,
 from the bias and test-bus schematics and the extracted core, and passes them to the model as defparams.
 Operating points come from the last 5 us of a 15 us transient after a 1 us supply ramp, never from a bare
 operating point. The AC runs use ngspice's own operating point, which the bench checks against that transient
@@ -132,13 +132,13 @@ RON        2.267 kOhm  VOUT through TG_OUT into a 100 kOhm tester (a bias and te
 IBIAS      4.844 uA    the bias tap into a 100 kOhm tester (another copy in the transient)
 LSB        0.36 mV     a sixteenth of the shift of VOUT - VIN from code 0 to sign 1, magnitude 16, on the whole
                        buffer (two settled transients at VIN 1.2 V)
-RPD        0.355 kOhm  the resistance from OUT to VSS that gives the transistors' fall of VOUT to 1/e of its
+RPD        0.770 kOhm  the resistance from OUT to VSS that gives the transistors' fall of VOUT to 1/e of its
                        value into 20 pF and COUT, through the 10 Ohm line, from EN's falling mid-edge
-T_BIAS     0.580 us    from EN's rising mid-edge, the dead time after which the tail's final soft-start
+T_BIAS     0.504 us    from EN's rising mid-edge, the dead time after which the tail's final soft-start
                        current would have carried the same charge as a copy of the two tail units by the time
                        the copy reaches 90% of that current, in the transistors' wake of the whole macro into
                        20 pF
-T_SOFT     1.227 us    from the same edge until FULL, the soft-start timer's output in the core, rises
+T_SOFT     1.327 us    from the same edge until FULL, the soft-start timer's output in the core, rises
 RTESTER    100 kOhm    tester input resistance
 CL, RLINE  10 pF,      load and line of the benches
            10 Ohm
@@ -182,7 +182,7 @@ the bench ``step``: from the input's mid-edge until VOUT last enters 100 uV of i
 model_settling holds it to the specification's 15%. The whole command takes about 45 s at tt on the extracted
 core.
 
-The figures below come from ``signoff sim signoff/refbuf.toml model --corner tt``, with the core and its trim
+The figures below come from the model bench of ``signoff run signoff/refbuf.toml`` at tt, with the core and its trim
 DAC as extracted from the layout (capacitance only) and the bias and test-bus cells as schematics. The same
 command with ``--schematic`` gives the figures in the last column.
 
@@ -191,8 +191,8 @@ Figure                          Transistors  Model       Error     Schematic
 ==============================  ===========  ==========  ========  ==========
 LSB                             359.0 uV     (the same)            359.0 uV
 Shift at code -31               -11.153 mV   -11.128 mV  0.026 mV  0.026 mV
-0.1% settling up, 10 pF         66.1 ns      68.7 ns     3.9%      3.7%
-0.1% settling down, 10 pF       76.8 ns      78.9 ns     2.8%      2.2%
+0.1% settling up, 10 pF         66.1 ns      68.6 ns     3.8%      3.7%
+0.1% settling down, 10 pF       76.7 ns      78.9 ns     2.9%      2.2%
 ==============================  ===========  ==========  ========  ==========
 
 The RZ gm8 of the core, from the conductance at X1 with Z at AC ground, is 4.52 against the model's 4.56.
@@ -221,18 +221,19 @@ and a 20 pF load. Each wake time runs from EN's rising mid-edge until VOUT last 
 100 ns before EN falls. ``wake_err_pct`` is 100 abs(t_model - t_transistors) / t_transistors, and the row
 model_wake holds it to 20%.
 
-The figures below come from ``signoff sim signoff/refbuf.toml model --corner tt --schematic``, with every cell
-as a schematic. The core's layout does not draw the power-down devices yet, so there is no extracted column.
+The figures below come from the model bench at tt, once with every cell as a schematic (``signoff sim
+signoff/refbuf.toml model --corner tt --schematic``) and once in ``signoff run signoff/refbuf.toml``, with the core
+extracted. The schematic run is older: it had the first soft-start timer, whose capacitor went to VDD.
 
-==============================  ===========  ==========  ========
-Figure                          Transistors  Model       Error
-==============================  ===========  ==========  ========
-Pull-down RPD                   0.355 kOhm   (the same)
-Bias wake T_BIAS                0.580 us     (the same)
-Folding source at 90%           0.851 us
-End of the soft start T_SOFT    1.227 us     (the same)
-Wake into 20 pF                 1.071 us     1.124 us    4.9%
-==============================  ===========  ==========  ========
+==============================  ===========  ==========  ========  ===========  ==========  ========
+Figure                          Schematic    Model       Error     Extracted    Model       Error
+==============================  ===========  ==========  ========  ===========  ==========  ========
+Pull-down RPD                   0.355 kOhm   (the same)            0.770 kOhm   (the same)
+Bias wake T_BIAS                0.580 us     (the same)            0.504 us     (the same)
+Folding source at 90%           0.851 us                           0.787 us
+End of the soft start T_SOFT    1.227 us     (the same)            1.327 us     (the same)
+Wake into 20 pF                 1.071 us     1.124 us    4.9%      1.021 us     1.047 us    2.6%
+==============================  ===========  ==========  ========  ===========  ==========  ========
 
 A first T_BIAS, taken when the copy of M4 reached 90% of its current (0.851 us), held stage 1 off for 0.27 us too
 long, and the model woke 0.24 us late, a 22.7% error (the design notes give the case).

@@ -59,50 +59,58 @@ its flow and the mixed-signal bench name what they simulate.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 2 | 0.010544 | mV | tt | met with the extracted core |
-| function | at most 2 | 0.030998 | mV | ss_hot | met with the extracted core |
-| startup | at most 10 | 1.9942 | us | ss_cold tramp=1u | met with the extracted core |
-| supply_current | at most 500 | 329.45 | uA | tt | met with the extracted core |
-| gain_dc | at least 60 | 94.611 | dB | ss_hot vin=1.3 | met with the extracted core |
-| ugf_10p | at least 8 | 10.069 | MHz | ss_cold cload=10p | met with the extracted core |
-| pm_2p | at least 55 | 97.898 | deg | ff_cold cload=2p | met with the extracted core |
-| pm_20p | at least 55 | 64.114 | deg | ff_cold cload=20p | met with the extracted core |
-| settle_up | at most 250 | 137.34 | ns | ss_hot cload=2p | met with the extracted core |
-| settle_down | at most 250 | 144.4 | ns | ss_hot cload=20p | met with the extracted core |
-| mc_pm_20p | at least 45 | 68.916 | deg | ss_cold cload=20p sample 16 | met with the extracted core |
-| mc_offset | at most 10 | 4.2875 | mV | ss_cold sample 7 | met with the extracted core |
-| model_settling | at most 15 | 3.8633 | % | tt | met with the model against the extracted core |
+| function_tt | at most 2 | 0.01054 | mV | tt | met with the extracted core |
+| function | at most 2 | 0.03146 | mV | ff_hot | met with the extracted core |
+| startup | at most 10 | 3.255 | us | ss_cold tramp=1u | met with the extracted core |
+| supply_current | at most 500 | 329.44 | uA | tt | met with the extracted core |
+| gain_dc | at least 60 | 94.629 | dB | ss_hot vin=1.3 | met with the extracted core |
+| ugf_10p | at least 8 | 10.072 | MHz | ss_cold cload=10p | met with the extracted core |
+| pm_2p | at least 55 | 97.887 | deg | ff_cold cload=2p | met with the extracted core |
+| pm_20p | at least 55 | 64.099 | deg | ff_cold cload=20p | met with the extracted core |
+| settle_up | at most 250 | 137.4 | ns | ss_hot cload=2p | met with the extracted core |
+| settle_down | at most 250 | 144.63 | ns | ss_hot cload=20p | met with the extracted core |
+| mc_pm_20p | at least 45 | 69.999 | deg | ss_cold cload=20p sample 30 | met with the extracted core |
+| mc_offset | at most 10 | 3.3734 | mV | ss_cold sample 6 | met with the extracted core |
+| model_settling | at most 15 | 3.8231 | % | tt | met with the model against the extracted core |
 | logic_bench | at most 0 | 0 |  | no corner | met with the RTL in Icarus |
 | logic_reset | at most 0 | 0 |  | no corner | met with the RTL in Icarus |
 | flow_violations | at most 0 | 0 |  | flow's slow and fast | met with the routed register |
 | flow_slack_slow | at least 0 | 1.472 | ns | flow's slow corner | met with the routed register |
 | flow_slack_fast | at least 0 | 0.149 | ns | flow's fast corner | met with the routed register |
-| psrr_100k | at least 35 | 71.766 | dB | ss_hot | met with the extracted core (stretch) |
-| pm_20p_high | at most 180 | 75.946 | deg | ss_hot cload=20p | met with the extracted core (stretch) |
+| psrr_100k | at least 35 | 71.84 | dB | ss_hot | met with the extracted core (stretch) |
+| pm_20p_high | at most 180 | 75.932 | deg | ss_hot cload=20p | met with the extracted core (stretch) |
 | atb_vout | at most 1 | 0.31606 | mV | ss_hot | met with the extracted core |
 | atb_ibias_min | at least 3 | 3.4388 | uA | ss_cold | met with the extracted core |
-| atb_ibias_max | at most 8 | 6.9847 | uA | ff_hot | met with the extracted core |
-| atb_isolation | at most 100 | 56.499 | nA | ff_hot | met with the extracted core |
-| pm_atb_20p | at least 55 | 68.491 | deg | ff_cold atb_vout=1 cload=20p | met with the extracted core |
-| supply_current_corners | at most 500 | 477.42 | uA | ff_hot | met with the extracted core |
+| atb_ibias_max | at most 8 | 6.9166 | uA | ff_hot | met with the extracted core |
+| atb_isolation | at most 100 | 56.361 | nA | ff_hot | met with the extracted core |
+| pm_atb_20p | at least 55 | 68.479 | deg | ff_cold atb_vout=1 cload=20p | met with the extracted core |
+| supply_current_corners | at most 500 | 472.74 | uA | ff_hot | met with the extracted core |
 | mixed_vout | at most 1 | 0.31425 | mV | ss_hot | met with the extracted core, register in Icarus |
 | mixed_ibias_min | at least 3 | 3.3889 | uA | ss_cold | met with the extracted core, register in Icarus |
-| mixed_ibias_max | at most 8 | 6.9347 | uA | ff_hot | met with the extracted core, register in Icarus |
-| pm_20p_vin | at least 55 | 63.66 | deg | ff_cold cload=20p vin=1.3 | met with the extracted core |
-| trim_span | at least 10 | 10.847 | mV | ff_cold temp=27 vdd=1.8 | met with the extracted core |
+| mixed_ibias_max | at most 8 | 6.8666 | uA | ff_hot | met with the extracted core, register in Icarus |
+| pm_20p_vin | at least 55 | 63.644 | deg | ff_cold cload=20p vin=1.3 | met with the extracted core |
+| trim_span | at least 10 | 10.849 | mV | ff_cold temp=27 vdd=1.8 | met with the extracted core |
 | trim_lsb | at most 0.4 | 0.36943 | mV | ss_cold temp=27 vdd=1.8 | met with the extracted core |
-| trim_dnl | at most 0.5 | 0.035056 | LSB | ss_cold temp=27 vdd=1.8 | met with the extracted core |
-| trim_residual | at most 0.25 | 0.21612 | mV | tt sample 2 | met with the extracted core |
-| trimmed_offset | at most 1.5 | 0.36861 | mV | ss_cold sample 16 | met with the extracted core |
-| startup_trim | at most 10 | 2.8502 | us | ss_cold tramp=1u trim=-31 | met with the extracted core |
-| pm_20p_trim | at least 55 | 63.889 | deg | ff_cold cload=20p trim=31 | met with the extracted core |
-| settle_up_trim | at most 250 | 140.49 | ns | ss_hot cload=20p trim=-31 | met with the extracted core |
-| settle_down_trim | at most 250 | 162.97 | ns | ss_cold cload=20p trim=31 | met with the extracted core |
-| trim_ref_overshoot | at most 10 | 5.3054 | % | ff_cold | met with the extracted core |
-| trim_ref_settle | at most 3 | 0.19742 | % | ss_hot | met with the extracted core |
-| mixed_trim | at least 3, at most 9 | 5.4147 | mV | ff_hot | met with the extracted core, register in Icarus |
-| model_trim | at most 0.3 | 0.025836 | mV | tt | met with the model against the extracted core |
-| pm_core | at least 55 | 64.114 | deg | ff_cold cload=20p | met on the extracted core (refbuf_core.toml) |
+| trim_dnl | at most 0.5 | 0.034693 | LSB | ss_cold temp=27 vdd=1.8 | met with the extracted core |
+| trim_residual | at most 0.25 | 0.19081 | mV | tt sample 22 | met with the extracted core |
+| trimmed_offset | at most 1.5 | 0.35474 | mV | ss_cold sample 6 | met with the extracted core |
+| startup_trim | at most 10 | 4.4639 | us | ss_cold tramp=1u trim=-31 | met with the extracted core |
+| pm_20p_trim | at least 55 | 63.876 | deg | ff_cold cload=20p trim=31 | met with the extracted core |
+| settle_up_trim | at most 250 | 140.54 | ns | ss_hot cload=20p trim=-31 | met with the extracted core |
+| settle_down_trim | at most 250 | 165.82 | ns | ss_cold cload=20p trim=31 | met with the extracted core |
+| trim_ref_overshoot | at most 10 | 5.335 | % | ff_cold | met with the extracted core |
+| trim_ref_settle | at most 3 | 0.19869 | % | ss_hot | met with the extracted core |
+| mixed_trim | at least 3, at most 9 | 5.4569 | mV | ff_hot | met with the extracted core, register in Icarus |
+| model_trim | at most 0.3 | 0.025736 | mV | tt | met with the model against the extracted core |
+| pd_current | at most 0.1 | 0.002522 | uA | tt cload=20p trim=31 | met with the extracted core |
+| pd_current | at most 1 | 0.70428 | uA | ff_hot cload=2p trim=31 | met with the extracted core |
+| pd_vout | at most 10 | 0.001019 | mV | tt cload=20p trim=0 | met with the extracted core |
+| pd_entry | at least -300 | -141.57 | mV | ss_cold cload=2p trim=31 | met with the extracted core |
+| wake_up | at most 5 | 3.2271 | us | ss_cold cload=2p trim=31 | met with the extracted core |
+| wake_overshoot | at most 12 | 1.9168 | mV | ff_hot cload=2p trim=0 | met with the extracted core |
+| mixed_pd_bus | at most 0.1 | 0.00024195 | uA | ff_hot | met with the extracted core, register in Icarus |
+| model_wake | at most 20 | 2.5927 | % | tt | met with the model against the extracted core |
+| pm_core | at least 55 | 64.099 | deg | ff_cold cload=20p | met on the extracted core (refbuf_core.toml) |
 
 The drawn core covers 15416 um2 (refbuf_core.area_um2, DRC and LVS clean). The stretch goal
 pm_spread_20p_deg (pm_20p_high - pm_20p) is 11.8 deg, against at most 10 deg.
