@@ -33,12 +33,23 @@ def layout_cells():
     return [cell["name"] for cell in cells if cell.get("layout")]
 
 
-def run(bench, corner, extra):
+def corner_bound_rows():
+    """Rows that the sign-off holds at named corners only, such as a current limit at tt, with their benches."""
+    bound = {}
+    paths = [os.path.join("signoff", "refbuf.toml")]
+    while paths:
+        with open(os.path.join(ROOT, paths.pop()), "rb") as handle:
+            data = tomllib.load(handle)
+        bound.update({row["name"]: row["figure"].split(".")[0] for row in data.get("spec", []) if "corners" in row})
+        included = data.get("include", [])
+        paths += [included] if isinstance(included, str) else included
+    return bound
+
+
+def run(bench, corner, extra, bound):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"] + extra
     print(f"crossings: {bench} at {corner}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit(f"crossings: {' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     figures, rows = [], []
     for line in result.stdout.splitlines():
         figure = FIGURE.match(line)
@@ -54,6 +65,13 @@ def run(bench, corner, extra):
             sys.exit(f"crossings: unreadable line: {line}")
     if not figures or not rows:
         sys.exit(f"crossings: {bench} at {corner} printed no figure or no row")
+    # signoff sim judges every row of the bench at the corner asked for, including rows held at tt only
+    rows = [row for row in rows if row[0] not in bound]
+    missed = [row for row in rows if not row[1].startswith("met")]
+    if result.returncode != 0 and not missed:
+        print(f"crossings: {bench} at {corner}: only rows held at named corners failed; they are not judged here")
+    elif result.returncode != 0:
+        sys.exit(f"crossings: {' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     return figures, rows
 
 
@@ -75,6 +93,7 @@ def main():
     for corner in corners:
         lines += [f"   * - {corner['name']}", f"     - {corner['process']}", f"     - {corner['vdd']}",
                   f"     - {corner['temp']}", f"     - {corner.get('res', 'nominal')}"]
+    bound = corner_bound_rows()
     missed = []
     for bench, cell, extra in BENCHES:
         lines += ["", f"{bench} ({cell})", "-" * (len(bench) + len(cell) + 3), "",
@@ -82,14 +101,18 @@ def main():
                   "   * - Corner", "     - Parameters", "     - Figures"]
         verdicts = []
         for corner in corners:
-            figures, rows = run(bench, corner["name"], extra)
+            figures, rows = run(bench, corner["name"], extra, bound)
             for parameters, values in figures:
                 lines += [f"   * - {corner['name']}", f"     - {parameters}", f"     - {', '.join(values)}"]
             for name, status, detail in rows:
                 verdicts.append(f"{corner['name']}: row {name} {status}, {detail}")
                 if not status.startswith("met"):
                     missed.append(f"{bench} at {corner['name']}: row {name} {status}")
+        skipped = sorted(name for name, owner in bound.items() if owner == bench)
         lines += ["", "Rows judged on these runs:", ""]
+        if skipped:
+            lines += [f"- not judged at the crossings, as the sign-off holds them at named corners only: "
+                      f"{', '.join(skipped)}"]
         lines += [f"- {verdict}" for verdict in verdicts]
     lines += ["", "Result", "------", ""]
     if missed:
