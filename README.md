@@ -158,9 +158,11 @@ above simulates its extracted netlist.
 The picture is made by `make layout-png` (`scripts/layout_png.py`) from the built GDS.
 
 The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
-`make crossings`, outside CI, on the core with its trim DAC drawn. The start-up, loop, step, trim and test-bus
-benches run there, the step at code 0 and at both full trim codes. Every row that they carry is met at every
-crossing, and the figures are in `doc/crossings.rst`.
+`make crossings`, outside CI, on the core with its trim DAC and power-down devices drawn. The start-up, pd, loop,
+step, trim and test-bus benches run there, the step at code 0 and at both full trim codes. Every row that they
+carry is met at every crossing (the slowest wake 2.59 us at ss_lowrc_cold, the largest wake overshoot 2.23 mV at
+ff_highrc_hot), and the figures are in `doc/crossings.rst`. Rows that the sign-off holds at tt only, such as
+pd_current_tt, are listed there as not judged.
 
 ## Ports
 
