@@ -1,22 +1,11 @@
 """Known-answer tests of the model bench's wake measurements"""
 
-import importlib.util
 import math
 import os
-import sys
 import tempfile
 import unittest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-CASES = os.path.join(HERE, "cases")
-BENCHES = os.path.join(HERE, "..", "benches")
-sys.path.insert(0, BENCHES)
-import measure  # noqa: E402
-
-# load by path, since the model/ folder of the project has the same name
-spec = importlib.util.spec_from_file_location("model_bench", os.path.join(BENCHES, "model.py"))
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+from tests.test_model import CASES, bench, measure  # noqa: F401
 
 RISE = 11.0005e-6
 FALL = 21.0005e-6
