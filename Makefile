@@ -13,7 +13,7 @@ all: check
 
 # Draw the amplifier core
 layout:
-	$(LAYOUT_PYTHON) scripts/layout_core.py build/gds/refbuf_core.gds
+	$(LAYOUT_PYTHON) layout/core.py build/gds/refbuf_core.gds
 
 # Compile the register for the mixed-signal bench; d_cosim needs a timescale, which the RTL leaves out
 cosim:
@@ -23,7 +23,7 @@ cosim:
 
 # Picture of the drawn core for the documents
 layout-png: layout
-	$(LAYOUT_PYTHON) scripts/layout_png.py build/gds/refbuf_core.gds doc/layout_core.png
+	$(LAYOUT_PYTHON) layout/png.py build/gds/refbuf_core.gds doc/layout_core.png
 
 # Run every bench once at the typical corner and print its table
 sim: layout cosim
