@@ -229,12 +229,41 @@ def bench_func(folder):
     return {"err_mv": 1e3 * worst_error(times, vout, vin, instants)}
 
 
-def bench_step(folder):
-    times, vout = read_table(os.path.join(folder, "step.txt"), 2)
-    # from the mid-edge of each 1 ns input edge to 100 uV of the final value
+def tail_after(times, values, edge, delay, stop):
+    """Largest distance from the value at stop, from delay after an edge until stop."""
+    if not inside_span(times, edge + delay, stop):
+        raise MeasureError(f"window {edge + delay} to {stop} outside the waveform")
+    final = value_at(times, values, stop)
+    start = edge + delay
+    inside = [abs(value - final) for when, value in zip(times, values) if start < when <= stop]
+    return max([abs(value_at(times, values, start) - final)] + inside)
+
+
+# VBP's tail is read from this long after the input's mid-edge, inside the 250 ns settling limit
+VBP_TAIL_DELAY = 200e-9
+
+
+def step_settling(times, vout):
+    """Settling up and down of the step bench's two edges, from the mid-edge of each 1 ns input edge to
+    100 uV of the final value."""
     up = settle_time(times, vout, 8e-6 + 0.5e-9, 10e-6, 100e-6)
     down = settle_time(times, vout, 10e-6 + 0.5e-9, 12e-6, 100e-6)
     return {"settle_up_ns": up * 1e9, "settle_dn_ns": down * 1e9}
+
+
+def settling_table(folder):
+    """Settling of a step table that holds VOUT alone, as the model's benches write it."""
+    return step_settling(*read_table(os.path.join(folder, "step.txt"), 2))
+
+
+def bench_step(folder):
+    times, vout, vbp = read_table(os.path.join(folder, "step.txt"), 3)
+    figures = step_settling(times, vout)
+    # the bias line's recovery from the kick of M9's gate-drain capacitance, the worse of both steps
+    tail = max(tail_after(times, vbp, 8e-6 + 0.5e-9, VBP_TAIL_DELAY, 10e-6),
+               tail_after(times, vbp, 10e-6 + 0.5e-9, VBP_TAIL_DELAY, 12e-6))
+    figures["vbp_tail_uv"] = tail * 1e6
+    return figures
 
 
 def bench_startup(folder):

@@ -577,7 +577,7 @@ def transistor_step(env):
     folder = os.path.join(env["dir"], "transistors")
     os.makedirs(folder, exist_ok=True)
     ngspice(folder, "model_step.sp", [env["header"], env["netlist"]])
-    return measure.bench_step(folder)
+    return measure.settling_table(folder)
 
 
 def transistor_wake(env, cout):
@@ -607,7 +607,7 @@ def icarus(env, bench, parameters, top, settings):
 def model_step(env, parameters):
     """The step bench on the model, at code 0."""
     folder = icarus(env, MODEL_STEP, parameters, "refbuf_model_step", {"VDD": f"{env['vdd']:.9g}"})
-    return measure.bench_step(folder)
+    return measure.settling_table(folder)
 
 
 def model_trim(env, parameters):

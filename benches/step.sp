@@ -13,10 +13,10 @@ rsig SIG VIN 5k
 .include benches/fixture.spice
 
 .control
-save v(vout)
+save v(vout) v(xdut.vbp)
 tran 1n 12u
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(vout)
+wrdata step.txt v(vout) v(xdut.vbp)
 .endc
 .end

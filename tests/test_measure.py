@@ -513,6 +513,26 @@ class BiasBench(unittest.TestCase):
             self.run_failing(folder)
 
 
+class TailAfter(unittest.TestCase):
+    def test_known_tail_either_sign(self):
+        for sign in (1, -1):
+            times, values = exponential_step(1.0 + sign * 1e-3, 1.0, 1e-6, 50e-9)
+            tail = measure.tail_after(times, values, 1e-6, 200e-9, times[-1])
+            self.assertAlmostEqual(tail, 1e-3 * math.exp(-4), delta=0.5e-6)
+
+    def test_a_later_bump_counts(self):
+        # a slow bump of 50 uV after the delay is larger than the decayed kick
+        times = [index * 1e-9 for index in range(2001)]
+        values = [1e-3 * math.exp(-t / 30e-9) + 50e-6 * math.exp(-((t - 600e-9) / 100e-9) ** 2) for t in times]
+        tail = measure.tail_after(times, values, 0.0, 200e-9, times[-1])
+        self.assertAlmostEqual(tail, 50e-6, delta=1e-6)
+
+    def test_window_outside_fails(self):
+        times, values = exponential_step(1.001, 1.0, 1e-6, 50e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.tail_after(times, values, 1e-6, 5e-6, 7e-6)
+
+
 class Inputs(unittest.TestCase):
     def test_missing_file(self):
         with self.assertRaises(measure.MeasureError):
@@ -545,8 +565,17 @@ class Inputs(unittest.TestCase):
                 vout.append(1.2 - 0.1 * math.exp(-(t - 8e-6) / 20e-9))
             else:
                 vout.append(1.1 + 0.1 * math.exp(-(t - 10e-6) / 30e-9))
+        # VBP kicked by 1 mV at both edges, recovering with 40 ns up and 60 ns down
+        vbp = []
+        for t in times:
+            if t < 8e-6:
+                vbp.append(1.0)
+            elif t < 10e-6:
+                vbp.append(1.0 + 1e-3 * math.exp(-(t - 8e-6) / 40e-9))
+            else:
+                vbp.append(1.0 - 1e-3 * math.exp(-(t - 10e-6) / 60e-9))
         with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "step.txt", ["time", "v(vout)"], [times, vout])
+            write_table(folder, "step.txt", ["time", "v(vout)", "v(xdut.vbp)"], [times, vout, vbp])
             os.environ["SIGNOFF_DIR"] = folder
             with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()) as out:
                 status = measure.main(["measure.py", "step"])
@@ -555,6 +584,15 @@ class Inputs(unittest.TestCase):
         figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
         self.assertAlmostEqual(float(figures["settle_up_ns"]), math.log(1000) * 20, delta=2)
         self.assertAlmostEqual(float(figures["settle_dn_ns"]), math.log(1000) * 30, delta=2)
+        # the slower down step sets the tail: 1 mV exp(-200 / 60) at 200 ns after the mid-edge
+        self.assertAlmostEqual(float(figures["vbp_tail_uv"]), 1e3 * math.exp(-199.5 / 60), delta=1)
+
+    def test_step_without_vbp_fails(self):
+        times, vout = exponential_step(1.1, 1.2, 8e-6, 20e-9, span=4.5e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "step.txt", ["time", "v(vout)"], [times, vout])
+            with self.assertRaises(measure.MeasureError):
+                measure.bench_step(folder)
 
     def test_unknown_bench(self):
         with redirect_stderr(io.StringIO()):

@@ -79,7 +79,7 @@ class StepTable(unittest.TestCase):
     def test_icarus_table_known_answer(self):
         with tempfile.TemporaryDirectory() as folder:
             write_lines(folder, "step.txt", ["time", "v(vout)"], icarus_steps(10e-9, 20e-9))
-            figures = measure.bench_step(folder)
+            figures = measure.settling_table(folder)
         # ln(1000) tau to 100 uV of a 100 mV step
         self.assertAlmostEqual(figures["settle_up_ns"], 1e9 * math.log(1000) * 10e-9, delta=0.6)
         self.assertAlmostEqual(figures["settle_dn_ns"], 1e9 * math.log(1000) * 20e-9, delta=0.6)
@@ -91,12 +91,12 @@ class StepTable(unittest.TestCase):
             with open(os.path.join(folder, "step.txt"), "w") as handle:
                 handle.write(text)
             with self.assertRaises(measure.MeasureError):
-                measure.bench_step(folder)
+                measure.settling_table(folder)
 
     def test_missing_table_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(measure.MeasureError):
-                measure.bench_step(folder)
+                measure.settling_table(folder)
 
 
 class ReadPrint(unittest.TestCase):
