@@ -260,9 +260,11 @@ def draw():
     # bias and inputs to the left edge
     ports = {}
     for net, row, side in (("VBP", load, "top"), ("VBPF", sources, "top"), ("VBPC", m3c, "top"),
-                           ("VBNC", m6c, "top"), ("VBN", tail, "bottom"), ("INN", pair, "top"),
-                           ("INP", pair, "bottom")):
+                           ("VBNC", m6c, "top"), ("VBN", tail, "bottom")):
         ports[net] = ("met2", 0.2, bar_to(d, bar(row, net, side), 0.0, "left"))
+
+    # INP also runs left to the trim's reference, which takes it down at x 3.2
+    ports["INP"] = ("met2", 3.0, bar_to(d, bar(pair, "INP", "bottom"), 3.0, "left"))
 
     # EN inverter, soft-start timer, tail switches and X1 pull-up between the pair and the channel
     y_en, enb_start, full_start, y_x1 = enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line)
@@ -275,7 +277,6 @@ def draw():
     d.via(x_out - 0.3, y_out - 0.3, x_out + 0.3, y_out + 0.3, "met2", "met3")
     d.box("met3", x_out - 0.3, y_out - 0.3, plate[0], y_out + 0.3)
     d.box("met3", plate[2], y_out - 0.3, plate[2] + 1.0, y_out + 0.3)
-    ports["OUT"] = ("met3", plate[2] + 0.8, y_out)
 
     # nulling device and replica diode in the deep n-well pocket
     pocket_y = 12.0
@@ -384,6 +385,21 @@ def draw():
     ring_via(d, n_ring, "bottom", (n_ring[0] + n_ring[2]) / 2, "met3", length=2.0)
     d.box("met3", vdd_line[0], n_ring[1] - 1.0, (n_ring[0] + n_ring[2]) / 2 + 1.0, n_ring[1] + 0.4)
     ports["VDD"] = ("met3", 0.2, top + 1.5)
+
+    # inputs to the right edge beside OUT, in metal 4 below Z and the FULL wire
+    for net, side, y in (("INN", "top", 9.0), ("INP", "bottom", 6.0)):
+        gate = bar(pair, net, side)
+        d.via(gate["x2"] - 0.4, gate["y1"], gate["x2"], gate["y2"], "met1", "met4")
+        middle = (gate["y1"] + gate["y2"]) / 2
+        d.box("met3", gate["x2"] - 0.6, middle - 0.3, gate["x2"], middle + 0.3)
+        x_turn = snap(ring_pair[2] + 0.8) if net == "INN" else gate["x2"] - 0.3
+        d.wire("met4", [(gate["x2"] - 0.3, (gate["y1"] + gate["y2"]) / 2), (x_turn, (gate["y1"] + gate["y2"]) / 2),
+                        (x_turn, y), (right_edge, y)], 0.6)
+        ports[net] = ("met4", right_edge - 0.2, y)
+
+    # OUT to the right edge from the foot of its riser, beside the inputs
+    d.box("met3", x_out8 - 0.3, 15.7, right_edge, 16.3)
+    ports["OUT"] = ("met3", right_edge - 0.2, 16.0)
 
     # port labels at the cell's edge
     for net, (layer, x, y) in ports.items():
