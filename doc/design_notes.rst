@@ -55,7 +55,7 @@ of off leakage at ff_hot (row atb_isolation).
 Layout of the core
 ------------------
 
-The entries below were met while drawing refbuf_core with scripts/layout_core.py. Each DRC and LVS figure is from
+The entries below were met while drawing refbuf_core with its layout script (layout/core.py and layout/trim.py today). Each DRC and LVS figure is from
 ``signoff run signoff/refbuf_core.toml --only drc,lvs`` on the GDS of that moment, or, where it says so, on a small
 test layout drawn with the same functions before the core.
 

@@ -150,7 +150,7 @@ signoff/pending lists, and are not in the table.
      - Once the core is extracted, a fault that patches only src/refbuf_nuller.spice changes nothing that the rows
        simulate, and a patch to the layout script alone leaves the copied GDS as it was.
      - blocks the faults check
-     - A fault on the drawn core patches scripts/layout_core.py (and the schematic where LVS must still match) and
+     - A fault on the drawn core patches its layout script (and the schematic where LVS must still match) and
        has ``build = "make layout"``.
      - The fault m8_gate_via_missing in signoff/refbuf_core.toml patches the layout script, draws the GDS again
        and is caught by lvs (``signoff run signoff/refbuf_core.toml``: the gate of M8 is left on its own net).

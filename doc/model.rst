@@ -242,7 +242,7 @@ Fault
 -----
 
 The patch ``tests/faults/model_mz_one_finger.patch`` draws MZ as one 6 um finger instead of two, in
-``src/refbuf_nuller.spice`` and in ``scripts/layout_core.py`` alike, so the faulted core still passes LVS and DRC
+``src/refbuf_nuller.spice`` and in the core's layout script alike, so the faulted core still passes LVS and DRC
 (``signoff run signoff/refbuf_core.toml --only lvs`` and ``--only drc`` in a patched copy). RZ gm8 of the
 extracted core becomes 9.04, the zero falls below the unity-gain frequency, and the transistors settle into
 10 pF in 126.8 ns up and 128.8 ns down. The model keeps K and gives 69.1 ns and 79.2 ns, so settle_err_pct is

@@ -34,7 +34,7 @@ LABELS = [
 
 
 def fail(message):
-    sys.exit(f"layout_png: {message}")
+    sys.exit(f"png.py: {message}")
 
 
 def top_cell(path):
@@ -76,10 +76,10 @@ def add_layer(view, name, layer, datatype, color, pattern):
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: layout_png.py LAYOUT.gds PICTURE.png")
+        sys.exit("usage: png.py LAYOUT.gds PICTURE.png")
     source, target = sys.argv[1:]
     name = top_cell(source)
-    print(f"layout_png: reading {source}, top cell {name}")
+    print(f"png.py: reading {source}, top cell {name}")
 
     # Set up an off-screen view
     view = lay.LayoutView()
@@ -105,7 +105,7 @@ def main():
     view.save_image_with_options(target, SIZE, SIZE, 1, 1, 1, db.DBox(), False)
     if not os.path.isfile(target):
         fail(f"{target}: not written")
-    print(f"layout_png: wrote {target} ({SIZE} x {SIZE}, {os.path.getsize(target) // 1024} kB)")
+    print(f"png.py: wrote {target} ({SIZE} x {SIZE}, {os.path.getsize(target) // 1024} kB)")
 
 
 if __name__ == "__main__":
