@@ -3,17 +3,26 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := func startup idle loop step offset psrr atb trim mixed
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all sim check test signoff pending optable results crossings trimlin layout layout-png plots cosim
+.PHONY: all sim check test signoff pending optable results crossings trimlin layout layout-png plots cosim pintable
 
 all: check
 
-# Draw the amplifier core
+# Draw the three cells, assemble the macro and write its LEF
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds/refbuf_core.gds
+	$(LAYOUT_PYTHON) layout/bias.py build/gds/refbuf_bias.gds
+	$(LAYOUT_PYTHON) layout/atb.py build/gds/refbuf_atb.gds
+	$(LAYOUT_PYTHON) layout/top.py build/gds build/gds/refbuf.gds
+	mkdir -p build/lef
+	LEF_GDS=build/gds/refbuf.gds LEF_OUT=build/lef/refbuf.lef $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
+	@test -s build/lef/refbuf.lef || { echo "layout: Magic wrote no build/lef/refbuf.lef"; cat build/lef/magic.log; exit 1; }
+	@echo "layout: wrote build/lef/refbuf.lef"
 
 # Compile the register for the mixed-signal bench; d_cosim needs a timescale, which the RTL leaves out
 cosim:
@@ -21,9 +30,10 @@ cosim:
 	printf '+timescale+1ns/1ps\n' > build/cosim/timescale.cf
 	iverilog -g2012 -c build/cosim/timescale.cf -o build/cosim/refbuf_tmr.vvp rtl/refbuf_tmr.sv
 
-# Picture of the drawn core for the documents
+# Pictures of the drawn core and the whole macro for the documents
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/png.py build/gds/refbuf_core.gds doc/layout_core.png
+	$(LAYOUT_PYTHON) layout/png.py build/gds/refbuf.gds doc/layout_macro.png
 
 # Run every bench once at the typical corner and print its table
 sim: layout cosim
@@ -64,6 +74,10 @@ crossings: layout
 # Every trim code on 30 mismatch samples at tt, outside sign-off, into doc/trimlin.rst
 trimlin: layout
 	$(PYTHON) scripts/trimlin.py
+
+# Pin table of the datasheet, from the macro's LEF
+pintable: layout
+	$(PYTHON) scripts/pintable.py
 
 # Curves and electrical table of the datasheet, from the last sign-off run
 plots:

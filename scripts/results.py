@@ -9,7 +9,14 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "build", "signoff", "refbuf")
-CORE_RUN = os.path.join(ROOT, "build", "signoff", "refbuf_core")
+
+# the configurations of the drawn cells: run folder, configuration, its one row, the cell it is about
+CELL_RUNS = [
+    ("refbuf_core", "signoff/refbuf_core.toml", "pm_core", "refbuf_core"),
+    ("refbuf_bias", "signoff/refbuf_bias.toml", "startup_bias", "refbuf_bias"),
+    ("refbuf_atb", "signoff/refbuf_atb.toml", "atb_vout", "refbuf_atb"),
+    ("refbuf_top", "signoff/refbuf_top.toml", "settle_macro", "refbuf"),
+]
 README = os.path.join(ROOT, "README.md")
 BEGIN = "<!-- results: written by scripts/results.py from the last signoff run; do not edit -->"
 END = "<!-- end of results -->"
@@ -17,10 +24,10 @@ END = "<!-- end of results -->"
 
 # rows of the command benches: what they simulate, and the corner they stand for
 SOURCES = {
-    "model": ("the model against the extracted core", None),
+    "model": ("the model against the extracted cells", None),
     "logic": ("the RTL in Icarus", "no corner"),
     "flow": ("the routed register", "flow's slow and fast"),
-    "mixed": ("the extracted core, register in Icarus", None),
+    "mixed": ("the extracted cells, register in Icarus", None),
 }
 
 FLOW_CORNERS = {"flow_slack_slow": "flow's slow corner", "flow_slack_fast": "flow's fast corner"}
@@ -35,31 +42,56 @@ def row_names():
     return names
 
 
+def read_json(path):
+    if not os.path.isfile(path):
+        sys.exit(f"results: {os.path.relpath(path, ROOT)} is missing; run make check first")
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def cell_rows():
+    """The one row of each drawn cell's configuration, its verdict and the cell's area."""
+    rows, verdicts, areas = [], [], []
+    for folder, config, name, cell in CELL_RUNS:
+        run = os.path.join(ROOT, "build", "signoff", folder)
+        report = read_json(os.path.join(run, "report.json"))
+        area = report["figures"].get(f"{cell}.area_um2")
+        if area is None:
+            sys.exit(f"results: the run of {config} lacks {cell}.area_um2")
+        with open(os.path.join(run, "spec", "table.md")) as handle:
+            table = [line for line in handle if line.startswith("|")][2:]
+        if len(table) != 1:
+            sys.exit(f"results: the table of {config} should hold the one row {name}")
+        cells = [part.strip() for part in table[0].strip().split("|")[1:-1]]
+        if len(cells) != 8:
+            sys.exit(f"results: unreadable table line of {config}: {table[0].strip()}")
+        status = " ".join(cells[7].replace("configured", "").split())
+        rows.append(f"| {name} | {cells[1]} | {cells[2]} | {cells[3]} | {cells[4]} | {status} on the extracted "
+                    f"{cell} ({os.path.basename(config)}) |")
+        verdicts.append(f"`signoff run {config}` (verdict {report['verdict']})")
+        areas.append((cell, area))
+    return rows, verdicts, areas
+
+
 def main():
     table = os.path.join(RUN, "spec", "table.md")
-    report = os.path.join(RUN, "report.json")
-    core_report = os.path.join(CORE_RUN, "report.json")
-    for path in (table, report, core_report):
-        if not os.path.isfile(path):
-            sys.exit(f"results: {os.path.relpath(path, ROOT)} is missing; run make check first")
-    with open(report) as handle:
-        content = json.load(handle)
-    with open(core_report) as handle:
-        core = json.load(handle)
+    content = read_json(os.path.join(RUN, "report.json"))
+    if not os.path.isfile(table):
+        sys.exit(f"results: {os.path.relpath(table, ROOT)} is missing; run make check first")
     verdict = content["verdict"]
     spread = content["figures"].get("pm_spread_20p_deg")
-    area = core["figures"].get("refbuf_core.area_um2")
-    if spread is None or area is None:
-        sys.exit("results: the runs lack pm_spread_20p_deg or refbuf_core.area_um2")
+    if spread is None:
+        sys.exit("results: the run lacks pm_spread_20p_deg")
     names = row_names()
+    extra_rows, verdicts, areas = cell_rows()
 
     lines = [BEGIN, "",
-             f"From `signoff run signoff/refbuf.toml` (verdict {verdict}) and `signoff run signoff/refbuf_core.toml`",
-             f"(verdict {core['verdict']}). Every row of the whole buffer simulates the core as extracted from its",
-             "layout (capacitance only), with the bias and test-bus cells from their schematics (junction areas and",
-             "estimated wire loads). The status reads \"with the extracted core\" for these rows; signoff itself calls them",
-             "\"on the schematic\" because two of the three cells are not drawn. The rows of the model, the register,",
-             "its flow and the mixed-signal bench name what they simulate.", "",
+             f"From `signoff run signoff/refbuf.toml` (verdict {verdict}), " + ", ".join(verdicts[:-1]) + " and "
+             + verdicts[-1] + ". Every row of the whole buffer simulates the bias, core and test-bus cells as",
+             "extracted from their layouts (capacitance only). The last four rows belong to the drawn cells' own",
+             "configurations: each simulates its cell, and settle_macro the whole macro as one extracted top cell with",
+             "its feedback strap. The rows of the model, the register, its flow and the mixed-signal bench name what",
+             "they simulate.", "",
              "| Row | Limit | Worst | Unit | At | Status |", "|---|---|---|---|---|---|"]
     with open(table) as handle:
         rows = [line for line in handle if line.startswith("|")][2:]
@@ -74,20 +106,15 @@ def main():
         if found is None:
             sys.exit(f"results: no row of the configuration reads '{about}'")
         name, bench = found
-        source, corner = SOURCES.get(bench, ("the extracted core", None))
+        source, corner = SOURCES.get(bench, ("the extracted cells", None))
         where = FLOW_CORNERS.get(name, corner or where)
         status = " ".join(status.replace("on the schematic", "").replace("configured", "").split())
         status = f"{status} with {source}" if "(stretch)" not in status else status.replace(
             " (stretch)", f" with {source} (stretch)")
         lines.append(f"| {name} | {limit} | {worst or '-'} | {unit} | {where or '-'} | {status} |")
-    with open(os.path.join(CORE_RUN, "spec", "table.md")) as handle:
-        core_rows = [line for line in handle if line.startswith("|")][2:]
-    if len(core_rows) != 1:
-        sys.exit("results: the core's table should hold the one row pm_core")
-    cells = [cell.strip() for cell in core_rows[0].strip().split("|")[1:-1]]
-    lines.append(f"| pm_core | {cells[1]} | {cells[2]} | {cells[3]} | {cells[4]} | {cells[7]} on the extracted core "
-                 "(refbuf_core.toml) |")
-    lines += ["", f"The drawn core covers {area:.0f} um2 (refbuf_core.area_um2, DRC and LVS clean). The stretch goal",
+    lines += extra_rows
+    sizes = ", ".join(f"{cell} {area:.0f} um2" for cell, area in areas)
+    lines += ["", f"Drawn areas ({{cell}}.area_um2, DRC and LVS clean): {sizes}. The stretch goal",
               f"pm_spread_20p_deg (pm_20p_high - pm_20p) is {spread:.3g} deg, against at most 10 deg.", "", END]
 
     with open(README) as handle:
