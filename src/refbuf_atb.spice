@@ -26,13 +26,12 @@ XM6 OUT atb_vout_on ATB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 a
 XM7 tap_source atb_ibias_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; under 2 mV drop at 5 uA, about 2% of tap current
 XM8 tap_drain VBP tap_source VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one VBP unit
 
+* dummies at both ends of the tap's row, off, kept by LVS because each shares a strip with XM8
+XD1 tap_source VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD2 tap_drain VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * bias current gate
 XM9 tap_drain ATB_IBIAS ATB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tens of mV at 7 uA, the tap stays saturated
 XM10 tap_drain atb_ibias_b ATB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; for bus voltages near VDD
 
-* wire loads
-Cwire_out OUT VSS 10f
-Cwire_atb ATB VSS 30f
-Cwire_vbp VBP VSS 10f
-Cwire_tap tap_drain VSS 5f
 .ends refbuf_atb
