@@ -4,6 +4,9 @@
 
 .include src/refbuf.spice
 
+* the bias stays schematic when the drawn cells alone are listed
+.include src/refbuf_bias.spice
+
 * trim pins, shared by the three copies
 .include benches/trim_pins.spice
 

@@ -540,3 +540,25 @@ ff_cold, and the start-up, the wake and the settling of trimmed steps at ss_cold
 leave a DC solution that the loop bench's ``op`` finds at every corner. The mismatch rows, the trim, trimsearch,
 offset, mixed and model benches, the crossings of the other benches and the extracted core were not run for the
 attempt.
+
+Layout of the test bus
+----------------------
+
+refbuf_atb is drawn by layout/atb.py with the parts of the core, 26.1 x 13.4 um. The first complete drawing
+passed the kit's KLayout deck, Magic's full rules and LVS (``signoff run signoff/refbuf_atb.toml --only
+drc,lvs``), so DRC and LVS found nothing to mend. Two points were settled before that run.
+
+- The tap XM8 sits between two dummies on one diffusion, as the bias cell draws its VBP units, so each dummy
+  shares a strip with XM8 (tap_source on the left, tap_drain on the right). LVS drops a dummy only when its gate,
+  source and drain are one net, so the two are in the schematic as XD1 and XD2, off with their gates at VDD.
+- XM7 has two 0.15 um fingers under one gate bar. The poly contact centred on each finger overhangs the poly by
+  0.01 um, so the bar is padded by 0.1 um at both ends. The single 0.15 um fingers of the logic are widened to
+  0.5 um at their bars, as in the core.
+
+With the cell drawn, its estimated wire loads (55 fF in all: 10 fF on OUT, 30 fF on ATB, 10 fF on VBP and 5 fF
+on tap_drain) left the schematic. Magic extracts 64.7 fF of wiring in the whole cell, and the capacitors that
+touch OUT, ATB, VBP and tap_drain sum to 3.4, 5.3, 1.6 and 5.6 fF. With the test bus extracted, ``signoff sim
+signoff/refbuf.toml atb`` at the five corners gives atb_vout 0.316 mV at ss_hot, atb_ibias from 3.439 uA
+(ss_cold) to 6.917 uA (ff_hot) and atb_isolation 56.66 nA at ff_hot. The last ``signoff run
+signoff/refbuf.toml``, with the test bus as a schematic with its wire loads, gave 0.316 mV, 3.439 to 6.917 uA
+and 56.36 nA.

@@ -155,6 +155,14 @@ above simulates its extracted netlist.
 
 ![Layout of refbuf_core](doc/layout_core.png)
 
+The test-bus cell is drawn by `layout/atb.py` into `build/gds/refbuf_atb.gds`, 26.1 x 13.4 um, its PMOS in a band on
+the VDD rail at the bottom and its NMOS under the VSS rail at the top. The tap XM8 sits between two dummies tied to
+VDD, a vertical 5 um finger with its gate bar on top like the VBP units of the bias, beside its switch XM7 on the
+left under the VBP and EN ports. The NAND and both inverters are in the middle, and the bias-current gate and TG_OUT
+on the right, where OUT leaves on metal 3 at the bottom edge and ATB rises to the top edge beside ATB_VOUT and
+ATB_IBIAS. `signoff run signoff/refbuf_atb.toml` checks the cell with both DRC decks and LVS, and runs the row
+atb_vout on the extracted test bus and core at the five corners.
+
 The picture is made by `make layout-png` (`scripts/layout_png.py`) from the built GDS.
 
 The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
@@ -208,7 +216,7 @@ with pip for `python3` when it is missing and says so.
 |---|---|
 | `make sim` | runs every bench once at the typical corner and prints its figures |
 | `make check` | draws the core, compiles the register for d_cosim, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests of the measurement code; this is the test command of CI |
-| `make layout` | draws the core into `build/gds/refbuf_core.gds` |
+| `make layout` | draws the core and the test bus into `build/gds/refbuf_core.gds` and `build/gds/refbuf_atb.gds` |
 | `make cosim` | compiles the register for the mixed-signal bench into `build/cosim/refbuf_tmr.vvp` |
 | `make plots` | draws the datasheet's curves and writes its electrical table from the last `make check` |
 | `make layout-png` | draws the core and writes its picture `doc/layout_core.png` |
