@@ -91,8 +91,9 @@ def draw(folder):
     width, height = snap(core.x2 + MARGIN), snap(max(atb.y2, bias.y2) + 1.5)
     del atb_box
 
-    # bias lines across the gap, each on its own metal 3 column
-    columns = {net: snap(bias.x2 + 0.6 + 0.8 * index) for index, net in enumerate(BIAS_LINES)}
+    # bias lines across the gap, each on its own metal 3 column. VBP, whose port on the core is the highest, takes
+    # the column nearest the core, so no line's run from the bias meets another's run into the core.
+    columns = {net: snap(bias.x2 + 0.6 + 0.8 * index) for index, net in enumerate(reversed(BIAS_LINES))}
     for net in BIAS_LINES:
         column_strap(d, bias.port(net), columns[net], core.port(net))
 
@@ -103,7 +104,7 @@ def draw(folder):
     d.wire("met2", [(columns["VBP"], y_tap), (x_tap, y_tap)], 0.3)
 
     # EN from the left edge to the core, the bias and the test bus
-    x_en = snap(columns["VBN"] + 0.9)
+    x_en = snap(columns["VBP"] + 0.9)
     _, x_core_en, y_en = core.port("EN")
     d.wire("met2", [(0.15, y_en), (x_core_en, y_en)], 0.3)
     _, x_bias_en, y_bias_en = bias.port("EN")
