@@ -334,24 +334,29 @@ def units(pattern, drains, source):
     return strips
 
 
-def resistor_column(d, x0, top, length, count):
-    """Vertical res_high_po strips 0.35 um wide and 0.83 um apart, with bodies length long.
+def resistor_column(d, x0, top, length, count, width=0.35):
+    """Vertical res_high_po strips width wide and 0.48 um apart, with bodies length long.
 
-    Each strip gets a 2.08 um contact head at both ends, as the kit's own cell draws it.
-    Returns the left edge of every strip and the y ranges of the top and bottom heads."""
+    Each strip gets a 2.08 um contact head at both ends, as the kit's own cell draws it, with as many
+    0.19 um contact slots across as Magic puts there. Returns the left edge of every strip and the y
+    ranges of the top and bottom heads."""
     head = 2.08
     bottom = snap(top - length - 2 * head)
-    xs = [snap(x0 + index * 0.83) for index in range(count)]
+    xs = [snap(x0 + index * (width + 0.48)) for index in range(count)]
+    slots = max(1, int((width - 0.16 + 0.52 + 1e-9) // 0.71))
+    offset = snap((width - slots * 0.19 - (slots - 1) * 0.52) / 2)
     for x in xs:
-        d.box("poly", x, bottom, x + 0.35, top)
-        d.box("polyres", x, bottom + head, x + 0.35, top - head)
-        d.box("npc", x - 0.095, bottom - 0.095, x + 0.445, top + 0.095)
-        d.box("licon", x + 0.08, bottom + 0.08, x + 0.27, bottom + head)
-        d.box("licon", x + 0.08, top - head, x + 0.27, top - 0.08)
-        d.box("li", x, bottom, x + 0.35, bottom + head + 0.08)
-        d.box("li", x, top - head - 0.08, x + 0.35, top)
-    d.box("rpm", xs[0] - 0.46, bottom - 0.2, xs[-1] + 0.81, top + 0.2)
-    d.box("psdm", xs[0] - 0.46, bottom - 0.2, xs[-1] + 0.81, top + 0.2)
+        d.box("poly", x, bottom, x + width, top)
+        d.box("polyres", x, bottom + head, x + width, top - head)
+        d.box("npc", x - 0.095, bottom - 0.095, x + width + 0.095, top + 0.095)
+        for slot in range(slots):
+            left = snap(x + offset + slot * 0.71)
+            d.box("licon", left, bottom + 0.08, left + 0.19, bottom + head)
+            d.box("licon", left, top - head, left + 0.19, top - 0.08)
+        d.box("li", x, bottom, x + width, bottom + head + 0.08)
+        d.box("li", x, top - head - 0.08, x + width, top)
+    d.box("rpm", xs[0] - 0.46, bottom - 0.2, xs[-1] + width + 0.46, top + 0.2)
+    d.box("psdm", xs[0] - 0.46, bottom - 0.2, xs[-1] + width + 0.46, top + 0.2)
     return xs, (top - head - 0.08, top), (bottom, bottom + head + 0.08)
 
 
