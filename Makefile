@@ -11,9 +11,10 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 all: check
 
-# Draw the amplifier core
+# Draw the amplifier core and the bias cell
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds/refbuf_core.gds
+	$(LAYOUT_PYTHON) layout/bias.py build/gds/refbuf_bias.gds
 
 # Compile the register for the mixed-signal bench; d_cosim needs a timescale, which the RTL leaves out
 cosim:

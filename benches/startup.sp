@@ -3,6 +3,9 @@
 
 .include src/refbuf.spice
 
+* the test bus stays schematic where the configuration leaves it out
+.include src/refbuf_atb.spice
+
 * supply ramps from 0 over tramp, the bandgap follows it up to vin
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vsig SIG 0 pwl(0 0 {tramp*vin/vdd} {vin})

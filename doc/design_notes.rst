@@ -540,3 +540,100 @@ ff_cold, and the start-up, the wake and the settling of trimmed steps at ss_cold
 leave a DC solution that the loop bench's ``op`` finds at every corner. The mismatch rows, the trim, trimsearch,
 offset, mixed and model benches, the crossings of the other benches and the extracted core were not run for the
 attempt.
+
+Tail on VBP
+-----------
+
+An output step kicks VBP through the gate-drain capacitance of M9's 40 fingers, and VBP recovers through the
+constant-gm loop. The loop holds two nodes. VBP carries about 2 pF of core gate against the conductance of the
+MP2 diode, and GATE carries the gate area of MN1, MN2, MN4, MN5 and MS2 against the MN1 diode. The loop's positive
+feedback puts its slow pole below that of either node alone. The step bench prints VBP's largest distance from
+its final value from 200 ns after the input's mid-edge (step.vbp_tail_uv), and the row vbp_tail holds it to
+30 uV at 2 and 20 pF. Unless an entry says otherwise, the figures below are the worst over the bench's ten runs
+a corner (2 and 20 pF, codes 0, -31, -8, 8 and 31) from ``signoff sim signoff/refbuf.toml step --corner C
+--samples 0``, with the core extracted and the bias from its schematic.
+
+With the bias as it was (one MP2 unit, MN1 W 20 um and MN2 W 80 um at L 2 um, R1 46 um), the tail was 88.0 uV at
+tt, 133.0 uV at ss_cold, 177.9 uV at ss_hot, 43.4 uV at ff_cold and 67.7 uV at ff_hot, each at 2 pF and code 31.
+
+Capacitors did not help. Earlier runs of the same bench gave 191 uV at tt with an ideal 2 pF from VBP to VDD and
+122 to 132 uV with 2 to 6 pF on GATE, and with 10 pF on VBP, VBP was still 70 mV from its final value at 8 us, when
+the first step comes. A capacitor on either node slows the recovery more than it shrinks the kick.
+
+Scaling the MN2 side by n (n MP2 units, MN2 n x 80 um, R1 / n, the same IU) made VBP stiffer. In the same earlier
+runs, n = 2 gave 23 uV at tt, 44 uV at ss_cold and 57 uV at ss_hot, and n = 3 gave 16 uV at tt and 37 uV at ss_hot.
+The slow pole had moved to GATE, whose gate area grew with MN2.
+
+Attempt 1, not kept, was n = 3 with MN1, MN2, MN4 and MN5 at L 1 um and the same W/L (MN1 W 10 um, MN2 W 120 um in
+24 fingers of 5 um, R1 14.82 um). GATE then carries about a quarter of the gate area. The tail was 1.15 uV at tt,
+4.76 uV at ss_cold, 8.18 uV at ss_hot, 0.23 uV at ff_cold and 0.55 uV at ff_hot, with IU 4.951 uA at tt
+(``signoff sim signoff/refbuf.toml bias``). It draws two more unit currents than the bias before it, and the
+supply current at ff_hot was 499.4 uA (bench idle, same netlists), 0.6 uA inside its 500 uA, which left no margin
+for the drawn cell.
+
+Attempt 2, kept, is n = 2 at L 1 um. MP2 is two diode units, MN1 is W 10 um in two 5 um fingers, MN2 W 80 um in
+sixteen, MN4 and MN5 repeat MN1, and R1 is three segments of W 1.41 um, L 6.84 um in series, which sets IU to
+4.929 uA at tt. The gate area on GATE went from 296 to 126 um2. On the schematic with R1 as one 22.84 um resistor
+and the wire loads, the tail was 4.49 uV at tt, 13.6 uV at ss_cold, 19.8 uV at ss_hot, 1.13 uV at ff_cold and
+2.36 uV at ff_hot. With the bias drawn and extracted (``signoff sim signoff/refbuf.toml step --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``) it is 4.69, 14.9, 20.0, 1.16 and 2.36 uV, and the row vbp_tail
+reads 18.9 uV at ss_hot, 2 pF.
+
+Rows whose figure moved, before (``signoff run signoff/refbuf.toml`` with the bias from its schematic, as in the
+README's results) and after (``signoff sim signoff/refbuf.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0`` with the bias extracted)
+
+======================  ============================  ======  ======
+Row                     Worst case after              Before  After
+======================  ============================  ======  ======
+settle_up (ns)          ss_hot, 2 pF                  137.4   142.0
+settle_down (ns)        ss_hot, 2 pF                  144.6   141.0
+settle_up_trim (ns)     ss_hot, 2 pF, code 31         140.5   149.2
+settle_down_trim (ns)   ss_hot, 2 pF, code 31         165.8   150.7
+startup (us)            ss_cold, 1 us ramp            3.255   4.575
+startup_trim (us)       ss_cold, 1 us ramp, code -31  4.464   5.837
+supply_current (uA)     tt                            329.4   333.3
+supply_current_corners  ff_hot                        472.7   492.3
+wake_up (us)            ss_cold, 2 pF, code 31        3.227   3.164
+ugf_10p (MHz)           ss_cold                       10.07   9.79
+pm_20p (deg)            ff_cold                       64.10   63.96
+psrr_100k (dB)          ss_hot                        71.84   70.68
+atb_ibias_min (uA)      ss_cold                       3.439   3.325
+atb_ibias_max (uA)      ff_hot                        6.917   7.084
+model_wake (%)          tt                            2.59    4.27
+======================  ============================  ======  ======
+
+Every row that was run stays met. The settling rows gained at 20 pF and lost at 2 pF. That fits the entry Model
+against the transistors, where the core settled more slowly with ideal bias lines than with the bias cell, and
+whose 66 to 83 uV tail this replaces. The supply current at ff_hot rose by 19.6 uA, 7.2 uA of it for the second
+MP2 unit and the rest because IU at ff_hot rose from 7.00 to 7.17 uA, while it fell at ss_cold from 3.54 to
+3.42 uA (bench bias at the corners' own supplies), which costs ugf_10p and atb_ibias_min a little. The devices at
+L 1 um also raise IU's supply slope, from 6.9% to 9.2% between 1.6 and 1.95 V at tt (bench bias with ``--at
+vdd=1.6,1.95``, on the schematic with R1 in two segments).
+
+The start-up at ss_cold after a 1 us ramp slowed by 1.3 us. A copy of the start-up deck that saved the bias
+nodes (ss_cold, code 0, bias extracted) showed SENSE at 1 V 2 us after the ramp began, and VBP falling from 1.42
+to 0.5 V over the next 2.5 us while SENSE dipped and recovered once, so the bias ran only about 5 us after the ramp
+began. MS3 at W 2 and 4 um instead of 1 um gave 4.65 and 4.80 us in the same copy, so the start-up switch is not
+the limit, and the cause was not traced further. Both start-up rows still meet their 10 us. The mismatch rows,
+trimsearch, the mixed, offset, noise and glitch benches and the crossings were not run for the change.
+
+Layout of the bias
+------------------
+
+refbuf_bias is drawn by layout/bias.py. The entries below were met while drawing it, each found by ``signoff run``
+with ``--only drc,lvs`` on a configuration that listed the bias alone.
+
+- The GATE wire from the core row down to the power-down switch XND1 first came straight down the switch column
+  and crossed XND1's own gate branch to ENB in metal 2, so LVS found GATE and ENB as one net. The wire now runs
+  down beside the power-down block and enters XND1's drain from the side of its source strip.
+- A VBP unit alone on its drain strip sits at the end of its diffusion, and the dummy beyond it had its outer
+  strip on no net, so LVS counted three PMOS more than the schematic. The outer strip is now joined to its
+  neighbour in metal 1, so the dummy is shorted and dropped.
+- Via stacks of 0.4 um on the 0.15 um power-down switches came 0.11 um from the next strip's metal 1 (m1.2).
+  The drains now take a via1 on the strip and a metal 2 jog to a via2 clear of the row.
+- The via stacks up to metal 4 for MS1's gate left metal 3 pads of 0.13 um2 against 0.24 um2 (m3.6), and came
+  0.05 um from the VDD spine and too close to the SU wire (m3.2). Those stacks are 0.6 um square now, the one at
+  MS1 sits 1 um in from the gate bar's end, and the spine sits 0.9 um right of the last track.
+- Metal 2 risers that ended at a via1's centre left it enclosed on one side only (m2.4_a, met2.5). Every riser now
+  runs 0.16 um past its end vias.

@@ -3,11 +3,16 @@
 .subckt refbuf_bias VDD VSS VBP VBPF VBPC VBN VBNC EN
 
 * constant-gm core
+* The MN2 side runs at two unit currents, so VBP recovers fast from M9's kick, and MN1
+* and MN2 sit at L 1 um, so GATE carries little gate area and its pole stays fast too.
 XMP1 GATE VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one VBP unit
-XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; VBP diode at the density of M9
-XMN1 GATE GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; moderate inversion, gm/Id near 20 like the input pair
-XMN2 VBP GATE RTOP VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; K = 4, about 55 mV across R1
-XR1 RTOP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=46 ; 10.9 kohm sets IU = 5 uA at tt
+XMP2A VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; VBP diode, first unit
+XMP2B VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; VBP diode, second unit
+XMN1 GATE GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; moderate inversion, gm/Id near 20 like the input pair
+XMN2 VBP GATE RTOP VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; K = 4 at twice MN1's current, about 54 mV across R1
+XR1A RTOP R1A VSS sky130_fd_pr__res_high_po w=1.41 l=6.84 ; three equal segments, 5.45 kohm, IU = 4.93 uA at tt
+XR1B R1A R1B VSS sky130_fd_pr__res_high_po w=1.41 l=6.84
+XR1C R1B VSS VSS sky130_fd_pr__res_high_po w=1.41 l=6.84
 
 * VBN line
 XMP3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one VBP unit
@@ -16,13 +21,13 @@ XMN3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.5
 * VBPF line
 * The sink is a copy of MN1 because VBPF sits only 0.24 V above VSS at ss_cold.
 XMP4 VBPF VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; VBPF unit diode, 0.3 V overdrive
-XMN4 VBPF GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; copy of MN1
+XMN4 VBPF GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; copy of MN1
 
 * VBPC line
 * The low-Vt diode cancels the cascode threshold, and its small W/L leaves
 * the folding sources about 0.1 V beyond their VSD,sat.
 XMP5 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; wide-swing diode
-XMN5 VBPC GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; copy of MN1
+XMN5 VBPC GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; copy of MN1
 
 * VBNC line
 XMP6 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one VBP unit
@@ -32,7 +37,7 @@ XMN6 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2
 * MS3 pulls VBP into GATE while the core is off. Once GATE rises, MS2 holds
 * SENSE low and MS3 is off with its gate below both of its terminals.
 XMS1 SENSE VBN SU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, near cut-off once VBN is up
-XMS2 SENSE GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA when running, beats MS1
+XMS2 SENSE GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 2 uA when running, beats MS1
 XMS3 VBP SENSE GATE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; start-up switch
 
 * power-down, EN low
@@ -51,11 +56,4 @@ XND2 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XND3 VBNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; VBNC to VSS, mirror cascodes off
 XND4 SENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; SENSE held low, MS3 off
 
-* wire loads
-Cwire_vbp VBP VSS 30f
-Cwire_vbpf VBPF VSS 30f
-Cwire_vbpc VBPC VSS 20f
-Cwire_vbn VBN VSS 20f
-Cwire_vbnc VBNC VSS 20f
-Cwire_gate GATE VSS 10f
 .ends refbuf_bias

@@ -117,8 +117,8 @@ pm_spread_20p_deg (pm_20p_high - pm_20p) is 11.8 deg, against at most 10 deg.
 
 <!-- end of results -->
 
-`signoff/pending` lists what is not built yet: the drawn bias, test-bus and top cells, the locked rows
-startup_bias and settle_macro that come with them, and the top cell's layout fault. It also
+`signoff/pending` lists what is not built yet: the drawn test-bus and top cells, the locked row settle_macro
+that comes with the top cell, and the top cell's layout fault. It also
 lists the stretch goal pm_spread_20p_deg, which three recorded attempts did not bring within 10 deg without
 taking margin from another row (design notes). The rows model_settling, logic_bench,
 logic_reset and the flow rows come from command benches: the model bench compares the real-number model with the
@@ -156,6 +156,16 @@ above simulates its extracted netlist.
 ![Layout of refbuf_core](doc/layout_core.png)
 
 The picture is made by `make layout-png` (`scripts/layout_png.py`) from the built GDS.
+
+The bias cell is drawn by `layout/bias.py` into `build/gds/refbuf_bias.gds`, 52 x 37 um. MN1 sits in the middle
+of MN2's sixteen fingers with MN4 and MN5 on either side, each diffusion with a dummy at both ends, and the VBP
+units MP1, MP2 (two units), MP3 and MP6 share one row of the core's 5 um unit finger above it, MP1's drain right
+over MN1's. R1 is three equal segments with a dummy strip at each end in its own p-tap ring below MN2. The
+start-up devices have rings of their own, and the EN inverter and the power-down switches sit at the bottom right
+corner. VBP, VBPF, VBPC, VBNC and VBN are labelled on metal 2 at the right edge in that order from the top, as the
+core's bias ports face them, VDD and VSS on metal 3 along the top and bottom edges, and EN on metal 2 at the
+bottom edge. `signoff/refbuf_bias.toml` checks it with DRC, LVS and the start-up row startup_bias on the
+extracted bias and core, and every row of `signoff/refbuf.toml` simulates the extracted bias as well.
 
 The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
 `make crossings`, outside CI, on the core with its trim DAC and power-down devices drawn. The start-up, pd, loop,
@@ -208,7 +218,7 @@ with pip for `python3` when it is missing and says so.
 |---|---|
 | `make sim` | runs every bench once at the typical corner and prints its figures |
 | `make check` | draws the core, compiles the register for d_cosim, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests of the measurement code; this is the test command of CI |
-| `make layout` | draws the core into `build/gds/refbuf_core.gds` |
+| `make layout` | draws the core and the bias cell into `build/gds/refbuf_core.gds` and `build/gds/refbuf_bias.gds` |
 | `make cosim` | compiles the register for the mixed-signal bench into `build/cosim/refbuf_tmr.vvp` |
 | `make plots` | draws the datasheet's curves and writes its electrical table from the last `make check` |
 | `make layout-png` | draws the core and writes its picture `doc/layout_core.png` |
