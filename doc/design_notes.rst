@@ -590,7 +590,7 @@ settle_up (ns)          ss_hot, 2 pF                  137.4   142.0
 settle_down (ns)        ss_hot, 2 pF                  144.6   141.0
 settle_up_trim (ns)     ss_hot, 2 pF, code 31         140.5   149.2
 settle_down_trim (ns)   ss_hot, 2 pF, code 31         165.8   150.7
-startup (us)            ss_cold, 1 us ramp            3.255   4.575
+startup (us)            ss_cold, 1 us ramp            3.255   4.583
 startup_trim (us)       ss_cold, 1 us ramp, code -31  4.464   5.837
 supply_current (uA)     tt                            329.4   333.3
 supply_current_corners  ff_hot                        472.7   492.3
