@@ -72,6 +72,22 @@ TRIM4..0   input      trim magnitude, 0 to 31 steps, TRIM4 the most significant 
 
 The register's own pins (rst_n, sclk, sdi, sle, sdo) are described under `Test-mode register`_.
 
+Layout and pins
+---------------
+
+The macro is one block, 190.48 x 140.98 um (26 854 um2), with its LEF (CLASS BLOCK) written by Magic from the
+drawn top cell into build/lef/refbuf.lef by ``make layout``. Its wiring reaches metal 4, and the LEF covers every
+shape that is not a pin with an obstruction on its layer, so route over the macro on metal 5 only. Each pin is
+one rectangle that reaches the edge of the block:
+
+.. include:: datasheet_pins.rst
+
+.. figure:: layout_macro.png
+
+   Layout of the refbuf macro: the bias at the top left, the amplifier core with its trim band at the bottom, and
+   the test bus above the core. Drawn by layout/top.py over the cells of layout/bias.py, layout/core.py with
+   layout/trim.py, and layout/atb.py, and pictured by ``make layout-png``.
+
 Operating conditions
 --------------------
 
@@ -110,63 +126,62 @@ Curves
 ------
 
 Every curve below is drawn by ``make plots`` (scripts/plots.py) from the waveforms of the last
-``signoff run signoff/refbuf.toml``, with the core extracted from its layout and the bias and test-bus cells from
-their schematics.
+``signoff run signoff/refbuf.toml``, with the bias, core and test bus extracted from their layouts.
 
 .. figure:: loop_2p.png
 
    Loop gain and phase into 2 pF at the five corners. The loop bench of ``signoff run signoff/refbuf.toml``,
-   extracted core.
+   extracted cells.
 
 .. figure:: loop_20p.png
 
    Loop gain and phase into 20 pF at the five corners. The loop bench of ``signoff run signoff/refbuf.toml``,
-   extracted core.
+   extracted cells.
 
 .. figure:: step_2p.png
 
    Response to 100 mV input steps (1.1 to 1.2 V and back) into 2 pF at the five corners. The step bench of
-   ``signoff run signoff/refbuf.toml``, extracted core.
+   ``signoff run signoff/refbuf.toml``, extracted cells.
 
 .. figure:: step_20p.png
 
    Response to 100 mV input steps into 20 pF at the five corners. The step bench of
-   ``signoff run signoff/refbuf.toml``, extracted core.
+   ``signoff run signoff/refbuf.toml``, extracted cells.
 
 .. figure:: psrr.png
 
    Supply rejection into 10 pF at the five corners. The psrr bench of ``signoff run signoff/refbuf.toml``,
-   extracted core.
+   extracted cells.
 
 .. figure:: startup.png
 
    Start-up from supply ramps of 1 us and 100 us at tt and at ss_cold, the corner of the slowest start-up.
-   The startup bench of ``signoff run signoff/refbuf.toml``, extracted core.
+   The startup bench of ``signoff run signoff/refbuf.toml``, extracted cells.
 
 .. figure:: offset_histogram.png
 
    Output offset (VOUT - VIN at 1.2 V) of the 30 fixed-seed mismatch samples at ss_cold. The offset bench of
-   ``signoff run signoff/refbuf.toml``, extracted core.
+   ``signoff run signoff/refbuf.toml``, extracted cells.
 
 .. figure:: layout_core.png
 
-   Layout of refbuf_core, drawn by scripts/layout_core.py and pictured by ``make layout-png``.
+   Layout of refbuf_core, drawn by layout/core.py and layout/trim.py and pictured by ``make layout-png``.
 
 Output noise
 ------------
 
 The output noise below is an estimate from a small-signal .noise analysis, because ngspice has no noise in
 transient analysis. It comes from ``signoff sim signoff/refbuf.toml noise --corner tt`` (noise bench, extracted
-core, bias and test bus from their schematics), at VIN 1.2 V into 10 pF. The 5 kOhm source resistance is
+bias, core and test bus), at VIN 1.2 V into 10 pF. The 5 kOhm source resistance is
 noiseless in that bench, so the figures are the buffer's own noise and you add your bandgap's noise to them. The
 thermal noise of the bias resistor is included.
 
 ====================================  ============
 Quantity                              At tt
 ====================================  ============
-Density at 1 kHz                      210 nV/rtHz
-Density at 100 kHz                    36.4 nV/rtHz
-Integrated from 10 Hz to 1 MHz (RMS)  33.9 uV
+Density at 1 kHz                      209 nV/rtHz
+Density at 100 kHz                    36.2 nV/rtHz
+Integrated from 10 Hz to 1 MHz (RMS)  33.7 uV
 ====================================  ============
 
 Flicker noise dominates at 1 kHz, and the density falls by a factor of about 6 from 1 kHz to 100 kHz.
@@ -280,7 +295,7 @@ there.
 
    Offset (VOUT - VIN at 1.2 V) of the fixed-seed mismatch samples at code 0 and with the code found by the trim
    search, both at each corner's own supply and temperature. The trimsearch bench of
-   ``signoff run signoff/refbuf.toml``, extracted core.
+   ``signoff run signoff/refbuf.toml``, extracted cells.
 
 The trimsearch bench follows the production sequence on each mismatch sample. At 27 C and 1.8 V it reads
 VOUT - VIN at code 0 and takes the sign that corrects it, then decides the magnitude bits from the most
@@ -316,21 +331,21 @@ about 1.5 us after the bias lines are up. At a third of its tail the first stage
 output stage to follow into 20 pF, so VOUT rises from 0 V to VIN without overshoot. A buffer that powers up with
 EN tied high goes through the same soft start.
 
-The figures below come from the pd bench of ``signoff run signoff/refbuf.toml`` (extracted core, bias and test bus
-from their schematics) at the five corners, at 2 and 20 pF and at trim codes 0 and +31. The deck ramps the supply
+The figures below come from the pd bench of ``signoff run signoff/refbuf.toml`` (extracted bias, core and test bus)
+at the five corners, at 2 and 20 pF and at trim codes 0 and +31. The deck ramps the supply
 with EN low and wakes the buffer three times: from that cold power-down, from a power-down of 6 us entered while
 running, and after a 200 ns low pulse. Each wake figure is the worst of the three.
 
 =======================================  =====  =========  =========  =========  ======  ==========================
 Figure                                   Load   Minimum    tt         Maximum    Unit    Worst at
 =======================================  =====  =========  =========  =========  ======  ==========================
-Supply current, EN low (pd_current)      2 pF   0.0011     0.0024     0.704      uA      ff_hot, code +31
-VOUT 1 us after EN falls (pd_vout)       20 pF  0.00002    0.0010     0.0010     mV      tt, code 0
-Lowest X1 or Z at the entry (pd_entry)   2 pF   -141.6     108.3      116.2      mV      ss_cold, code +31
-Wake-up to 0.1% (wake_up)                2 pF   1.10       1.98       3.23       us      ss_cold, code +31
-Wake-up to 0.1% (wake_up)                20 pF  0.85       1.97       3.21       us      ss_cold, code +31
-Overshoot after a wake (wake_overshoot)  2 pF   0.002      1.29       1.92       mV      ff_hot, code 0
-Overshoot after a wake (wake_overshoot)  20 pF  0.002      0.86       1.22       mV      ss_hot, code 0
+Supply current, EN low (pd_current)      2 pF   0.0011     0.0024     0.708      uA      ff_hot, code +31
+VOUT 1 us after EN falls (pd_vout)       20 pF  0.00003    0.0001     0.0007     mV      ss_cold, code 0
+Lowest X1 or Z at the entry (pd_entry)   2 pF   -144.5     107.9      116.5      mV      ss_cold, code +31
+Wake-up to 0.1% (wake_up)                2 pF   0.99       1.93       3.16       us      ss_cold, code +31
+Wake-up to 0.1% (wake_up)                20 pF  0.78       1.92       3.15       us      ss_cold, code +31
+Overshoot after a wake (wake_overshoot)  2 pF   0.0007     1.18       1.74       mV      ss_hot, code 0
+Overshoot after a wake (wake_overshoot)  20 pF  0.0004     0.84       1.21       mV      ss_hot, code 0
 =======================================  =====  =========  =========  =========  ======  ==========================
 
 The tt column gives the worse of codes 0 and +31 at tt, and the other columns span every corner and both codes. The rows hold the power-down current to 0.1 uA at
@@ -346,7 +361,7 @@ reference then settles.
 .. figure:: wake.png
 
    Wake from a power-down entered while running, into 2 and 20 pF at trim code 0, at the five corners. The pd
-   bench of ``signoff run signoff/refbuf.toml``, extracted core.
+   bench of ``signoff run signoff/refbuf.toml``, extracted cells.
 
 Real-number model
 -----------------
@@ -383,7 +398,8 @@ saturation with the bus up to about VDD - 0.4 V. Above that, the current falls o
 
 This was checked with a copy of the atb bench (not part of the project's benches), in which the tester source
 steps from 0.5 V to VDD - 0.8 V and then in 0.1 V steps up to VDD - 0.1 V, 2 us at each level. It was run once at
-each of the five corners with ``signoff sim`` (extracted core, bias and test bus from their schematics). The table
+each of the five corners with ``signoff sim``, before the bias and test bus were drawn (extracted core, bias and
+test bus from their schematics). The table
 gives the change of the current against its value with the bus at 0.5 V.
 
 ==============  ======  =======  ======  =======  ======
@@ -411,19 +427,19 @@ The glitch bench holds the buffer settled at VIN 1.2 V into 10 pF, with a 30 pF 
 tester resistance, and then drives ATB_VOUT high through 100 Ohm with a 1 ns edge. The dip is the depth of VOUT
 below its value before the edge, and the recovery runs from the edge until VOUT last enters 1 mV of its final
 value. The figures come from ``signoff sim signoff/refbuf.toml glitch --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
-(extracted core, bias and test bus from their schematics).
+(extracted bias, core and test bus).
 
 =======  =========  ==============
 Corner   Dip (mV)   Recovery (ns)
 =======  =========  ==============
-tt       503        284
-ss_cold  555        384
-ss_hot   323        365
-ff_cold  612        307
-ff_hot   389        224
+tt       507        284
+ss_cold  571        396
+ss_hot   323        366
+ff_cold  616        307
+ff_hot   387        221
 =======  =========  ==============
 
-VOUT reaches its lowest point 24 to 41 ns after the edge. While the loop recovers, it overshoots to 1.35 to
-1.41 V before it settles (read from the waveforms of the same runs). To avoid the glitch, precharge the bus to
+VOUT reaches its lowest point 24 to 42 ns after the edge. While the loop recovers, it overshoots to 1.35 to
+1.42 V before it settles (read from the waveforms of the same runs). To avoid the glitch, precharge the bus to
 about VIN before you select VOUT, or switch the bus only while nothing uses the reference. Wait at least 0.5 us
 after the sclk edge that loads the code before you read the bus.

@@ -659,3 +659,24 @@ with ``--only drc,lvs`` on a configuration that listed the bias alone.
   MS1 sits 1 um in from the gate bar's end, and the spine sits 0.9 um right of the last track.
 - Metal 2 risers that ended at a via1's centre left it enclosed on one side only (m2.4_a, met2.5). Every riser now
   runs 0.16 um past its end vias.
+
+Layout of the macro
+-------------------
+
+The core's INN and INP ports moved from its left edge to its right edge beside OUT before the top cell was
+drawn. Each runs from its gate bar of the input pair through a via stack up to metal 4 and along a band below
+the Z and FULL wires that holds no other metal 4. The first drawing left the stacks' metal 3 pads at 0.13 um2
+against 0.24 um2 (m3.6 in both decks, ``signoff run signoff/refbuf_core.toml --only drc,lvs``), so each pad is
+now 0.6 x 0.6 um. With the inputs on the right, pm_core into 20 pF at ff_cold moved from 64.10 to 64.04 deg
+(``signoff sim signoff/refbuf_core.toml loop --corner ff_cold``, extracted core).
+
+The top cell refbuf is drawn by layout/top.py. Two slips were found by ``signoff run signoff/refbuf_top.toml
+--only drc,lvs`` on the first drawings, and neither shows in DRC, because each is a short within one layer.
+
+- The EN strap rose to the bias's EN port in metal 3 and ran into the bias's VSS rail, which is metal 3 along
+  the cell's bottom edge, so LVS found EN and VSS shorted. It rises in metal 2 now, under the rail.
+- The five bias lines cross the gap between the bias and the core on metal 3 columns, with metal 2 runs from the
+  bias's ports and into the core's. With VBP on the column nearest the bias, the 0.3 um runs of VBNC from the
+  bias (at y 121.19) and of VBP into the core (at y 121.03) overlapped over two columns, and LVS found VBP and
+  VBNC as one net. The columns are now taken in reverse order, VBP nearest the core, so no run from the
+  bias reaches a column that carries a run into the core.

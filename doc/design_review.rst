@@ -6,16 +6,18 @@ cases through the plan by hand and reported each fault with its failing case. A 
 two cases on the test bus and the test-mode register (C1 and C2). The table keeps each finding, its severity, the
 fix and the run that now covers it.
 
-Unless a row says otherwise, figures come from the run ``signoff run signoff/refbuf.toml`` whose results table is
-in the README, which simulates the core as extracted from its layout (capacitance only) with the bias and test-bus
-cells from their schematics, and from the operating-point table (``make optable``, written to
-``doc/operating_point.rst``), which is taken on the same netlists. The layout cases L1 to L5 come from a second
-review of the plan for the drawn core, the model, the register's benches and the datasheet. The trim cases T1 to
-T3 come from a third review, of the plan for the offset trim. The cases Q1 to Q3, Q7 and Q9 come from a fifth
-review, of the trim at speed, and Q8 of the same review with the cases P1 to P4 of the fourth, of the power-down.
-The runs of the power-down also met a case that no review had found, the overshoot of a wake into 20 pF, which is
-P5. The cases Q4 to Q6 of the fifth review (the whole macro drawn) belong to parts that are not built yet, which
-signoff/pending lists, and are not in the table.
+Unless a row says otherwise, the figures of the rows R1 to Q9 and P1 to P5 come from the run ``signoff run
+signoff/refbuf.toml`` of commit 7c6c812, which simulated the core as extracted from its layout (capacitance only)
+with the bias and test-bus cells from their schematics, and from the operating-point table of that time (``make
+optable``, ``doc/operating_point.rst``). The rows Q4 to Q6 and V1 come from the runs of the whole macro drawn,
+whose results table is in the README: ``signoff run`` on signoff/refbuf.toml, refbuf_core.toml, refbuf_bias.toml,
+refbuf_atb.toml and refbuf_top.toml, with the bias, core and test bus extracted. The layout cases L1 to L5 come
+from a second review of the plan for the drawn core, the model, the register's benches and the datasheet. The
+trim cases T1 to T3 come from a third review, of the plan for the offset trim. The cases Q1 to Q9 come from a fifth
+review, of the trim at speed and the whole macro drawn, and Q8 of the same review with the cases P1 to P4 of the
+fourth, of the power-down. The runs of the power-down also met a case that no review had found, the overshoot of
+a wake into 20 pF, which is P5. The tail on VBP (V1) is a case of the plan for the drawn macro, whose
+planned fix the runs showed wrong.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +304,52 @@ signoff/pending lists, and are not in the table.
      - The pd rows run at codes 0 and +31, and the wake is measured to VOUT's own settled value.
      - Rows wake_up and wake_overshoot: at most 3.23 us (ss_cold, 2 pF, code +31) and at most 1.92 mV (ff_hot, 2 pF, code 0). The code adds about 0.6 us at tt and 1.2 us at ss_cold to the wake,
        because the trim DAC is released only when the soft start ends and its reference then settles. Confirmed.
+   * - Q4
+     - Faults stop failing once their cells are drawn: the start-up and test-bus patches changed only the
+       schematics, which the rows no longer simulate once the bias and test bus are extracted, and the core's three
+       patches named a layout script that moved.
+     - fails the faults check
+     - Each fault of a drawn cell patches its layout script too (layout/bias.py, layout/atb.py, layout/core.py or
+       layout/trim.py), with ``build = "make layout"``, so the faulted schematic and layout still match in LVS and
+       the extracted netlist carries the fault.
+     - The faults check of every configuration. In refbuf.toml: startup_disconnected leaves no start-up at tt,
+       pd_startup_ungated draws 0.540 uA against 0.1 uA (pd_current_tt), atb_gate_swapped gives 144.8 to
+       1185.7 mV against 1 mV (atb_vout), model_mz_one_finger 48.7% against 15% (model_settling) and
+       trim_steering_swapped -11.5 mV (trim_span). startup_disconnected is caught by startup_bias in
+       refbuf_bias.toml and atb_gate_swapped by atb_vout in refbuf_atb.toml, and m8_gate_via_missing by LVS in
+       refbuf_core.toml.
+   * - Q5
+     - The feedback wire cannot be short while the core labels INN and INP on its left edge and OUT on its right,
+       about 127 um apart.
+     - loses margin at 2 pF; couples OUT's wire over X1
+     - INN and INP run in metal 4 from the pair to the core's right edge, 7 and 10 um below OUT's stub. The top
+       cell's feedback strap (OUT to INN) and VIN strap (to INP) are metal 4 stubs of about 8.6 and 4 um from
+       that edge, drawn alike.
+     - LVS of the top cell refbuf against src/refbuf.spice and its cells (refbuf_top.toml), and the fault
+       top_feedback_open, which leaves out the strap's via and is caught there (VOUT's net lacks the gate of the
+       pair's INN side). Row settle_macro on the whole macro extracted as one cell: at most 140.96 ns (ss_hot,
+       2 pF) and 128.4 ns (20 pF), against 140.99 ns for settle_down in refbuf.toml with the three cells
+       extracted apart. pm_core into 20 pF at ff_cold moved from 64.10 to 64.04 deg when the inputs moved.
+   * - Q6
+     - A leaf configuration that lists one drawn cell runs the others as bare schematics once their wire loads are
+       gone, so a locked row would pass on netlists that are neither extracted nor loaded.
+     - locked rows pass on the wrong netlists
+     - refbuf_core.toml, refbuf_bias.toml and refbuf_atb.toml each list all three drawn cells with their layouts,
+       and each row names the cell it is about. The loop, startup and atb decks include no schematic of their own.
+     - The three configurations: pm_core 63.91 deg (ff_cold, 20 pF), startup_bias 4.60 us (ss_cold, 1 us ramp)
+       and atb_vout 0.316 mV (ss_hot), each with all three cells extracted (wiring 1010 fF in the core, 179 fF in
+       the bias, 64.7 fF in the test bus). With the bias and test bus as bare schematics, pm_core read
+       64.04 deg.
+   * - V1
+     - VBP carries a tail after each output step. M9's gate-drain capacitance kicks it and it recovers through the
+       constant-gm loop, whose positive feedback and the gate area on GATE make the recovery slow: 88 to 178 uV
+       200 ns after the edge on the bias's schematic, against the 100 uV settling band. The plan decoupled VBP to
+       VDD with a MOS capacitor, which the runs showed wrong: a capacitor on VBP slows the recovery more than it
+       shrinks the kick (191 uV at tt with 2 pF).
+     - no row failed; the tail ate into the settling band
+     - The VBP diode is two units, with MN2's side of the loop doubled (MN2 W 80 um) and MN1, MN2, MN4 and MN5 at
+       L 1 um with the same W/L, so GATE carries 126 um2 of gate instead of 296 (design notes, Tail on VBP). The
+       step bench prints the tail, and the project's row vbp_tail holds it to 30 uV.
+     - Row vbp_tail at every corner, at 2 and 20 pF and the step rows' trim codes: at most 20.0 uV (ss_hot, 2 pF).
+       The supply current at ff_hot rose from 472.7 to 492.3 uA (supply_current_corners, limit 500 uA), and the
+       start-up after a 1 us ramp at ss_cold from 3.26 to 4.60 us (startup, limit 10 us).

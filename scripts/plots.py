@@ -58,8 +58,9 @@ def netlist_words(run, bench, name):
     if not os.path.isfile(path):
         raise PlotError(f"{os.path.relpath(path, ROOT)}: missing")
     with open(path) as handle:
-        head = handle.read(2000)
-    return "extracted core" if "refbuf_core, extracted" in head else "schematic"
+        text = handle.read()
+    schematic = [cell for cell in ("refbuf_bias", "refbuf_core", "refbuf_atb") if f"* {cell}, extracted" not in text]
+    return "extracted cells" if not schematic else "schematic of " + ", ".join(schematic)
 
 
 def read_values(run):
@@ -123,7 +124,7 @@ def plot_step(run, corners, load, path):
     words = set()
     for corner in corners:
         name = f"{corner}_cload_{load}"
-        times, vout = table(run, "step", name, "step.txt", 2)
+        times, vout, _ = table(run, "step", name, "step.txt", 3)
         words.add(netlist_words(run, "step", name))
         # the deck steps its input up at 8 us and down at 10 us
         for axis, edge in ((rise_axis, 8e-6), (fall_axis, 10e-6)):

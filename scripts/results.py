@@ -5,6 +5,7 @@ import json
 import os
 import re
 import sys
+import textwrap
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -62,7 +63,7 @@ def cell_rows():
             table = [line for line in handle if line.startswith("|")][2:]
         if len(table) != 1:
             sys.exit(f"results: the table of {config} should hold the one row {name}")
-        cells = [part.strip() for part in table[0].strip().split("|")[1:-1]]
+        cells = [part.strip() for part in re.split(r"(?<!\\)\|", table[0].strip())[1:-1]]
         if len(cells) != 8:
             sys.exit(f"results: unreadable table line of {config}: {table[0].strip()}")
         status = " ".join(cells[7].replace("configured", "").split())
@@ -85,13 +86,13 @@ def main():
     names = row_names()
     extra_rows, verdicts, areas = cell_rows()
 
-    lines = [BEGIN, "",
-             f"From `signoff run signoff/refbuf.toml` (verdict {verdict}), " + ", ".join(verdicts[:-1]) + " and "
-             + verdicts[-1] + ". Every row of the whole buffer simulates the bias, core and test-bus cells as",
-             "extracted from their layouts (capacitance only). The last four rows belong to the drawn cells' own",
-             "configurations: each simulates its cell, and settle_macro the whole macro as one extracted top cell with",
-             "its feedback strap. The rows of the model, the register, its flow and the mixed-signal bench name what",
-             "they simulate.", "",
+    intro = (f"From `signoff run signoff/refbuf.toml` (verdict {verdict}), " + ", ".join(verdicts[:-1]) + " and "
+             + verdicts[-1] + ". Every row of the whole buffer simulates the bias, core and test-bus cells as "
+             "extracted from their layouts (capacitance only). The last four rows belong to the drawn cells' own "
+             "configurations: each simulates its cell, and settle_macro the whole macro as one extracted top cell "
+             "with its feedback strap. The rows of the model, the register, its flow and the mixed-signal bench name "
+             "what they simulate.")
+    lines = [BEGIN, ""] + textwrap.wrap(intro, 115) + ["",
              "| Row | Limit | Worst | Unit | At | Status |", "|---|---|---|---|---|---|"]
     with open(table) as handle:
         rows = [line for line in handle if line.startswith("|")][2:]
@@ -114,8 +115,9 @@ def main():
         lines.append(f"| {name} | {limit} | {worst or '-'} | {unit} | {where or '-'} | {status} |")
     lines += extra_rows
     sizes = ", ".join(f"{cell} {area:.0f} um2" for cell, area in areas)
-    lines += ["", f"Drawn areas ({{cell}}.area_um2, DRC and LVS clean): {sizes}. The stretch goal",
-              f"pm_spread_20p_deg (pm_20p_high - pm_20p) is {spread:.3g} deg, against at most 10 deg.", "", END]
+    closing = (f"Drawn areas (the CELL.area_um2 figures of the runs, DRC and LVS clean): {sizes}. The stretch goal "
+               f"pm_spread_20p_deg (pm_20p_high - pm_20p) is {spread:.3g} deg, against at most 10 deg.")
+    lines += [""] + textwrap.wrap(closing, 115) + ["", END]
 
     with open(README) as handle:
         text = handle.read()

@@ -50,94 +50,117 @@ VIN x R1 / R_T and stays nearly flat over temperature like the offset it cancels
 
 <!-- results: written by scripts/results.py from the last signoff run; do not edit -->
 
-From `signoff run signoff/refbuf.toml` (verdict PASS) and `signoff run signoff/refbuf_core.toml`
-(verdict PASS). Every row of the whole buffer simulates the core as extracted from its
-layout (capacitance only), with the bias and test-bus cells from their schematics (junction areas and
-estimated wire loads). The status reads "with the extracted core" for these rows; signoff itself calls them
-"on the schematic" because two of the three cells are not drawn. The rows of the model, the register,
-its flow and the mixed-signal bench name what they simulate.
+From `signoff run signoff/refbuf.toml` (verdict PASS), `signoff run signoff/refbuf_core.toml` (verdict PASS),
+`signoff run signoff/refbuf_bias.toml` (verdict PASS), `signoff run signoff/refbuf_atb.toml` (verdict PASS) and
+`signoff run signoff/refbuf_top.toml` (verdict PASS). Every row of the whole buffer simulates the bias, core and
+test-bus cells as extracted from their layouts (capacitance only). The last four rows belong to the drawn cells'
+own configurations: each simulates its cell, and settle_macro the whole macro as one extracted top cell with its
+feedback strap. The rows of the model, the register, its flow and the mixed-signal bench name what they simulate.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 2 | 0.01054 | mV | tt | met with the extracted core |
-| function | at most 2 | 0.03146 | mV | ff_hot | met with the extracted core |
-| startup | at most 10 | 3.255 | us | ss_cold tramp=1u | met with the extracted core |
-| supply_current | at most 500 | 329.44 | uA | tt | met with the extracted core |
-| gain_dc | at least 60 | 94.629 | dB | ss_hot vin=1.3 | met with the extracted core |
-| ugf_10p | at least 8 | 10.072 | MHz | ss_cold cload=10p | met with the extracted core |
-| pm_2p | at least 55 | 97.887 | deg | ff_cold cload=2p | met with the extracted core |
-| pm_20p | at least 55 | 64.099 | deg | ff_cold cload=20p | met with the extracted core |
-| settle_up | at most 250 | 137.4 | ns | ss_hot cload=2p | met with the extracted core |
-| settle_down | at most 250 | 144.63 | ns | ss_hot cload=20p | met with the extracted core |
-| mc_pm_20p | at least 45 | 69.999 | deg | ss_cold cload=20p sample 30 | met with the extracted core |
-| mc_offset | at most 10 | 3.3734 | mV | ss_cold sample 6 | met with the extracted core |
-| model_settling | at most 15 | 3.8231 | % | tt | met with the model against the extracted core |
+| function_tt | at most 2 | 0.0047585 | mV | tt | met with the extracted cells |
+| function | at most 2 | 0.028718 | mV | ff_hot | met with the extracted cells |
+| startup | at most 10 | 4.5993 | us | ss_cold tramp=1u | met with the extracted cells |
+| supply_current | at most 500 | 333.31 | uA | tt | met with the extracted cells |
+| gain_dc | at least 60 | 94.651 | dB | ss_hot vin=1.3 | met with the extracted cells |
+| ugf_10p | at least 8 | 9.7863 | MHz | ss_cold cload=10p | met with the extracted cells |
+| pm_2p | at least 55 | 97.761 | deg | ff_cold cload=2p | met with the extracted cells |
+| pm_20p | at least 55 | 63.909 | deg | ff_cold cload=20p | met with the extracted cells |
+| settle_up | at most 250 | 142 | ns | ss_hot cload=2p | met with the extracted cells |
+| settle_down | at most 250 | 140.99 | ns | ss_hot cload=2p | met with the extracted cells |
+| mc_pm_20p | at least 45 | 69.358 | deg | ss_cold cload=20p sample 18 | met with the extracted cells |
+| mc_offset | at most 10 | 2.6204 | mV | ss_cold sample 2 | met with the extracted cells |
+| model_settling | at most 15 | 2.7869 | % | tt | met with the model against the extracted cells |
 | logic_bench | at most 0 | 0 |  | no corner | met with the RTL in Icarus |
 | logic_reset | at most 0 | 0 |  | no corner | met with the RTL in Icarus |
 | flow_violations | at most 0 | 0 |  | flow's slow and fast | met with the routed register |
 | flow_slack_slow | at least 0 | 1.472 | ns | flow's slow corner | met with the routed register |
 | flow_slack_fast | at least 0 | 0.149 | ns | flow's fast corner | met with the routed register |
-| psrr_100k | at least 35 | 71.84 | dB | ss_hot | met with the extracted core (stretch) |
-| pm_20p_high | at most 180 | 75.932 | deg | ss_hot cload=20p | met with the extracted core (stretch) |
-| atb_vout | at most 1 | 0.31606 | mV | ss_hot | met with the extracted core |
-| atb_ibias_min | at least 3 | 3.4388 | uA | ss_cold | met with the extracted core |
-| atb_ibias_max | at most 8 | 6.9166 | uA | ff_hot | met with the extracted core |
-| atb_isolation | at most 100 | 56.361 | nA | ff_hot | met with the extracted core |
-| pm_atb_20p | at least 55 | 68.479 | deg | ff_cold atb_vout=1 cload=20p | met with the extracted core |
-| supply_current_corners | at most 500 | 472.74 | uA | ff_hot | met with the extracted core |
-| mixed_vout | at most 1 | 0.31425 | mV | ss_hot | met with the extracted core, register in Icarus |
-| mixed_ibias_min | at least 3 | 3.3889 | uA | ss_cold | met with the extracted core, register in Icarus |
-| mixed_ibias_max | at most 8 | 6.8666 | uA | ff_hot | met with the extracted core, register in Icarus |
-| pm_20p_vin | at least 55 | 63.644 | deg | ff_cold cload=20p vin=1.3 | met with the extracted core |
-| trim_span | at least 10 | 10.849 | mV | ff_cold temp=27 vdd=1.8 | met with the extracted core |
-| trim_lsb | at most 0.4 | 0.36943 | mV | ss_cold temp=27 vdd=1.8 | met with the extracted core |
-| trim_dnl | at most 0.5 | 0.034693 | LSB | ss_cold temp=27 vdd=1.8 | met with the extracted core |
-| trim_residual | at most 0.25 | 0.19081 | mV | tt sample 22 | met with the extracted core |
-| trimmed_offset | at most 1.5 | 0.35474 | mV | ss_cold sample 6 | met with the extracted core |
-| startup_trim | at most 10 | 4.4639 | us | ss_cold tramp=1u trim=-31 | met with the extracted core |
-| pm_20p_trim | at least 55 | 63.876 | deg | ff_cold cload=20p trim=31 | met with the extracted core |
-| settle_up_trim | at most 250 | 140.54 | ns | ss_hot cload=20p trim=-31 | met with the extracted core |
-| settle_down_trim | at most 250 | 165.82 | ns | ss_cold cload=20p trim=31 | met with the extracted core |
-| trim_ref_overshoot | at most 10 | 5.335 | % | ff_cold | met with the extracted core |
-| trim_ref_settle | at most 3 | 0.19869 | % | ss_hot | met with the extracted core |
-| mixed_trim | at least 3, at most 9 | 5.4569 | mV | ff_hot | met with the extracted core, register in Icarus |
-| model_trim | at most 0.3 | 0.025736 | mV | tt | met with the model against the extracted core |
-| pd_current | at most 0.1 | 0.002522 | uA | tt cload=20p trim=31 | met with the extracted core |
-| pd_current | at most 1 | 0.70428 | uA | ff_hot cload=2p trim=31 | met with the extracted core |
-| pd_vout | at most 10 | 0.001019 | mV | tt cload=20p trim=0 | met with the extracted core |
-| pd_entry | at least -300 | -141.57 | mV | ss_cold cload=2p trim=31 | met with the extracted core |
-| wake_up | at most 5 | 3.2271 | us | ss_cold cload=2p trim=31 | met with the extracted core |
-| wake_overshoot | at most 12 | 1.9168 | mV | ff_hot cload=2p trim=0 | met with the extracted core |
-| mixed_pd_bus | at most 0.1 | 0.00024195 | uA | ff_hot | met with the extracted core, register in Icarus |
-| model_wake | at most 20 | 2.5927 | % | tt | met with the model against the extracted core |
-| pm_core | at least 55 | 64.099 | deg | ff_cold cload=20p | met on the extracted core (refbuf_core.toml) |
+| psrr_100k | at least 35 | 70.533 | dB | ss_hot | met with the extracted cells (stretch) |
+| pm_20p_high | at most 180 | 75.653 | deg | ss_hot cload=20p | met with the extracted cells (stretch) |
+| atb_vout | at most 1 | 0.31637 | mV | ss_hot | met with the extracted cells |
+| atb_ibias_min | at least 3 | 3.3245 | uA | ss_cold | met with the extracted cells |
+| atb_ibias_max | at most 8 | 7.0837 | uA | ff_hot | met with the extracted cells |
+| atb_isolation | at most 100 | 56.66 | nA | ff_hot | met with the extracted cells |
+| pm_atb_20p | at least 55 | 68.311 | deg | ff_cold atb_vout=1 cload=20p | met with the extracted cells |
+| supply_current_corners | at most 500 | 492.3 | uA | ff_hot | met with the extracted cells |
+| mixed_vout | at most 1 | 0.31456 | mV | ss_hot | met with the extracted cells, register in Icarus |
+| mixed_ibias_min | at least 3 | 3.2745 | uA | ss_cold | met with the extracted cells, register in Icarus |
+| mixed_ibias_max | at most 8 | 7.0337 | uA | ff_hot | met with the extracted cells, register in Icarus |
+| pm_20p_vin | at least 55 | 63.453 | deg | ff_cold cload=20p vin=1.3 | met with the extracted cells |
+| trim_span | at least 10 | 10.884 | mV | ff_cold temp=27 vdd=1.8 | met with the extracted cells |
+| trim_lsb | at most 0.4 | 0.37001 | mV | ss_cold temp=27 vdd=1.8 | met with the extracted cells |
+| trim_dnl | at most 0.5 | 0.03548 | LSB | ss_cold temp=27 vdd=1.8 | met with the extracted cells |
+| trim_residual | at most 0.25 | 0.19219 | mV | ff_cold sample 15 | met with the extracted cells |
+| trimmed_offset | at most 1.5 | 1.0085 | mV | ss_cold sample 30 | met with the extracted cells |
+| startup_trim | at most 10 | 5.8545 | us | ss_cold tramp=1u trim=-31 | met with the extracted cells |
+| pm_20p_trim | at least 55 | 63.691 | deg | ff_cold cload=20p trim=31 | met with the extracted cells |
+| settle_up_trim | at most 250 | 149.11 | ns | ss_hot cload=2p trim=31 | met with the extracted cells |
+| settle_down_trim | at most 250 | 150.66 | ns | ss_hot cload=2p trim=31 | met with the extracted cells |
+| vbp_tail | at most 30 | 20.045 | uV | ss_hot cload=2p | met with the extracted cells |
+| trim_ref_overshoot | at most 10 | 5.3911 | % | ff_cold | met with the extracted cells |
+| trim_ref_settle | at most 3 | 0.21443 | % | ss_hot | met with the extracted cells |
+| mixed_trim | at least 3, at most 9 | 5.3477 | mV | ff_hot | met with the extracted cells, register in Icarus |
+| model_trim | at most 0.3 | 0.025641 | mV | tt | met with the model against the extracted cells |
+| pd_current | at most 0.1 | 0.002408 | uA | tt cload=2p trim=31 | met with the extracted cells |
+| pd_current | at most 1 | 0.70892 | uA | ff_hot cload=20p trim=31 | met with the extracted cells |
+| pd_vout | at most 10 | 0.0013762 | mV | ff_cold cload=2p trim=0 | met with the extracted cells |
+| pd_entry | at least -300 | -144.49 | mV | ss_cold cload=2p trim=31 | met with the extracted cells |
+| wake_up | at most 5 | 3.1567 | us | ss_cold cload=2p trim=31 | met with the extracted cells |
+| wake_overshoot | at most 12 | 1.7423 | mV | ss_hot cload=2p trim=0 | met with the extracted cells |
+| mixed_pd_bus | at most 0.1 | 0.00023755 | uA | ff_hot | met with the extracted cells, register in Icarus |
+| model_wake | at most 20 | 4.2447 | % | tt | met with the model against the extracted cells |
+| pm_core | at least 55 | 63.909 | deg | ff_cold cload=20p | met on the extracted refbuf_core (refbuf_core.toml) |
+| startup_bias | at most 10 | 4.5993 | us | ss_cold tramp=1u | met on the extracted refbuf_bias (refbuf_bias.toml) |
+| atb_vout | at most 1 | 0.31637 | mV | ss_hot | met on the extracted refbuf_atb (refbuf_atb.toml) |
+| settle_macro | at most 250 | 140.96 | ns | ss_hot cload=2p | met on the extracted refbuf (refbuf_top.toml) |
 
-The drawn core covers 15416 um2 (refbuf_core.area_um2, DRC and LVS clean). The stretch goal
-pm_spread_20p_deg (pm_20p_high - pm_20p) is 11.8 deg, against at most 10 deg.
+Drawn areas (the CELL.area_um2 figures of the runs, DRC and LVS clean): refbuf_core 15437 um2, refbuf_bias 1918
+um2, refbuf_atb 350 um2, refbuf 26854 um2. The stretch goal pm_spread_20p_deg (pm_20p_high - pm_20p) is 11.7 deg,
+against at most 10 deg.
 
 <!-- end of results -->
 
-`signoff/pending` lists what is not built yet: the drawn test-bus and top cells, the locked row settle_macro
-that comes with the top cell, and the top cell's layout fault. It also
-lists the stretch goal pm_spread_20p_deg, which three recorded attempts did not bring within 10 deg without
-taking margin from another row (design notes). The rows model_settling, logic_bench,
+`signoff/pending` holds one row: the stretch goal pm_spread_20p_deg, which three recorded attempts did not bring
+within 10 deg without taking margin from another row (design notes). Every row, cell and fault of the
+specification is built. The rows model_settling, logic_bench,
 logic_reset and the flow rows come from command benches: the model bench compares the real-number model with the
-extracted core at tt, the logic bench runs the register's RTL in Icarus, and the flow bench reads the reports of
+extracted cells at tt, the logic bench runs the register's RTL in Icarus, and the flow bench reads the reports of
 the routed register. The mixed rows run the register's RTL in Icarus through d_cosim beside the transistors at
 every corner.
 
-No release is cut while `signoff/pending` holds rows. The last `signoff run --release` was run on a clone of commit
-e963bae, before the offset trim, and ended `SIGNOFF PASS` on both configurations of that time. The stretch goal
-pm_spread_20p_deg stands printed and unmet, because a stretch row gates nothing, with its best figure of 11.8 deg
-on the extracted core.
+The last `signoff run --release` was run on a clone of commit e963bae, before the offset trim, and ended
+`SIGNOFF PASS` on both configurations of that time. No release has been cut of the whole macro drawn. The stretch
+goal pm_spread_20p_deg stands printed and unmet, because a stretch row gates nothing, with its best figure of
+11.7 deg on the extracted cells, and its out_of_reach key is requested from the specification's owner.
 
 The datasheet for integrators is `doc/datasheet.rst`, with its curves in `doc/`.
 
 ## Layout
 
+The macro is the top cell `refbuf`, 190.5 x 141.0 um (26 854 um2), drawn by `layout/top.py` over three drawn cells: the bias at
+the top left, the amplifier core to its right with the trim band along the bottom edge, and the test bus above the
+core. The top cell places the three built GDS files as child cells and draws every strap between their ports by
+hand (the five bias lines on metal 3 columns between the bias and the core, VBP on to the test bus's tap, EN to all
+three cells, OUT up the right edge to the test bus, and the supplies), with no router. The feedback strap from OUT
+to INN and the VIN strap to INP are short metal 4 stubs from the core's right edge, drawn alike. `make layout`
+draws the four GDS files into `build/gds/` and has Magic write the LEF `build/lef/refbuf.lef` from the top cell
+(`layout/lef.tcl`). Neither is kept in the repository; every `make check` draws them again. The pins are on metal
+at the macro's edges: VDD, VSS and EN on the left, VIN and VOUT on the right, TRIM5..TRIM0 along the bottom and
+ATB, ATB_VOUT and ATB_IBIAS along the top. The datasheet's pin table gives each pin's side and position, from the
+LEF. `signoff/refbuf_top.toml` checks the top cell with both DRC decks, LVS against `src/refbuf.spice` and its
+cells, the LEF, and the locked row settle_macro on the whole macro extracted as one cell.
+
+![Layout of the refbuf macro](doc/layout_macro.png)
+
+The layout scripts live in `layout/`. `layout/parts.py` holds the drawing parts they share (the kit's layers, via
+stacks, a finger row, a tap ring, a deep n-well pocket, a MIM and a resistor column), and each cell script draws
+its own rows and every wire of its cell by hand.
+
 The amplifier core (both stages, the replica and nulling devices and the Miller capacitor) is drawn by
-`scripts/layout_core.py` with klayout.db, and `make layout` writes `build/gds/refbuf_core.gds`. The GDS is not kept
-in the repository; every `make check` draws it again. The input pair is a common centroid of two-finger units with
+`layout/core.py`, and the trim DAC by `layout/trim.py` into the same flat cell, into `build/gds/refbuf_core.gds`.
+The input pair is a common centroid of two-finger units with
 TAIL dummies at both ends, the folding sources are interdigitated ABBA ABBA, M13 is the eleventh finger of the M8
 row, and M12 and MZ share one deep n-well pocket whose p-well is tied to VA. The trim DAC sits in a band below the
 VSS rail. R_T is drawn as ten equal segments with a dummy strip at each end in its own p-tap ring, the 32 diode
@@ -148,22 +171,13 @@ res_high_po to VDD, sits beside R_T, and RT runs straight from the pass device's
 small. TRIM5..TRIM0 are labelled on metal 3 at the bottom edge, away from X1, INP and INN.
 The power-down and soft-start devices (the EN inverter, the timer with its 8 x 8 um NMOS capacitor, the tail's two
 switches, and the X1 pull-up) sit in a logic block between the pair's ring and the FB track, the OUT pull-down in
-its own ring under M8's OUT riser, and G's pull-up below the trim reference's pass devices. EN is labelled on
-metal 2 at the left edge beside the bias ports.
-The core passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in LVS, and every row
-above simulates its extracted netlist.
+its own ring under M8's OUT riser, and G's pull-up below the trim reference's pass devices. The bias ports and EN
+are labelled on metal 2 at the left edge. INN and INP run from the pair's gate bars in metal 4, under the Z wire
+and the FULL wire, to the right edge, where INN sits 7 um and INP 10 um below OUT's stub, so the top cell's feedback
+strap stays short.
+`signoff/refbuf_core.toml` checks the core with both DRC decks and LVS, and holds the locked row pm_core on it.
 
 ![Layout of refbuf_core](doc/layout_core.png)
-
-The test-bus cell is drawn by `layout/atb.py` into `build/gds/refbuf_atb.gds`, 26.1 x 13.4 um, its PMOS in a band on
-the VDD rail at the bottom and its NMOS under the VSS rail at the top. The tap XM8 sits between two dummies tied to
-VDD, a vertical 5 um finger with its gate bar on top like the VBP units of the bias, beside its switch XM7 on the
-left under the VBP and EN ports. The NAND and both inverters are in the middle, and the bias-current gate and TG_OUT
-on the right, where OUT leaves on metal 3 at the bottom edge and ATB rises to the top edge beside ATB_VOUT and
-ATB_IBIAS. `signoff run signoff/refbuf_atb.toml` checks the cell with both DRC decks and LVS, and runs the row
-atb_vout on the extracted test bus and core at the five corners.
-
-The picture is made by `make layout-png` (`scripts/layout_png.py`) from the built GDS.
 
 The bias cell is drawn by `layout/bias.py` into `build/gds/refbuf_bias.gds`, 52 x 37 um. MN1 sits in the middle
 of MN2's sixteen fingers with MN4 and MN5 on either side, each diffusion with a dummy at both ends, and the VBP
@@ -172,8 +186,19 @@ over MN1's. R1 is three equal segments with a dummy strip at each end in its own
 start-up devices have rings of their own, and the EN inverter and the power-down switches sit at the bottom right
 corner. VBP, VBPF, VBPC, VBNC and VBN are labelled on metal 2 at the right edge in that order from the top, as the
 core's bias ports face them, VDD and VSS on metal 3 along the top and bottom edges, and EN on metal 2 at the
-bottom edge. `signoff/refbuf_bias.toml` checks it with DRC, LVS and the start-up row startup_bias on the
-extracted bias and core, and every row of `signoff/refbuf.toml` simulates the extracted bias as well.
+bottom edge. `signoff/refbuf_bias.toml` checks it with DRC, LVS and the start-up row startup_bias.
+
+The test-bus cell is drawn by `layout/atb.py` into `build/gds/refbuf_atb.gds`, 26.1 x 13.4 um, its PMOS in a band on
+the VDD rail at the bottom and its NMOS under the VSS rail at the top. The tap XM8 sits between two dummies tied to
+VDD, a vertical 5 um finger with its gate bar on top like the VBP units of the bias, beside its switch XM7 on the
+left under the VBP and EN ports. The NAND and both inverters are in the middle, and the bias-current gate and TG_OUT
+on the right, where OUT leaves on metal 3 at the bottom edge and ATB rises to the top edge beside ATB_VOUT and
+ATB_IBIAS. `signoff/refbuf_atb.toml` checks the cell with both DRC decks and LVS, and holds the project's row
+atb_vout on it at the five corners.
+
+Each of the three cells' configurations lists all three drawn cells with their layouts, so no neighbour of the
+cell a row is about runs as a bare schematic, and every row of `signoff/refbuf.toml` simulates the three
+extracted cells. The pictures are made by `make layout-png` (`layout/png.py`) from the built GDS files.
 
 The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
 `make crossings`, outside CI, on the core with its trim DAC and power-down devices drawn. The start-up, pd, loop,
@@ -225,15 +250,16 @@ with pip for `python3` when it is missing and says so.
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench once at the typical corner and prints its figures |
-| `make check` | draws the core, compiles the register for d_cosim, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests of the measurement code; this is the test command of CI |
+| `make check` | draws the layout, compiles the register for d_cosim, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the unit tests of the measurement code; this is the test command of CI |
 | `make layout` | draws the bias, core and test bus into `build/gds/`, assembles the top cell `build/gds/refbuf.gds` and writes its LEF `build/lef/refbuf.lef` with Magic |
 | `make cosim` | compiles the register for the mixed-signal bench into `build/cosim/refbuf_tmr.vvp` |
 | `make plots` | draws the datasheet's curves and writes its electrical table from the last `make check` |
-| `make layout-png` | draws the core and writes its picture `doc/layout_core.png` |
+| `make layout-png` | draws the layout and writes the pictures `doc/layout_macro.png` and `doc/layout_core.png` |
 | `make optable` | writes the operating-point table `doc/operating_point.rst` at all five corners |
 | `make crossings` | runs the crossing corners of `sweeps/crossings.toml` and writes `doc/crossings.rst` |
 | `make trimlin` | steps every trim code on 30 mismatch samples at tt (`sweeps/trimlin.toml`) and writes `doc/trimlin.rst` |
 | `make results` | copies the results table of the last `make check` into this file |
+| `make pintable` | writes the datasheet's pin table `doc/datasheet_pins.rst` from the LEF |
 
 On a clean clone of commit 6e847b7 with an empty HOME, `.ci/run` (which calls `make check`) took 15 min 18 s of
 wall time on an 8-core machine, with both configurations, their six planted faults, the flow and the unit tests.
@@ -250,8 +276,9 @@ values.csv was identical to that of the run the tables above were made from.
 | tb/ | the register's self-checking testbench and reset test in Icarus |
 | flow/ | the script, configuration and constraints that take the register through the stock OpenROAD flow, and the reader of its reports |
 | benches/ | ngspice testbenches, one per figure group, `measure.py`, which reads their waveforms, and the command benches `model.py` (the model against the transistors) and `trimsearch.py` (the production trim search), each with the plain decks it fills |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| scripts/ | the layout script of the core and its picture, the generators of the operating-point, crossings and results tables, and of the datasheet's curves and electrical table |
+| layout/ | the layout scripts: the shared drawing parts, the core with its trim DAC, the bias, the test bus, the top cell, the Magic script that writes the LEF, and the picture of a GDS |
+| signoff/ | the sign-off configurations of the whole buffer and of each drawn cell, the locked limits and the pending list |
+| scripts/ | the generators of the operating-point, crossings and results tables, of the datasheet's curves, electrical table and pin table, and the trim linearity sweep |
 | sweeps/ | the crossing corners, a configuration outside sign-off |
 | tests/ | unit tests of the measurement code, their input cases and the planted faults |
-| doc/ | datasheet with its curves, model, test-mode register, operating point, crossings, design review, design notes and the layout picture |
+| doc/ | datasheet with its curves, model, test-mode register, operating point, crossings, design review, design notes and the layout pictures |
