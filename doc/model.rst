@@ -99,8 +99,8 @@ Parameters
 
 The defaults are the model's own, measured at tt on the core as extracted before the trim DAC was added, and
 LSB is the design target. RPD, T_BIAS and T_SOFT come from the extracted core at tt, in the model bench of
-``signoff run signoff/refbuf.toml``. The command bench ``model`` measures every parameter again at the corner it runs,
-from the bias and test-bus schematics and the extracted core, and passes them to the model as defparams.
+``signoff run signoff/refbuf.toml`` before the bias was drawn. The command bench ``model`` measures every parameter
+again at the corner it runs, from the extracted bias, core and test bus, and passes them to the model as defparams.
 Operating points come from the last 5 us of a 15 us transient after a 1 us supply ramp, never from a bare
 operating point. The AC runs use ngspice's own operating point, which the bench checks against that transient
 (X1 and OUT within 2 mV).
@@ -182,20 +182,21 @@ the bench ``step``: from the input's mid-edge until VOUT last enters 100 uV of i
 model_settling holds it to the specification's 15%. The whole command takes about 45 s at tt on the extracted
 core.
 
-The figures below come from the model bench of ``signoff run signoff/refbuf.toml`` at tt, with the core and its trim
-DAC as extracted from the layout (capacitance only) and the bias and test-bus cells as schematics. The same
-command with ``--schematic`` gives the figures in the last column.
+The figures below come from the model bench of ``signoff run signoff/refbuf.toml`` at tt, with the bias, the core
+with its trim DAC and the test bus as extracted from their layouts (capacitance only). The last column comes from
+the same command with ``--schematic``, run before the bias and test bus were drawn.
 
 ==============================  ===========  ==========  ========  ==========
 Figure                          Transistors  Model       Error     Schematic
 ==============================  ===========  ==========  ========  ==========
-LSB                             359.0 uV     (the same)            359.0 uV
-Shift at code -31               -11.153 mV   -11.128 mV  0.026 mV  0.026 mV
-0.1% settling up, 10 pF         66.1 ns      68.6 ns     3.8%      3.7%
-0.1% settling down, 10 pF       76.7 ns      78.9 ns     2.9%      2.2%
+LSB                             359.4 uV     (the same)            359.0 uV
+Shift at code -31               -11.168 mV   -11.143 mV  0.026 mV  0.026 mV
+0.1% settling up, 10 pF         65.5 ns      67.3 ns     2.8%      3.7%
+0.1% settling down, 10 pF       77.6 ns      78.6 ns     1.3%      2.2%
 ==============================  ===========  ==========  ========  ==========
 
 The RZ gm8 of the core, from the conductance at X1 with Z at AC ground, is 4.52 against the model's 4.56.
+With the bias drawn, IU at tt is 4.84 uA on the bench's tap and the supply current 333.3 uA.
 
 The transistors settle as fast as the core did before the DAC was added (66.4 ns and 76.9 ns). A first trim
 reference with a large input pair left a tail of about 165 uV on VOUT after each step, because its gate on INP drew
@@ -222,17 +223,18 @@ and a 20 pF load. Each wake time runs from EN's rising mid-edge until VOUT last 
 model_wake holds it to 20%.
 
 The figures below come from the model bench at tt, once with every cell as a schematic (``signoff sim
-signoff/refbuf.toml model --corner tt --schematic``) and once in ``signoff run signoff/refbuf.toml``, with the core
-extracted. The schematic run is older: it had the first soft-start timer, whose capacitor went to VDD.
+signoff/refbuf.toml model --corner tt --schematic``) and once in ``signoff run signoff/refbuf.toml``, with the bias,
+core and test bus extracted. The schematic run is older: it had the first soft-start timer, whose capacitor went to
+VDD, and the bias before its tail on VBP was mended.
 
 ==============================  ===========  ==========  ========  ===========  ==========  ========
 Figure                          Schematic    Model       Error     Extracted    Model       Error
 ==============================  ===========  ==========  ========  ===========  ==========  ========
-Pull-down RPD                   0.355 kOhm   (the same)            0.770 kOhm   (the same)
-Bias wake T_BIAS                0.580 us     (the same)            0.504 us     (the same)
-Folding source at 90%           0.851 us                           0.787 us
-End of the soft start T_SOFT    1.227 us     (the same)            1.327 us     (the same)
-Wake into 20 pF                 1.071 us     1.124 us    4.9%      1.021 us     1.047 us    2.6%
+Pull-down RPD                   0.355 kOhm   (the same)            0.765 kOhm   (the same)
+Bias wake T_BIAS                0.580 us     (the same)            0.458 us     (the same)
+Folding source at 90%           0.851 us                           0.698 us
+End of the soft start T_SOFT    1.227 us     (the same)            1.271 us     (the same)
+Wake into 20 pF                 1.071 us     1.124 us    4.9%      0.965 us     1.006 us    4.2%
 ==============================  ===========  ==========  ========  ===========  ==========  ========
 
 A first T_BIAS, taken when the copy of M4 reached 90% of its current (0.851 us), held stage 1 off for 0.27 us too
