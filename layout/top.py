@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from parts import LABEL_PURPOSE, LAYERS, Drawing, snap
+from parts import LABEL_PURPOSE, Drawing, snap
 
 CELLS = ("refbuf_core", "refbuf_bias", "refbuf_atb")
 BIAS_LINES = ("VBP", "VBPF", "VBPC", "VBNC", "VBN")
@@ -84,12 +84,10 @@ def draw(folder):
 
     # bias at the top left, core to its right with the trim band along the bottom, test bus above the core
     bias_box = d.layout.cell("refbuf_bias").dbbox()
-    atb_box = d.layout.cell("refbuf_atb").dbbox()
     core = Child(d, "refbuf_core", snap(bias_box.width() + GAP), 4.0)
     atb = Child(d, "refbuf_atb", 125.0, snap(core.y2 + 1.5))
     bias = Child(d, "refbuf_bias", 0.0, snap(atb.y2 - bias_box.height()))
     width, height = snap(core.x2 + MARGIN), snap(max(atb.y2, bias.y2) + 1.5)
-    del atb_box
 
     # bias lines across the gap, each on its own metal 3 column. VBP, whose port on the core is the highest, takes
     # the column nearest the core, so no line's run from the bias meets another's run into the core.
