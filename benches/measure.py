@@ -503,14 +503,28 @@ def trim_figures(offsets):
     return {"span_mv": min(up, down), "lsb_mv": lsb, "dnl_lsb": max(abs(error) for error in errors)}
 
 
+# An offset is the mean of VOUT - VIN over a run's last microsecond, and the microsecond before it must agree
+# within this, or the buffer has not settled from its start-up and the reading fails.
+OFFSET_SPAN = 1e-6
+SETTLED_MV = 0.02
+
+
+def settled_offset_mv(times, error):
+    """VOUT - VIN in mV over the last microsecond of a run, which must be settled."""
+    stop = times[-1]
+    value = 1e3 * window_mean(times, error, stop - OFFSET_SPAN, stop)
+    before = 1e3 * window_mean(times, error, stop - 2 * OFFSET_SPAN, stop - OFFSET_SPAN)
+    if abs(value - before) > SETTLED_MV:
+        raise MeasureError(f"VOUT - VIN moves from {before:+.4f} to {value:+.4f} mV over the run's last two "
+                           "microseconds: not settled")
+    return value
+
+
 def bench_trim(folder):
     offsets = {}
     for code in TRIM_CODES:
         times, vout, vin = read_table(os.path.join(folder, f"trim_{code}.txt"), 3)
-        # the last microsecond of each settled run
-        end = times[-1]
-        error = [out - ref for out, ref in zip(vout, vin)]
-        offsets[code] = 1e3 * window_mean(times, error, end - 1e-6, end)
+        offsets[code] = settled_offset_mv(times, [out - ref for out, ref in zip(vout, vin)])
     figures = trim_figures(offsets)
     figures.update(reference_figures(os.path.join(folder, "trim_ref.txt")))
     return figures

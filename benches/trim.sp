@@ -21,7 +21,7 @@ set wr_vecnames
 foreach code 0 -1 1 -2 2 -4 4 -8 8 -16 16 15 -31 31
   alterparam trim = $code
   reset
-  tran 10n 8u
+  tran 10n 11u
   wrdata trim_{$code}.txt v(vout) v(vin)
   destroy all
 end

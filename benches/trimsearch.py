@@ -59,9 +59,7 @@ def reader(env, temp, vdd, label):
         table = os.path.join(env["dir"], name + ".txt")
         os.replace(os.path.join(env["dir"], "trimsearch.txt"), table)
         times, vout, vin = measure.read_table(table, 3)
-        error = [out - ref for out, ref in zip(vout, vin)]
-        # the last microsecond of a settled run
-        value = 1e3 * measure.window_mean(times, error, times[-1] - 1e-6, times[-1])
+        value = measure.settled_offset_mv(times, [out - ref for out, ref in zip(vout, vin)])
         print(f"trimsearch: {label} code {code:+d}: {value:+.4f} mV ({seconds:.1f} s)",
               file=sys.stderr)
         return value

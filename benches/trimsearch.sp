@@ -13,7 +13,8 @@ rsig SIG VIN 5k
 
 .control
 save v(vout) v(vin)
-tran 10n 8u
+* the slowest trimmed start-up ends near 7 us, at ss_cold after the 1 us ramp, and the reading checks it
+tran 10n 11u
 set wr_singlescale
 set wr_vecnames
 wrdata trimsearch.txt v(vout) v(vin)

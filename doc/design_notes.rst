@@ -640,6 +640,16 @@ began. MS3 at W 2 and 4 um instead of 1 um gave 4.65 and 4.80 us in the same cop
 the limit, and the cause was not traced further. Both start-up rows still meet their 10 us. The mismatch rows,
 trimsearch, the mixed, offset, noise and glitch benches and the crossings were not run for the change.
 
+The first ``signoff run signoff/refbuf.toml`` with the bias drawn then ran them, and the slower start-up showed in
+the trim search. trimmed_offset rose from 0.355 mV (ss_cold, sample 6) to 1.008 mV (ss_cold, sample 30), against
+1.5 mV. The search read each code as the mean of VOUT - VIN over the last microsecond of an 8 us transient from a
+1 us supply ramp, and at ss_cold a trimmed part now settles about 6.9 us after the ramp begins (startup_trim
+5.85 us). In sample 30 VOUT was still 2.2 mV low at 6.8 us, so the reading at the corner's own supply and
+temperature caught the end of the start-up. The readings of that run, read again over their last two
+microseconds, moved by more than 0.02 mV in 31 of the 295 corner readings and in 10 of the 14 codes of the trim
+bench at ss_cold (up to 10.2 mV), and in none of the readings at 27 C and 1.8 V. Both decks now run for 11 us,
+and every reading fails unless its last two microseconds agree within 0.02 mV (measure.py, settled_offset_mv).
+
 Layout of the bias
 ------------------
 

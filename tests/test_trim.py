@@ -269,6 +269,33 @@ class Search(unittest.TestCase):
         self.assertLessEqual(len(calls), 8)
 
 
+class SettledReading(unittest.TestCase):
+    def run_of(self, tau, offset_mv=0.5, start_mv=-3.0, stop=11e-6):
+        """VOUT - VIN in volts settling from start_mv to offset_mv with tau from 4 us."""
+        times = [index * 10e-9 for index in range(round(stop / 10e-9) + 1)]
+        error = [1e-3 * (offset_mv + (start_mv - offset_mv) * math.exp(-max(0.0, t - 4e-6) / tau)) for t in times]
+        return times, error
+
+    def test_settled_run_reads_its_offset(self):
+        times, error = self.run_of(200e-9)
+        self.assertAlmostEqual(measure.settled_offset_mv(times, error), 0.5, delta=1e-4)
+
+    def test_negative_offset_keeps_its_sign(self):
+        times, error = self.run_of(200e-9, offset_mv=-0.7, start_mv=2.0)
+        self.assertAlmostEqual(measure.settled_offset_mv(times, error), -0.7, delta=1e-4)
+
+    def test_unsettled_run_fails(self):
+        # a start-up tail of 2 us still moves the mean by tenths of a millivolt at the end
+        times, error = self.run_of(2e-6, stop=8e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.settled_offset_mv(times, error)
+
+    def test_run_shorter_than_two_microseconds_fails(self):
+        times, error = self.run_of(200e-9, stop=1.5e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.settled_offset_mv(times, error)
+
+
 class CommandRuns(unittest.TestCase):
     def test_missing_header_variable_fails(self):
         saved = dict(os.environ)
