@@ -649,6 +649,8 @@ temperature caught the end of the start-up. The readings of that run, read again
 microseconds, moved by more than 0.02 mV in 31 of the 295 corner readings and in 10 of the 14 codes of the trim
 bench at ss_cold (up to 10.2 mV), and in none of the readings at 27 C and 1.8 V. Both decks now run for 11 us,
 and every reading fails unless its last two microseconds agree within 0.02 mV (measure.py, settled_offset_mv).
+With them, trimmed_offset reads 0.476 mV at most (ss_cold, sample 2) in the next ``signoff run
+signoff/refbuf.toml``, and trim_residual 0.192 mV (ff_cold, sample 15).
 
 Layout of the bias
 ------------------

@@ -91,9 +91,9 @@ feedback strap. The rows of the model, the register, its flow and the mixed-sign
 | pm_20p_vin | at least 55 | 63.453 | deg | ff_cold cload=20p vin=1.3 | met with the extracted cells |
 | trim_span | at least 10 | 10.884 | mV | ff_cold temp=27 vdd=1.8 | met with the extracted cells |
 | trim_lsb | at most 0.4 | 0.37001 | mV | ss_cold temp=27 vdd=1.8 | met with the extracted cells |
-| trim_dnl | at most 0.5 | 0.03548 | LSB | ss_cold temp=27 vdd=1.8 | met with the extracted cells |
+| trim_dnl | at most 0.5 | 0.035559 | LSB | ss_cold temp=27 vdd=1.8 | met with the extracted cells |
 | trim_residual | at most 0.25 | 0.19219 | mV | ff_cold sample 15 | met with the extracted cells |
-| trimmed_offset | at most 1.5 | 1.0085 | mV | ss_cold sample 30 | met with the extracted cells |
+| trimmed_offset | at most 1.5 | 0.47554 | mV | ss_cold sample 2 | met with the extracted cells |
 | startup_trim | at most 10 | 5.8545 | us | ss_cold tramp=1u trim=-31 | met with the extracted cells |
 | pm_20p_trim | at least 55 | 63.691 | deg | ff_cold cload=20p trim=31 | met with the extracted cells |
 | settle_up_trim | at most 250 | 149.11 | ns | ss_hot cload=2p trim=31 | met with the extracted cells |
