@@ -261,10 +261,13 @@ with pip for `python3` when it is missing and says so.
 | `make results` | copies the results table of the last `make check` into this file |
 | `make pintable` | writes the datasheet's pin table `doc/datasheet_pins.rst` from the LEF |
 
-On a clean clone of commit 6e847b7 with an empty HOME, `.ci/run` (which calls `make check`) took 15 min 18 s of
-wall time on an 8-core machine, with both configurations, their six planted faults, the flow and the unit tests.
-The trim search takes most of the time: 150 mismatch samples of eight to ten settled transients each. Its
-values.csv was identical to that of the run the tables above were made from.
+On a clean clone of commit b0c1be1 with an empty HOME, `.ci/run` (which calls `make check`) took 31 min 1 s of
+wall time on an 8-core machine, about a minute over the 30 minutes aimed at. That covers the four drawn layouts
+and the LEF, the five configurations with their ten planted faults, the flow and the unit tests. `signoff run
+signoff/refbuf.toml` takes about 24 minutes of it: 15 minutes for its rows, of which the trim search (150
+mismatch samples of eight to ten settled 11 us transients each) is the largest, and 8 minutes for its six faults,
+each of which draws the layout again and reruns its row at every corner. The four configurations of the drawn
+cells take about 8 minutes together.
 
 ## Layout of the repository
 
