@@ -201,10 +201,10 @@ cell a row is about runs as a bare schematic, and every row of `signoff/refbuf.t
 extracted cells. The pictures are made by `make layout-png` (`layout/png.py`) from the built GDS files.
 
 The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
-`make crossings`, outside CI, on the core with its trim DAC and power-down devices drawn. The start-up, pd, loop,
-step, trim and test-bus benches run there, the step at code 0 and at both full trim codes. Every row that they
-carry is met at every crossing (the slowest wake 2.59 us at ss_lowrc_cold, the largest wake overshoot 2.23 mV at
-ff_highrc_hot), and the figures are in `doc/crossings.rst`. Rows that the sign-off holds at tt only, such as
+`make crossings`, outside CI, on the whole macro drawn (the bias, core and test bus extracted). The start-up, pd,
+loop, step, trim and test-bus benches run there, the step at code 0 and at both full trim codes. Every row that
+they carry is met at every crossing (the slowest wake 2.53 us at ss_lowrc_cold, the largest wake overshoot
+1.94 mV at ff_highrc_hot), and the figures are in `doc/crossings.rst`. Rows that the sign-off holds at tt only, such as
 pd_current_tt, are listed there as not judged.
 
 ## Ports
