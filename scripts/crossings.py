@@ -84,7 +84,8 @@ def main():
     if drawn and schematic:
         source = f"the extracted layouts of {', '.join(drawn)} and the schematics of {', '.join(schematic)}"
     elif drawn:
-        source = f"the extracted layouts of {', '.join(drawn)}"
+        source = f"the extracted layouts of {', '.join(drawn[:-1])} and {drawn[-1]}" if len(drawn) > 1 else \
+            f"the extracted layout of {drawn[0]}"
     else:
         source = "the schematics of every cell, with junction areas and estimated wire loads"
     lines = ["Crossings", "=========", "",
