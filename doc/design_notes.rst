@@ -44,7 +44,8 @@ Slow start-up pull-up without a model
 -------------------------------------
 
 A pfet_01v8 of W 0.42 um and L 40 um has no model bin in the kit ('could not find a valid modelname'). The weak
-pull-up of the start-up circuit is now L 20 um with its gate on VBN, so it nearly turns off once the bias runs.
+pull-up of the start-up circuit is now L 20 um. Its gate sits on VSS (see Device voltages through power-down), and it
+draws under 1 uA into MS2 while the bias runs.
 
 Test-bus PMOS leakage
 ---------------------
@@ -692,3 +693,61 @@ The top cell refbuf is drawn by layout/top.py. Two slips were found by ``signoff
   bias (at y 121.19) and of VBP into the core (at y 121.03) overlapped over two columns, and LVS found VBP and
   VBNC as one net. The columns are now taken in reverse order, VBP nearest the core, so no run from the
   bias reaches a column that carries a run into the core.
+
+Device voltages through power-down
+----------------------------------
+
+The stress bench (``benches/stress.py`` with ``benches/stress.sp``) takes every transistor of the netlist that
+sign-off supplies and prints the largest voltage between any two of its terminals, from 1 us before EN falls
+while the buffer runs, through 10 us of power-down, to 8 us after EN rises again. It runs with EN edges of 1 ns
+and 1 us, at trim codes 0 and +31, into 20 pF, with the bus on 10 MOhm and 30 pF. The 1.8 V devices are rated
+for 1.95 V between any two terminals, which is also the top of the supply range. On the macro as it stood before
+this entry (``signoff sim signoff/refbuf.toml stress`` at each corner, extracted cells), the worst device of the
+four runs was 2.172 V at tt, 2.002 V at ss_cold, 1.921 V at ss_hot, 2.377 V at ff_cold and 2.292 V at ff_hot.
+Five nodes were left floating at a rail and pushed beyond it.
+
+- FA and FB had no DC path once M3, M3C and M1 were off, and M3's gate charge lifted them up to 0.43 V above
+  VDD as VBPF rose at the entry (ff_cold). Leakage took tens of microseconds to bring them back. An NMOS pull-down
+  on each, gated by ENB, was tried first on the schematic: it cured the entry, but FA then floated at VSS at the
+  wake until M3 turned on, and the fall of VBPC and VBPF pulled it to -0.15 V (ff_cold). The folding nodes now
+  go to VDD in power-down through a W 2 um PMOS each (XPFA, XPFB), on the side where they run. At a 1 ns entry FA
+  still rises up to 45 mV above VDD for a few nanoseconds (ff_cold), while M3 gives up its charge.
+- SENSE was pulled 0.37 V below VSS at the wake (ff_cold, schematic). When XPS1 closed, MS1's source stepped
+  from about 1 V to VDD, and the channel of MS1, 8 um2 of gate, drew its charge from SENSE just as XND4
+  released it. A 34 fF capacitor on SENSE left -0.35 V. Moving XPS1 to MS1's drain, and next a series switch in
+  MS3's path with SENSE held high in power-down, each moved the kick to VBN through MS1's gate, to -0.18 V at the
+  wake. MS1's gate now sits on VSS, XPS1 and XND4 are gone, and MS4 (gated by EN) opens MS3's path to GATE, so
+  SENSE stays high through power-down and nothing releases it at the wake. At the entry, a fast fall of GATE left
+  MS2's channel charge on SENSE and drove it 0.18 V below VSS at tt, so XND1 is now L 6 um and GATE falls over
+  about 0.1 us.
+- The inner node of TG_OUT's NAND sat at VSS below EN's device when EN fell, and was left 87 mV under VSS
+  (ff_cold) for the whole power-down. EN's device is now the upper one of the stack.
+- The drain of the test bus's bias tap floats whenever the tap is off, and XM8 couples it to VBP's rise at the
+  entry. In this deck it stayed at 1.71 to 1.76 V, but its level depends on what the bus did before. XM11 holds it
+  at VDD while ATB_IBIAS is low, and XM8 then holds its source there too.
+- VZ sits near VSS in power-down, and M11's gate, falling 1 V at the wake, pulled it to -0.15 V (ff_hot,
+  schematic, once the nodes above were mended). A 4 x 4 um PMOS capacitor from VZ to VDD (XCZ) holds it.
+
+After these changes the worst device is 1.897 V at tt, 1.771 V at ss_cold, 1.670 V at ss_hot, 2.050 V at ff_cold
+and 2.035 V at ff_hot (same runs, cells extracted from the new layouts). The row pd_device_voltage holds
+tt, ss_cold and ss_hot, whose supply leaves 150 to 350 mV of margin. The same measurement at ff_cold and ff_hot
+is the row pd_device_voltage_ff, which stands pending.
+
+At the fast corners the supply is itself 1.95 V, so any node that overshoots a rail by any amount puts more than
+1.95 V across some device, and the figure cannot be met by mending floating nodes alone. A copy of the stress
+deck that saved every net (ff_cold, 1 ns, code +31, extracted cells) showed what remains. The inverters' outputs
+ENB (bias and core) and FULL overshoot their rails by up to 0.1 V for under a nanosecond at EN's 1 ns edges.
+VBNC and SS sit 30 mV and 19 mV below VSS for tens of nanoseconds at the wake, after the switches that held them
+at VSS let go. FA rises 17 mV above VDD for about 5 ns at the entry. Three attempts are recorded above: the holds
+and pull-ups (worst of ff_cold 2.43 V down to 2.13 V on the schematic), the slow release of GATE (2.00 V), and
+the capacitor on VZ with the drawn layouts (2.050 V extracted). Each attempt only moved the residue to another
+node, and a release or a logic edge that never passes its rail is not possible with finite drive, so the row
+is held as pending with its best figure, 2.050 V at ff_cold.
+
+The changes also moved other rows, each in one run of its bench at its worst corner (``signoff sim
+signoff/refbuf.toml BENCH --corner C --samples 0``, extracted cells). With SENSE high in power-down and MS1 always
+on, the start-up after a 1 us ramp at ss_cold fell from 4.60 to 1.26 us (startup) and from 5.85 to 2.51 us at
+code -31 (startup_trim). MS1's current adds 0.7 uA at ff_hot (supply_current_corners, 492.3 to 493.0 uA). The
+power-down current at ff_hot rose from 0.709 to 0.750 uA (pd_current, limit 1 uA), and the slowest wake at
+ss_cold fell from 3.16 to 2.58 us. pm_20p at ff_cold moved from 63.91 to 63.88 deg and atb_isolation at ff_hot
+from 56.66 to 56.62 nA.

@@ -9,15 +9,17 @@ fix and the run that now covers it.
 Unless a row says otherwise, the figures of the rows R1 to Q9 and P1 to P5 come from the run ``signoff run
 signoff/refbuf.toml`` of commit 7c6c812, which simulated the core as extracted from its layout (capacitance only)
 with the bias and test-bus cells from their schematics, and from the operating-point table of that time (``make
-optable``, ``doc/operating_point.rst``). The rows Q4 to Q6 and V1 come from the runs of the whole macro drawn,
-whose results table is in the README: ``signoff run`` on signoff/refbuf.toml, refbuf_core.toml, refbuf_bias.toml,
-refbuf_atb.toml and refbuf_top.toml, with the bias, core and test bus extracted. The layout cases L1 to L5 come
+optable``, ``doc/operating_point.rst``). The rows Q4 to Q6 and V1 come from the runs of the whole macro drawn at
+commit b0c1be1: ``signoff run`` on signoff/refbuf.toml, refbuf_core.toml, refbuf_bias.toml, refbuf_atb.toml and
+refbuf_top.toml, with the bias, core and test bus extracted. The row V2 comes from the same runs of the macro as it
+stands, whose results table is in the README. The layout cases L1 to L5 come
 from a second review of the plan for the drawn core, the model, the register's benches and the datasheet. The
 trim cases T1 to T3 come from a third review, of the plan for the offset trim. The cases Q1 to Q9 come from a fifth
 review, of the trim at speed and the whole macro drawn, and Q8 of the same review with the cases P1 to P4 of the
 fourth, of the power-down. The runs of the power-down also met a case that no review had found, the overshoot of
 a wake into 20 pF, which is P5. The tail on VBP (V1) is a case of the plan for the drawn macro, whose
-planned fix the runs showed wrong.
+planned fix the runs showed wrong. The voltages across devices through a power-down (V2) are a case that no
+review had found, met on the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -263,8 +265,8 @@ planned fix the runs showed wrong.
        the last 2 us before EN rises, ending 10 ns before its edge. The deck wakes three times, from a cold
        power-down, from a power-down entered while running and after a 200 ns pulse, and names the worst.
      - Rows pd_vout, pd_current_tt, pd_current and wake_up at every corner, at 2 and 20 pF and codes 0 and +31:
-       at most 0.001 mV (tt, 20 pF), 2.5 nA at tt, at most 0.70 uA (ff_hot, code +31) and at most 3.23 us (ss_cold, 2 pF, code +31). The fault pd_startup_ungated (MS1's series switch held on) draws
-       0.54 uA at tt and fails pd_current_tt. Confirmed.
+       at most 0.001 mV (tt, 20 pF), 2.5 nA at tt, at most 0.70 uA (ff_hot, code +31) and at most 3.23 us (ss_cold, 2 pF, code +31). The fault pd_startup_ungated, as planted then (MS1's series switch held
+       on), drew 0.54 uA at tt and failed pd_current_tt. It now holds the start-up's series switch MS4 on. Confirmed.
    * - P2
      - The model's wake delay taken from the bias cell alone would miss the core's gate load on VBPF and VBP.
      - blocks model_wake (20% at tt)
@@ -353,3 +355,9 @@ planned fix the runs showed wrong.
      - Row vbp_tail at every corner, at 2 and 20 pF and the step rows' trim codes: at most 20.0 uV (ss_hot, 2 pF).
        The supply current at ff_hot rose from 472.7 to 492.3 uA (supply_current_corners, limit 500 uA), and the
        start-up after a 1 us ramp at ss_cold from 3.26 to 4.60 us (startup, limit 10 us).
+   * - V2
+     - FA, FB, SENSE, TG_OUT's NAND node, the tap's drain and VZ floated beyond a rail at entry or wake, up to
+       2.38 V across a device.
+     - device stress
+     - Each node held (design notes).
+     - pd_device_voltage 1.897 V; pd_device_voltage_ff pending, 2.050 V.

@@ -83,8 +83,8 @@ def logic(d, x_p, y_select, y_output):
     pairs = {}
     for name, top, n_width, n_nets, p_nets, gate in (
             ("ibias", select_top - 2 * pitch, 0.65, ["atb_ibias_b", "VSS"], ["VDD", "atb_ibias_b"], "ATB_IBIAS"),
-            ("enable", select_top - pitch, 1.3, ["VSS", "nand_mid"], ["VDD", "atb_vout_b"], "EN"),
-            ("select", select_top, 1.3, ["atb_vout_b", "nand_mid"], ["VDD", "atb_vout_b"], "ATB_VOUT"),
+            ("enable", select_top - pitch, 1.3, ["atb_vout_b", "nand_mid"], ["VDD", "atb_vout_b"], "EN"),
+            ("select", select_top, 1.3, ["VSS", "nand_mid"], ["VDD", "atb_vout_b"], "ATB_VOUT"),
             ("output", y_output + 0.325, 0.65, ["atb_vout_on", "VSS"], ["VDD", "atb_vout_on"], "atb_vout_b")):
         n_row = mos_row(d, x_n, snap(top - n_width), "nfet_01v8", n_width, 0.15, n_nets, [(gate, "top", None)],
                         strap_nets=[])
@@ -107,7 +107,7 @@ def logic(d, x_p, y_select, y_output):
         elif n_row.nets[1] == "VSS":
             d.box("met1", n_row.strip_x[1] - 0.13, n_row.y1, n_ring[2] - TAP, n_row.y2)
 
-    # join XM1E's drain to XM1's source beside the bars
+    # join XM1's drain to XM1E's source beside the bars
     x_mid = snap(x_n + 1.22)
     ys = []
     for name in ("enable", "select"):
@@ -117,22 +117,22 @@ def logic(d, x_p, y_select, y_output):
         ys.append(y)
     d.box("met1", x_mid - 0.13, ys[0] - 0.15, x_mid + 0.13, ys[1] + 0.15)
 
-    # join the drains across the gap, XM2E's only as far as the atb_vout_b track
+    # join the drains across the gap
+    # XM1's left strip is VSS, so the select pair's joint passes over it without a via and runs on
+    # to TG_OUT. XM2's drain reaches XM1E through the atb_vout_b track.
     ends = {}
-    for name in ("ibias", "select", "output"):
+    for name in ("ibias", "enable", "select", "output"):
         n_row, p_row = pairs[name]
+        net = p_row.nets[1]
         y = snap((max(n_row.y1, p_row.y1) + min(n_row.y2, p_row.y2)) / 2)
         d.box("met2", p_row.strip_x[1] - 0.16, y - 0.15, n_row.strip_x[0] + 0.16, y + 0.15)
         strip_via(d, p_row.strip_x[1], y)
-        strip_via(d, n_row.strip_x[0], y)
-        ends[p_row.nets[1]] = (n_row.strip_x[0], y)
-        if p_row.nets[1] in joints:
-            joints[p_row.nets[1]].append(y)
-    p_row = pairs["enable"][1]
-    y = snap((p_row.y1 + p_row.y2) / 2)
-    d.box("met2", p_row.strip_x[1] - 0.16, y - 0.15, tracks["atb_vout_b"] + 0.2, y + 0.15)
-    strip_via(d, p_row.strip_x[1], y)
-    joints["atb_vout_b"].append(y)
+        if n_row.nets[0] == net:
+            strip_via(d, n_row.strip_x[0], y)
+        if name != "enable":
+            ends[net] = (n_row.strip_x[0], y)
+        if net in joints:
+            joints[net].append(y)
 
     # join the gates across the gap
     gates = {}
@@ -179,6 +179,13 @@ def draw():
     d.box("nwell", bus_p_ring[0] - 0.18, bus_p_ring[1] - 0.18, bus_p_ring[2] + 0.18, bus_p_ring[3] + 0.18)
     width = snap(bus_p_ring[2] + 0.18)
 
+    # place XM11 under XM10 on the height of the tap_drain wire, its source tied to the ring
+    y_tap = snap(P_BOTTOM + 0.9)
+    xm11 = mos_row(d, x_bus, snap(y_tap - 0.21), "pfet_01v8", 0.42, 0.15, ["VDD", "tap_drain"],
+                   [("ATB_IBIAS", "bottom", None)], strap_nets=[])
+    widen_bar(d, xm11, "bottom")
+    d.box("met1", bus_p_ring[0] + TAP, xm11.y1, xm11.strip_x[0] + 0.13, xm11.y2)
+
     # bring VBP and EN in from the left edge
     ports = {"VBP": ("met2", 0.2, bar_to(d, bar(tap, "VBP"), 0.2, "left"))}
     x_en, y_en = gates["EN"]
@@ -199,10 +206,11 @@ def draw():
     for net, row in (("atb_vout_b", xm5), ("atb_vout_on", xm6)):
         gate_wire(d, ends[net], bar(row, net), x_turn)
 
-    # bring ATB_IBIAS down from the top edge to the logic and across to XM9, ATB_VOUT to the logic
+    # bring ATB_IBIAS down from the top edge to the logic and across to XM9 and XM11, ATB_VOUT to the logic
     x = tracks["ATB_IBIAS"]
     y_xm9 = bar_to(d, bar(xm9, "ATB_IBIAS"), x, "left")
     joints["ATB_IBIAS"].append(y_xm9)
+    joints["ATB_IBIAS"].append(bar_to(d, bar(xm11, "ATB_IBIAS"), x, "left"))
     d.box("met2", x - 0.2, y_xm9, x + 0.2, HEIGHT)
     ports["ATB_IBIAS"] = ("met2", x, HEIGHT - 0.2)
     x = tracks["ATB_VOUT"]
@@ -217,8 +225,7 @@ def draw():
         for y in joints[net]:
             track_via(d, x, y)
 
-    # run tap_drain in metal 3 from the tap to XM10 and XM9
-    y_tap = snap(P_BOTTOM + 0.9)
+    # run tap_drain in metal 3 from the tap to XM10, XM9 and XM11
     y_p = snap(xm10.y1 + 0.5)
     y_n = snap(xm9.y1 + 0.3)
     x_drain = xm10.strip_x[0]
@@ -226,6 +233,9 @@ def draw():
     stack(d, x_drain, y_p)
     stack(d, x_drain, y_n)
     d.wire("met3", [(tap.strip_x[2], y_tap), (x_drain, y_tap), (x_drain, y_n)], 0.4)
+    strip_via(d, xm11.strip_x[1], y_tap)
+    stack(d, xm11.strip_x[1], y_tap, bottom="met2")
+    d.wire("met3", [(x_drain, y_tap), (xm11.strip_x[1], y_tap)], 0.4)
 
     # strap ATB over the PMOS and over the NMOS, and take it up to the top edge
     x_atb = xm5.strip_x[2]

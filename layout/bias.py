@@ -65,40 +65,56 @@ def unit_row(d, x0, y0):
     return main, single
 
 
-def start_up(d, x0, y0, well_top):
-    """MS2 and MS3 in a p-tap ring from y0, the long pull-up MS1 in an n-well up to well_top"""
+def start_up(d, x0, y0, well_top, y_pull_down):
+    """MS2, MS3, MS4 and XND1 in a p-tap ring from y0, the long pull-up MS1 in an n-well up to well_top.
+
+    MS4 and MS3 share one diffusion and the SM strip between them. XND1 lies above them at
+    y_pull_down with its drain strip over MS4's source, so one metal 3 line takes GATE to both."""
+
+    # place MS2, the switch pair on its right and XND1 above the pair
     ms2 = mos_row(d, x0, snap(y0 + CLEAR + 0.13), "nfet_01v8_lvt", 4, 2, ["VSS", "SENSE", "VSS"],
                   [("GATE", "top", None)] * 2, strap_nets=[])
-    ms3 = mos_row(d, snap(ms2.x2 + 2.0), snap(y0 + CLEAR + 0.58), "nfet_01v8", 1, 1, ["GATE", "VBP"],
-                  [("SENSE", "bottom", None)], strap_nets=[])
-    n_ring = tap_ring(d, ms2.x1 - RING_GAP, ms2.bottom - RING_GAP, ms3.x2 + RING_GAP, ms2.top + RING_GAP, "p")
+    x_switch = snap(ms2.x2 + 2.0)
+    y_switch = snap(y0 + CLEAR + 0.58)
+    ms4 = mos_row(d, x_switch, y_switch, "nfet_01v8", 1, 0.5, ["GATE", "SM"], [("EN", "bottom", None)],
+                  strap_nets=[])
+    ms3 = mos_row(d, snap(ms4.strip_x[1] - SD / 2), y_switch, "nfet_01v8", 1, 1, ["SM", "VBP"],
+                  [("SENSE", "top", None)], strap_nets=[])
+    nd1 = mos_row(d, x_switch, y_pull_down, "nfet_01v8", 0.42, 6, ["GATE", "VSS"], [("ENB", "top", None)],
+                  strap_nets=[])
+    n_ring = tap_ring(d, ms2.x1 - RING_GAP, min(ms2.bottom, ms4.bottom) - RING_GAP,
+                      max(ms3.x2, nd1.x2) + RING_GAP, max(ms2.top, nd1.top) + RING_GAP, "p")
+
+    # tie XND1's source to the ring
+    d.box("met1", nd1.strip_x[1] - 0.13, nd1.y1, n_ring[2] - TAP, nd1.y2)
+
+    # draw MS1 in its n-well, its source tied to the ring
     y_ms1 = snap(well_top - 0.18 - CLEAR - 0.58 - 0.42)
-    ms1 = mos_row(d, x0, y_ms1, "pfet_01v8", 0.42, 20, ["SENSE", "SU"], [("VBN", "top", None)], strap_nets=[])
+    ms1 = mos_row(d, x0, y_ms1, "pfet_01v8", 0.42, 20, ["SENSE", "VDD"], [("VSS", "top", None)], strap_nets=[])
     p_ring = tap_ring(d, ms1.x1 - RING_GAP, ms1.bottom - RING_GAP, ms1.x2 + RING_GAP, ms1.top + RING_GAP, "n")
     d.box("nwell", p_ring[0] - 0.18, p_ring[1] - 0.18, p_ring[2] + 0.18, p_ring[3] + 0.18)
-    return ms1, ms2, ms3, n_ring, p_ring
+    d.box("met1", ms1.strip_x[1] - 0.13, ms1.y1, p_ring[2] - TAP, ms1.y2)
+    return {"MS1": ms1, "MS2": ms2, "MS3": ms3, "MS4": ms4, "XND1": nd1}, n_ring, p_ring
 
 
 def power_down(d, x_n, x_p, y0):
-    """EN inverter and the power-down switches: NMOS column in a p-tap ring, PMOS column in an n-well.
+    """EN inverter and the short power-down switches: NMOS column in a p-tap ring, PMOS column in an n-well.
 
     Every switch has its source on the ring's side and its drain on the far side. Returns the
     rows by instance name and both rings."""
     rows = {}
     for name, y, width, drain, gate in (("XNI", 0.0, 0.65, "ENB", "EN"), ("XND2", 1.9, 0.42, "VBN", "ENB"),
-                                        ("XND3", 3.95, 0.42, "VBNC", "ENB"), ("XND4", 6.0, 0.42, "SENSE", "ENB"),
-                                        ("XND1", 7.9, 0.42, "GATE", "ENB")):
+                                        ("XND3", 3.95, 0.42, "VBNC", "ENB")):
         rows[name] = mos_row(d, x_n, snap(y0 + y), "nfet_01v8", width, 0.15, ["VSS", drain], [(gate, "top", None)],
                              strap_nets=[])
     for name, y, width, drain, gate in (("XPI", 0.0, 1.3, "ENB", "EN"), ("XPD1", 2.4, 1.0, "VBP", "EN"),
-                                        ("XPD2", 4.5, 1.0, "VBPF", "EN"), ("XPD3", 6.6, 0.42, "VBPC", "EN"),
-                                        ("XPS1", 8.5, 0.42, "SU", "ENB")):
+                                        ("XPD2", 4.5, 1.0, "VBPF", "EN"), ("XPD3", 6.6, 0.42, "VBPC", "EN")):
         rows[name] = mos_row(d, x_p, snap(y0 + y), "pfet_01v8", width, 0.15, [drain, "VDD"], [(gate, "top", None)],
                              strap_nets=[])
     for row in rows.values():
         widen_bar(d, row, "top")
-    n_rows = [rows[name] for name in ("XNI", "XND2", "XND3", "XND4", "XND1")]
-    p_rows = [rows[name] for name in ("XPI", "XPD1", "XPD2", "XPD3", "XPS1")]
+    n_rows = [rows[name] for name in ("XNI", "XND2", "XND3")]
+    p_rows = [rows[name] for name in ("XPI", "XPD1", "XPD2", "XPD3")]
     n_ring = tap_ring(d, x_n - RING_GAP, n_rows[0].bottom - RING_GAP, n_rows[0].x2 + RING_GAP,
                       p_rows[-1].top + RING_GAP, "p")
     p_ring = tap_ring(d, x_p - RING_GAP, p_rows[0].bottom - RING_GAP, p_rows[0].x2 + RING_GAP,
@@ -156,15 +172,16 @@ def draw():
                          "n")
     d.box("nwell", unit_ring[0] - 0.18, unit_ring[1] - 0.18, unit_ring[2] + 0.18, unit_ring[3] + 0.18)
 
-    # place the start-up right of R1, its n-well clear of the core ring
-    ms1, ms2, ms3, su_ring, ms1_ring = start_up(d, snap(r1_ring[2] + 1.0 + CLEAR), y_band,
-                                                snap(core_ring[1] - 1.3))
-
     # place the power-down block at the right edge, below the channel
     x_channel = snap(core_ring[2] + 1.0)
     x_p = snap(x_channel - 2.1)
     x_n = snap(x_p - 4.2)
     rows, pd_n_ring, pd_p_ring = power_down(d, x_n, x_p, snap(y_band + CLEAR + 0.13))
+
+    # place the start-up right of R1, its n-well clear of the core ring, XND1 level with XND3
+    start, su_ring, ms1_ring = start_up(d, snap(r1_ring[2] + 1.0 + CLEAR), y_band, snap(core_ring[1] - 1.3),
+                                        rows["XND3"].y1)
+    ms1, ms2, ms3, ms4, nd1 = (start[name] for name in ("MS1", "MS2", "MS3", "MS4", "XND1"))
     channel = {net: snap(x_channel + 0.6 * index) for index, net in enumerate(["VBP", "VBPF", "VBPC", "VBNC", "VBN"])}
     x_spine = snap(channel["VBN"] + 0.9)
     x_edge = snap(x_spine + 0.6)
@@ -230,11 +247,12 @@ def draw():
         joints[net].append(y)
         strip_run(d, row.strip_x[1], row.y1, core_ring[1] + TAP)
 
-    # take GATE down in metal 3 to MS3's source and MS2's gate bar
-    x_gs = ms3.strip_x[0]
+    # take GATE down in metal 3 to XND1's drain, MS4's source and MS2's gate bar
+    x_gs = ms4.strip_x[0]
     core_gate = bar(middle, "GATE")
     y_bar = snap((core_gate["y1"] + core_gate["y2"]) / 2)
     stack(d, x_gs, y_bar)
+    stack(d, x_gs, snap((nd1.y1 + nd1.y2) / 2))
     stack(d, x_gs, y_ms3)
     d.box("met3", x_gs - 0.15, y_ms3, x_gs + 0.15, y_bar)
     gate = bar(ms2, "GATE")
@@ -242,53 +260,28 @@ def draw():
     stack(d, gate["x2"] - 0.3, y_gate)
     d.box("met3", gate["x2"] - 0.5, y_gate - 0.15, x_gs + 0.15, y_gate + 0.15)
 
-    # run GATE from the bar's right end down beside the power-down block and into XND1's drain
-    nd1 = rows["XND1"]
-    y_nd1 = snap((nd1.y1 + nd1.y2) / 2)
-    x_down = snap(pd_n_ring[0] - 0.6)
-    end = bar(right, "GATE")
-    d.via(end["x2"] - 0.4, end["y1"], end["x2"], end["y2"], "met1", "met2")
-    d.box("met2", end["x2"] - 0.4, end["y1"], x_down + 0.15, end["y2"])
-    d.box("met2", x_down - 0.15, y_nd1 - 0.15, x_down + 0.15, end["y2"])
-    d.box("met2", x_down - 0.15, y_nd1 - 0.15, nd1.strip_x[1] + 0.16, y_nd1 + 0.15)
-    strip_via(d, nd1.strip_x[1], y_nd1)
-
-    # tie MS2's sources to VSS, run SENSE from XND4 to MS2, MS3 and MS1
+    # tie MS2's sources to VSS, run SENSE from MS1 to MS2 and MS3 between the two rings
     for index in (0, 2):
         strip_run(d, ms2.strip_x[index], ms2.y1, su_ring[1] + TAP)
-    nd4 = rows["XND4"]
-    y_sense = snap((nd4.y1 + nd4.y2) / 2)
-    strip_via(d, nd4.strip_x[1], y_sense)
-    d.box("met2", ms1.strip_x[0] - 0.15, y_sense - 0.15, nd4.strip_x[1] + 0.16, y_sense + 0.15)
+    y_sense = snap((su_ring[3] + ms1_ring[1]) / 2)
+    gate = bar(ms3, "SENSE")
+    x_sense = snap((gate["x1"] + gate["x2"]) / 2)
+    d.box("met2", ms1.strip_x[0] - 0.15, y_sense - 0.15, x_sense + 0.15, y_sense + 0.15)
     y_ms1 = snap((ms1.y1 + ms1.y2) / 2)
     strip_via(d, ms1.strip_x[0], y_ms1)
     riser(d, ms1.strip_x[0], y_sense, y_ms1)
     y_ms2 = snap((ms2.y1 + ms2.y2) / 2)
     strip_via(d, ms2.strip_x[1], y_ms2)
     riser(d, ms2.strip_x[1], y_ms2, y_sense)
-    gate = bar(ms3, "SENSE")
-    x_sense = snap((gate["x1"] + gate["x2"]) / 2)
     d.via(x_sense - 0.2, gate["y1"], x_sense + 0.2, gate["y2"], "met1", "met2")
     d.box("met2", x_sense - 0.15, gate["y1"], x_sense + 0.15, y_sense)
 
-    # run SU from XPS1 over the power-down block in metal 3 to MS1
-    ps1 = rows["XPS1"]
-    y_ps1 = snap((ps1.y1 + ps1.y2) / 2)
-    y_su = snap(pd_p_ring[3] + 0.6)
-    x_jog = snap(ps1.x1 - 0.4)
-    strip_via(d, ps1.strip_x[0], y_ps1)
-    d.box("met2", x_jog - 0.2, y_ps1 - 0.15, ps1.strip_x[0] + 0.16, y_ps1 + 0.15)
-    stack(d, x_jog, y_ps1, bottom="met2")
-    stack(d, ms1.strip_x[1], y_ms1)
-    d.wire("met3", [(x_jog, y_ps1), (x_jog, y_su), (ms1.strip_x[1], y_su), (ms1.strip_x[1], y_ms1)], 0.3)
-
-    # feed MS1's gate from the VBN track and its ring from the VDD spine, both in metal 4
-    gate = bar(ms1, "VBN")
-    y_gate = snap((gate["y1"] + gate["y2"]) / 2)
-    stack(d, gate["x2"] - 1.0, y_gate, top="met4", width=0.6, height=0.6)
-    stack(d, channel["VBN"], y_gate, top="met4", width=0.6, height=0.6)
-    d.box("met4", gate["x2"] - 1.3, y_gate - 0.3, channel["VBN"] + 0.3, y_gate + 0.3)
-    reach["VBN"].append(y_gate)
+    # tie MS1's gate up to the core ring, feed its n-well ring from the VDD spine in metal 4
+    gate = bar(ms1, "VSS")
+    x_tie = snap(gate["x1"] + 0.5)
+    d.via(x_tie - 0.2, gate["y1"], x_tie + 0.2, gate["y2"], "met1", "met2")
+    ring_via(d, core_ring, "bottom", x_tie, "met2", length=0.4)
+    d.box("met2", x_tie - 0.15, gate["y1"], x_tie + 0.15, core_ring[1] + TAP)
     y_well = snap(ms1_ring[1] + 0.55)
     ring_via(d, ms1_ring, "right", y_well, "met4", length=0.6)
     d.box("met4", ms1_ring[2] - 0.4, y_well - 0.3, x_spine + 0.3, y_well + 0.3)
@@ -333,6 +326,15 @@ def draw():
         for y in gate_ys[net]:
             track_via(d, x, y)
     d.box("met2", x_en - 0.15, 0.0, x_en + 0.15, y_port)
+
+    # run EN from the port stub left to MS4's gate, ENB from XND3's gate bar left to XND1's
+    gate = bar(ms4, "EN")
+    d.via(gate["x1"], gate["y1"], gate["x2"], gate["y2"], "met1", "met2")
+    d.box("met2", gate["x1"], y_port - 0.15, gate["x2"], gate["y2"])
+    d.box("met2", gate["x1"], y_port - 0.15, x_en, y_port + 0.15)
+    gate, target = bar(nd1, "ENB"), bar(rows["XND3"], "ENB")
+    d.via(gate["x2"] - 0.4, gate["y1"], gate["x2"], gate["y2"], "met1", "met2")
+    d.box("met2", gate["x2"] - 0.4, target["y1"], target["x1"], target["y2"])
 
     # draw the channel tracks, the port stubs of VBNC and VBN below VBPC's
     ports = {net: ("met2", x_edge - 0.2, levels[net]) for net in ("VBP", "VBPF", "VBPC")}

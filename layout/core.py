@@ -153,6 +153,64 @@ def enable_logic(d, tail, ring_pair, sources, x_x1, vdd_line):
     return y_en, (tracks["ENB"], y_enb), (tracks["FULL"], y_full), y_x1
 
 
+def fold_pull_ups(d, x_mid, wire_y, y_en):
+    """Power-down pull-ups of FA and FB, mirror images about the steering pair's S strip.
+
+    Each drain sits on its node's wire to the steering pair, each gate rises to the EN port wire
+    overhead, and each source goes up through an n-tap beside it to the VDD strip over the VSS rail."""
+    # place both clear of the switches' p-tap ring, the rows across the wires to the steering pair
+    offset, length = 5.49, 2 * SD + 0.15
+    y_row = snap(wire_y - 0.25)
+    xpfa = mos_row(d, snap(x_mid - offset - length), y_row, "pfet_01v8", 2, 0.15, ["VDD", "FA"],
+                   [("EN", "top", None)], strap_nets=[])
+    xpfb = mos_row(d, snap(x_mid + offset), y_row, "pfet_01v8", 2, 0.15, ["FB", "VDD"], [("EN", "top", None)],
+                   strap_nets=[])
+    for row, drain, source, tap_x in ((xpfa, 1, 0, snap(xpfa.x1 - 0.3 - TAP)), (xpfb, 0, 1, snap(xpfb.x2 + 0.3))):
+        widen_bar(d, row, "top")
+
+        # join the drain to its node's wire
+        strip_via(d, row.strip_x[drain], wire_y)
+
+        # tie the source to an n-tap column beside it
+        d.box("tap", tap_x, row.y1, tap_x + TAP, row.y2)
+        d.box("nsdm", tap_x - 0.125, row.y1 - 0.125, tap_x + TAP + 0.125, row.y2 + 0.125)
+        d.box("li", tap_x, row.y1, tap_x + TAP, row.y2)
+        d.cut_array("licon", tap_x + 0.06, row.y1 + 0.2, tap_x + TAP - 0.06, row.y2 - 0.2)
+        d.cut_array("mcon", tap_x + 0.06, row.y1 + 0.2, tap_x + TAP - 0.06, row.y2 - 0.2)
+        x_source = row.strip_x[source]
+        d.box("met1", min(tap_x, x_source - 0.13), row.y1, max(tap_x + TAP, x_source + 0.13), row.y2)
+        left, right = min(tap_x, row.x1), max(tap_x + TAP, row.x2)
+        d.box("nwell", left - 0.18, row.y1 - 0.18, right + 0.18, row.y2 + 0.18)
+
+        # take the source up to the VDD strip in metal 4, the stack below the VSS rail
+        x_vdd = snap((x_source + tap_x + TAP / 2) / 2)
+        d.via(x_vdd - 0.3, y_row + 0.8, x_vdd + 0.3, y_row + 1.4, "met1", "met4")
+        d.box("met4", x_vdd - 0.3, y_row + 0.8, x_vdd + 0.3, 1.0)
+
+        # lift the gate to the EN wire
+        gate = bar(row, "EN")
+        x_gate = snap((gate["x1"] + gate["x2"]) / 2)
+        d.via(gate["x1"], gate["y1"], gate["x2"], gate["y2"], "met1", "met2")
+        d.box("met2", x_gate - 0.15, gate["y1"], x_gate + 0.15, y_en + 0.15)
+
+
+def vz_capacitor(d, x_vz, vdd_line, y0):
+    """XCZ, a 4 x 4 um PMOS on VZ in an n-tap ring right of the VZ track, under the VDD line.
+
+    Its n-well stays more than 4.5 um above the deep n-well of the pocket (nwell.7). Returns the
+    y of the VZ branch."""
+    xcz = mos_row(d, snap(x_vz + 1.28), y0, "pfet_01v8", 4, 4, ["VDD", "VDD"], [("VZ", "bottom", None)],
+                  strap_nets=[])
+    ring = tap_ring(d, xcz.x1 - RING_GAP, xcz.bottom - RING_GAP, xcz.x2 + RING_GAP, xcz.top + RING_GAP, "n")
+    d.box("nwell", ring[0] - 0.18, ring[1] - 0.18, ring[2] + 0.18, ring[3] + 0.18)
+
+    # tie both plates to the ring and the ring to the VDD line
+    d.box("met1", ring[0] + TAP, xcz.y1, xcz.strip_x[0] + 0.13, xcz.y2)
+    d.box("met1", xcz.strip_x[1] - 0.13, xcz.y1, ring[2] - TAP, xcz.y2)
+    ring_via(d, ring, "top", snap((vdd_line[0] + vdd_line[1]) / 2), "met3")
+    return bar_to(d, bar(xcz, "VZ"), x_vz, "left")
+
+
 def draw():
     d = Drawing("refbuf_core")
     x0 = 12.0
@@ -287,6 +345,7 @@ def draw():
     p_ring, n_ring, pocket_outer = pocket(d, mz.x1 - RING_GAP, m12.bottom - RING_GAP, m12.x2 + RING_GAP,
                                           mz.top + RING_GAP)
     vz.append(bar_to(d, bar(mz, "VZ"), x_vz, "left"))
+    vz.append(vz_capacitor(d, x_vz, vdd_line, snap(pocket_outer[3] + 8.0)))
     gate = bar(mz, "VZ")
     d.via(gate["x2"] - 0.4, gate["y1"], gate["x2"], gate["y2"], "met1", "met2")
     d.box("met2", gate["x2"] - 0.4, gate["y1"], m12.strip_x[1] + 0.15, gate["y2"])
@@ -348,6 +407,9 @@ def draw():
     fa.append(wire_y)
     fb.append(wire_y)
     ports.update(trim_ports)
+
+    # pull FA and FB up in power-down, beside the steering pair
+    fold_pull_ups(d, snap((x_fa + x_fb) / 2), wire_y, y_en)
 
     # run FULL from the soft-start timer down to the trim's pull-up in metal 4
     d.wire("met4", [full_start, (full_start[0], full_end[1]), full_end], 0.6)

@@ -31,6 +31,9 @@ def role(drain, gate, source, model):
     kind = model.replace("sky130_fd_pr__", "")
     if drain == gate == source:
         return None
+    # a MOS capacitor to a rail, such as the one on VZ, is no device of the amplifier
+    if drain == source and drain in ("vdd", "vss"):
+        return None
     # The trim DAC shares some nets with the amplifier (VBN, INP, FA, FB), but every one of its
     # devices also has a net of its own.
     if not {drain, gate, source} <= AMPLIFIER_NETS:

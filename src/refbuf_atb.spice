@@ -4,8 +4,10 @@
 
 * output gate's controls: on only while ATB_VOUT and EN are both high, so a selected VOUT
 * in power-down leaves the bus open instead of tying it to VSS through the OUT pull-down
-XM1 atb_vout_b ATB_VOUT nand_mid VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; NAND, two in series at twice the inverter's n width
-XM1E nand_mid EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; NAND, EN input
+* EN's device is the upper one of the stack, so the inner node is left between the rails when
+* EN falls. As the lower one, it would leave that node under VSS for the whole power-down.
+XM1E atb_vout_b EN nand_mid VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; NAND, EN input
+XM1 nand_mid ATB_VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; NAND, two in series at twice the inverter's n width
 XM2 atb_vout_b ATB_VOUT VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; NAND, drives the 10 um PMOS gate
 XM2E atb_vout_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; NAND, EN input
 XM1S atb_vout_on atb_vout_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; inverter back to the select, drives the NMOS gate
@@ -29,6 +31,10 @@ XM8 tap_drain VBP tap_source VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as
 * dummies at both ends of the tap's row, off, kept by LVS because each shares a strip with XM8
 XD1 tap_source VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XD2 tap_drain VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* tap held at VDD while it is off; otherwise both of its nodes float, and VBP's rise at the
+* entry lifts them above VDD through XM8
+XM11 tap_drain ATB_IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only holds the node
 
 * bias current gate
 XM9 tap_drain ATB_IBIAS ATB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tens of mV at 7 uA, the tap stays saturated

@@ -36,24 +36,28 @@ XMN6 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2
 * start-up
 * MS3 pulls VBP into GATE while the core is off. Once GATE rises, MS2 holds
 * SENSE low and MS3 is off with its gate below both of its terminals.
-XMS1 SENSE VBN SU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, near cut-off once VBN is up
+* MS1's gate sits on VSS rather than on a bias line, because its 8 um2 gate would couple that
+* line below VSS as SENSE falls at the wake.
+XMS1 SENSE VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, under 1 uA into MS2 when running
 XMS2 SENSE GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 2 uA when running, beats MS1
-XMS3 VBP SENSE GATE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; start-up switch
+XMS3 VBP SENSE SM VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; start-up switch
+XMS4 SM EN GATE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; opens MS3's path in power-down; L 0.5 for leakage
 
 * power-down, EN low
 * Every path from VDD to VSS holds an off device: the lines sit at their off rails, so MP1
-* to MP6 and MN1 to MN6 are off, SENSE is held low so MS3 cannot join VBP to GATE, and
-* MS1's pull-up is opened, because with VBN at 0 V it would draw about 1 uA into MS2.
+* to MP6 and MN1 to MN6 are off, and MS4 breaks MS3's path from VBP to GATE. SENSE stays high
+* through power-down, so no switch releases it at the wake, and MS3 kicks GATE as soon as MS4
+* closes.
 * The switches sit at VGS = 0 while EN is high; none of them is on a signal line.
 XPI ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; inverter, twice the n width
-XNI ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; minimum, drives five small gates
-XPS1 SU ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; series switch of MS1, carries under 0.1 uA
+XNI ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; minimum, drives three small gates
 XPD1 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBP to VDD, charges 2 pF of core gate within 0.1 us
 XPD2 VBPF EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBPF to VDD, the same load
 XPD3 VBPC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; VBPC to VDD, cascode gates only
-XND1 GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; GATE to VSS, so MN1 to MN5 stay off
+* XND1 is long, so GATE falls over about 0.1 us at the entry. A fall within a nanosecond would
+* leave MS2's channel charge on SENSE and drive it below VSS.
+XND1 GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; GATE to VSS, so MN1 to MN5 stay off
 XND2 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; VBN to VSS, tails off
 XND3 VBNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; VBNC to VSS, mirror cascodes off
-XND4 SENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; SENSE held low, MS3 off
 
 .ends refbuf_bias

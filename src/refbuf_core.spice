@@ -1,7 +1,7 @@
 * refbuf amplifier core
 
 .subckt refbuf_core VDD VSS INP INN OUT VBP VBPF VBPC VBN VBNC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN
-xstage1 VDD VSS INP INN X1 VBPF VBPC VBN VBNC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FULL FULLB refbuf_stage1
+xstage1 VDD VSS INP INN X1 VBPF VBPC VBN VBNC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FULL FULLB EN refbuf_stage1
 xstage2 VDD VSS X1 OUT VBP refbuf_stage2
 xnuller VDD VSS X1 Z VBP refbuf_nuller
 

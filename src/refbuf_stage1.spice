@@ -1,6 +1,6 @@
 * refbuf first stage
 
-.subckt refbuf_stage1 VDD VSS INP INN X1 VBPF VBPC VBN VBNC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FULL FULLB
+.subckt refbuf_stage1 VDD VSS INP INN X1 VBPF VBPC VBN VBNC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FULL FULLB EN
 
 * input pair, n-LVT so the tail keeps its headroom at VIN 1.1 V
 * M2 takes INP and folds into the X1 side, M1 takes INN and folds into the diode side
@@ -31,6 +31,13 @@ XM6C MD VBNC MS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.1
 XM7C X1 VBNC XS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM6 MS MD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XM7 XS MD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* folding nodes to VDD in power-down
+* With M3, M3C and M1 all off, FA and FB have no DC path, and M3's gate charge lifts them
+* above VDD as VBPF rises. The pull-ups take that charge, and a wake starts from VDD, on the
+* side where the folding nodes run.
+XPFA FA EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 kOhm, holds FA within 50 mV of VDD at a 1 ns entry
+XPFB FB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the same on FB, so the two sides load alike
 
 * offset trim, sinking from one folding node
 xtrim VDD VSS INP FA FB VBN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FULL refbuf_trim

@@ -189,5 +189,18 @@ class SoftStartTail(unittest.TestCase):
         self.assertIsNone(role("vbns", "fullb", "vss", "sky130_fd_pr__nfet_01v8"))
 
 
+class PowerDownHolds(unittest.TestCase):
+    def test_folding_pull_ups_and_vz_capacitor_are_not_amplifier_devices(self):
+        role = bench.optable.role
+        self.assertIsNone(role("fa", "en", "vdd", "sky130_fd_pr__pfet_01v8"))
+        self.assertIsNone(role("vdd", "vz", "vdd", "sky130_fd_pr__pfet_01v8"))
+
+    def test_replica_source_still_found(self):
+        role = bench.optable.role
+        self.assertEqual(role("vz", "vbp", "vdd", "sky130_fd_pr__pfet_01v8"), "xm11")
+        with self.assertRaises(SystemExit):
+            role("vz", "vdd", "vdd", "sky130_fd_pr__pfet_01v8")
+
+
 if __name__ == "__main__":
     unittest.main()

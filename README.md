@@ -122,9 +122,13 @@ against at most 10 deg.
 
 <!-- end of results -->
 
-`signoff/pending` holds one row: the stretch goal pm_spread_20p_deg, which three recorded attempts did not bring
-within 10 deg without taking margin from another row (design notes). Every row, cell and fault of the
-specification is built. The rows model_settling, logic_bench,
+`signoff/pending` holds two rows. The stretch goal pm_spread_20p_deg is one: three recorded attempts did not
+bring it within 10 deg without taking margin from another row (design notes). The other is the project's row
+pd_device_voltage_ff, the largest voltage across any 1.8 V transistor through a power-down and a wake at ff_cold
+and ff_hot, which reads 2.050 V against 1.95 V. The supply at those corners is itself the devices' 1.95 V, so any
+overshoot of a switched node beyond a rail counts there, and three recorded attempts left tens of millivolts
+(design notes, Device voltages through power-down). The same measurement at tt, ss_cold and ss_hot is the row
+pd_device_voltage, which is met. Every row, cell and fault of the specification is built. The rows model_settling, logic_bench,
 logic_reset and the flow rows come from command benches: the model bench compares the real-number model with the
 extracted cells at tt, the logic bench runs the register's RTL in Icarus, and the flow bench reads the reports of
 the routed register. The mixed rows run the register's RTL in Icarus through d_cosim beside the transistors at
@@ -133,7 +137,8 @@ every corner.
 The last `signoff run --release` was run on a clone of commit e963bae, before the offset trim, and ended
 `SIGNOFF PASS` on both configurations of that time. No release has been cut of the whole macro drawn. The stretch
 goal pm_spread_20p_deg stands printed and unmet, because a stretch row gates nothing, with its best figure of
-11.7 deg on the extracted cells, and its out_of_reach key is requested from the specification's owner.
+11.7 deg on the extracted cells, and its out_of_reach key is requested from the specification's owner, as is the
+key of pd_device_voltage_ff, best figure 2.050 V.
 
 The datasheet for integrators is `doc/datasheet.rst`, with its curves in `doc/`.
 
@@ -171,7 +176,10 @@ res_high_po to VDD, sits beside R_T, and RT runs straight from the pass device's
 small. TRIM5..TRIM0 are labelled on metal 3 at the bottom edge, away from X1, INP and INN.
 The power-down and soft-start devices (the EN inverter, the timer with its 8 x 8 um NMOS capacitor, the tail's two
 switches, and the X1 pull-up) sit in a logic block between the pair's ring and the FB track, the OUT pull-down in
-its own ring under M8's OUT riser, and G's pull-up below the trim reference's pass devices. The bias ports and EN
+its own ring under M8's OUT riser, and G's pull-up below the trim reference's pass devices. The pull-ups of FA and
+FB sit below the VSS rail on either side of the steering pair, mirror images about its sum node, each drain on its
+node's wire and each gate under the EN port wire. The MOS capacitor on VZ has an n-tap ring of its own right of
+the VZ track, more than 4.5 um above the deep n-well of the nuller's pocket. The bias ports and EN
 are labelled on metal 2 at the left edge. INN and INP run from the pair's gate bars in metal 4, under the Z wire
 and the FULL wire, to the right edge, where INN sits 7 um and INP 10 um below OUT's stub, so the top cell's feedback
 strap stays short.
@@ -182,9 +190,9 @@ strap stays short.
 The bias cell is drawn by `layout/bias.py` into `build/gds/refbuf_bias.gds`, 52 x 37 um. MN1 sits in the middle
 of MN2's sixteen fingers with MN4 and MN5 on either side, each diffusion with a dummy at both ends, and the VBP
 units MP1, MP2 (two units), MP3 and MP6 share one row of the core's 5 um unit finger above it, MP1's drain right
-over MN1's. R1 is three equal segments with a dummy strip at each end in its own p-tap ring below MN2. The
-start-up devices have rings of their own, and the EN inverter and the power-down switches sit at the bottom right
-corner. VBP, VBPF, VBPC, VBNC and VBN are labelled on metal 2 at the right edge in that order from the top, as the
+over MN1's. R1 is three equal segments with a dummy strip at each end in its own p-tap ring below MN2. MS2,
+MS3 and its series switch MS4 share a p-tap ring with GATE's long pull-down XND1, MS1 has an n-tap ring of its
+own, and the EN inverter and the other power-down switches sit at the bottom right corner. VBP, VBPF, VBPC, VBNC and VBN are labelled on metal 2 at the right edge in that order from the top, as the
 core's bias ports face them, VDD and VSS on metal 3 along the top and bottom edges, and EN on metal 2 at the
 bottom edge. `signoff/refbuf_bias.toml` checks it with DRC, LVS and the start-up row startup_bias.
 
@@ -192,7 +200,7 @@ The test-bus cell is drawn by `layout/atb.py` into `build/gds/refbuf_atb.gds`, 2
 the VDD rail at the bottom and its NMOS under the VSS rail at the top. The tap XM8 sits between two dummies tied to
 VDD, a vertical 5 um finger with its gate bar on top like the VBP units of the bias, beside its switch XM7 on the
 left under the VBP and EN ports. The NAND and both inverters are in the middle, and the bias-current gate and TG_OUT
-on the right, where OUT leaves on metal 3 at the bottom edge and ATB rises to the top edge beside ATB_VOUT and
+on the right, with the tap's pull-up XM11 in the n-well ring of the gate's PMOS, where OUT leaves on metal 3 at the bottom edge and ATB rises to the top edge beside ATB_VOUT and
 ATB_IBIAS. `signoff/refbuf_atb.toml` checks the cell with both DRC decks and LVS, and holds the project's row
 atb_vout on it at the five corners.
 
