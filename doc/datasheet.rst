@@ -267,10 +267,14 @@ Bits 7:2       Code                  VOUT - VIN
 The trim rows of the electrical table give the span (trim_span, the smaller of the two full-code shifts), the
 step (trim_lsb, the full span over 62) and the worst error of a bit weight or of the carry from 15 to 16
 (trim_dnl), each at 27 C and 1.8 V at the process and passives of every corner. Copies of one unit transistor
-make the binary weights, so the DAC is monotonic by design. Against its value at 27 C and 1.8 V, the step is
-6.5% larger at -40 C and 1.6 V and 3.3% smaller at 125 C and 1.95 V (trim bench on the schematic at tt), because
-gm1 follows the supply a little. A correction made at 27 C and 1.8 V therefore leaves up to about 7% of itself at
-the cold, low-supply end of the range, which the row trimmed_offset shows on every sample.
+make the binary weights, so the DAC is monotonic by design. Against its value at 27 C and 1.8 V (360.1 uV), the
+step is 9.3% larger at -40 C and 1.6 V (393.8 uV) and 5.2% smaller at 125 C and 1.95 V (341.3 uV). Temperature
+alone moves it by +3.8% (-40 C, 1.8 V) and the supply alone by +4.2% (27 C, 1.6 V), because gm1 follows the
+supply through the bias unit current. These figures come from one run of the trim bench at tt on the extracted
+cells, ``signoff sim signoff/refbuf.toml trim --corner tt --at temp=-40,27,125 --at vdd=1.6,1.8,1.95 --samples
+0``, with the step taken as the full span over 62. A correction made at 27 C and 1.8 V therefore leaves up to
+about 9% of itself at the cold, low-supply end of the range, about 1 mV of a full-code correction. The row
+trimmed_offset shows what remains on every sample.
 
 Under mismatch the steps are less even, most at the major carry from 15 to 16. Over 30 mismatch samples at tt
 (``make trimlin``, extracted core, doc/trimlin.rst), the DNL of that carry lies between -0.69 and +0.64 LSB at
@@ -307,7 +311,9 @@ settled transient.
 In production, trim each part as follows:
 
 1. At 27 C and 1.8 V, with VIN at the voltage the part will run at (1.2 V in the runs here), put VOUT on the test
-   bus (atb_sel 01) and read VOUT - VIN.
+   bus (atb_sel 01) and read VOUT - VIN. Read the bus with a meter of 10 MOhm or more, as the row atb_vout does.
+   TG_OUT's on-resistance divides with the meter, so a 100 kOhm input reads VOUT about 2% low, more than the whole
+   trim span.
 2. Search the code with the bus on VOUT, as above, loading each trial word through the serial port. Each word
    takes effect at its load edge, and VOUT settles within a few microseconds.
 3. Write the code into the chip's one-time memory. The chip's controller must load it into the register after
@@ -369,7 +375,8 @@ Real-number model
 ``model/refbuf_model.sv`` (module ``refbuf_model``) stands in for the buffer in chip simulations. It has the
 real ports vdd, vin, vout and atb and the logic inputs en, atb_vout, atb_ibias and trim[5:0], and it runs with a fixed time step
 in Icarus (``iverilog -g2012``). It slews where the transistors do, keeps the compensation zero of the tracking
-law from the drawn sizes, and drives atb as the voltage that a tester with a 100 kOhm input reads. Its parameters
+law from the drawn sizes, and drives atb as the voltage that a tester with a 100 kOhm input reads (parameter
+RTESTER). A real reading of VOUT needs a meter of 10 MOhm or more, as under `Offset trim`_. Its parameters
 are measured by the model bench at the corner it runs, and the defaults are those of tt. The row model_settling
 compares its 0.1% settling time into 10 pF with the extracted core's at tt. Its input trim[5:0] moves VOUT - VIN
 by (trim[5] ? +1 : -1) x trim[4:0] x LSB x vin / 1.2 V, with the step LSB at 1.2 V measured on the transistors by
@@ -415,6 +422,12 @@ VDD - 0.2 V     -12.2%  -8.0%    -20.3%  -8.4%    -23.5%
 The few percent lost up to VDD - 0.4 V come from the output resistance of the tap, and the steep fall beyond it
 from the tap leaving saturation. Read the current at 0.5 V to compare it with the rows atb_ibias_min and
 atb_ibias_max of the electrical table.
+
+Reading VOUT on the bus
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Read the bus with a meter of 10 MOhm or more, as the row atb_vout does. TG_OUT's on-resistance divides with the
+meter, so a 100 kOhm input reads VOUT about 2% low, more than the whole trim span.
 
 Switching VOUT onto the bus
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

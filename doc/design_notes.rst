@@ -187,12 +187,15 @@ instant, the step settles in 93.7 ns, and model_settling reads 3.9% on the extra
 has a threshold sigma of about 6 mV, which moves I_REF by 0.5% in a sample, and the search takes that up.
 
 Step over temperature and supply. The step follows VIN x R1 / R_T and the constant-gm relation of gm1 to 1/R1,
-so it is flat to within 3.3% over -40 to 125 C at each supply at tt. The supply moves it further, by 3.1% from
-1.8 to 1.6 V and by -1.6% from 1.8 to 1.95 V at 27 C, because the bias unit current, and with it gm1, rises with
-the supply (there is no room for a cascode in the bias mirror at 1.6 V). Against the step at 27 C and 1.8 V the
-extremes are +6.5% at -40 C and 1.6 V and -3.3% at 125 C and 1.95 V, so the plan's 5% is met over temperature at
-each supply but not over temperature and supply together. A correction made at 27 C and 1.8 V therefore leaves
-up to 6.5% of itself at the cold, low-supply end, which the row trimmed_offset measures on every sample.
+so over -40 to 125 C it stays within 5% of its value at 27 C at each supply at tt. The supply moves it further, by
++4.2% from 1.8 to 1.6 V and by -2.3% from 1.8 to 1.95 V at 27 C, because the bias unit current, and with it gm1,
+rises with the supply (there is no room for a cascode in the bias mirror at 1.6 V). Against the step at 27 C and
+1.8 V (360.1 uV) the extremes are +9.3% at -40 C and 1.6 V and -5.2% at 125 C and 1.95 V, so the plan's 5% is met
+over temperature at each supply but not over temperature and supply together. These figures come from one run of
+the trim bench at tt on the extracted cells (``signoff sim signoff/refbuf.toml trim --corner tt --at
+temp=-40,27,125 --at vdd=1.6,1.8,1.95 --samples 0``), with the step as the full span over 62. A correction made
+at 27 C and 1.8 V therefore leaves up to 9.3% of itself at the cold, low-supply end, about 1 mV of a full-code
+correction, which the row trimmed_offset measures on every sample.
 
 A trimmed part missed the settling time. Every step row ran at code 0, where the DAC sinks nothing, so nothing
 looked at a trimmed part until a look at other codes (``signoff sim signoff/refbuf.toml step --at trim=...`` on
@@ -429,7 +432,7 @@ Supply sensitivity of the bias
 ------------------------------
 
 The unit current IU of the constant-gm bias rises with the supply. gm1 rises with it, and the trim step, the DAC
-current over gm1, moves the other way (3.1% from 1.8 to 1.6 V at 27 C, see Offset trim). One attempt with cascodes
+current over gm1, moves the other way (4.2% from 1.8 to 1.6 V at 27 C in the trim run named under Offset trim). One attempt with cascodes
 on MP1 and MN2 made IU flat over the supply range, but the loop bench lost its operating point at three corners and
 the start-up slowed, so it was not kept and the bias is unchanged. Every figure below is from the schematics of the
 bias, core and test bus, from ``signoff sim signoff/refbuf.toml BENCH --schematic --samples 0`` at the five

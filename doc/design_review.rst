@@ -203,8 +203,9 @@ review had found, met on the drawn macro.
      - Row trimmed_offset, 30 samples at every corner (trimsearch bench, code found at 27 C and 1.8 V, offset read
        at the corner's own supply and temperature): at most 0.37 mV (ss_cold), 0.33 mV at ff_hot, 0.23 mV at
        ff_cold, 0.22 mV at ss_hot and 0.22 mV at tt, from untrimmed offsets of up to 4.3 mV. Row trim_residual:
-       at most 0.22 mV at 27 C and 1.8 V. The step drifts by +6.5% at -40 C and 1.6 V and by
-       -3.3% at 125 C and 1.95 V against 27 C and 1.8 V (trim bench on the schematic, design notes).
+       at most 0.22 mV at 27 C and 1.8 V. The step drifts by +9.3% at -40 C and 1.6 V and by -5.2% at 125 C
+       and 1.95 V against 27 C and 1.8 V (one run of the trim bench at tt on the extracted cells of the macro as
+       it stands, design notes).
    * - T3
      - Nothing checked the model's trim sign or step, and taking the step from the trim deck would share results
        between benches.

@@ -58,7 +58,9 @@ Below the supply's good level (1.4 V) every state rests and ``vout`` and ``atb``
 ``en`` high, the model wakes as described below and then runs as above.
 
 The test bus drives ``atb`` as the voltage that a tester with input resistance RTESTER reads. With ``atb_vout``
-and ``en`` high, ``atb = vout RTESTER / (RTESTER + RON)``. With ``atb_ibias`` high and the bias awake,
+and ``en`` high, ``atb = vout RTESTER / (RTESTER + RON)``. At the default of 100 kOhm that is about 2% below
+``vout``, more than the whole trim span, so set RTESTER to your meter's input. The production trim reads the bus
+with 10 MOhm or more. With ``atb_ibias`` high and the bias awake,
 ``atb = IBIAS RTESTER``. Otherwise the bus is open and ``atb`` is 0. At most one select may be high; if both
 are, the model adds the two.
 

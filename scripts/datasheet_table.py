@@ -209,6 +209,10 @@ SOURCES = {
 }
 
 
+# conditions that a row's deck fixes rather than its at, for the table's condition column
+FIXED_CONDITIONS = {"atb_vout": "10 MOhm meter", "mixed_vout": "10 MOhm meter"}
+
+
 def spec_lines(config, run, all_corners):
     rows, goals, _ = load_config(config)
     values = read_values(run)
@@ -236,8 +240,10 @@ def spec_lines(config, run, all_corners):
             figures = [entry["value"] for entry in group]
             typical = [entry["value"] for entry in group if entry["corner"] == "tt" and entry["sample"] is None]
             spread = len({entry["corner"] for entry in group}) > 1 or any(entry["sample"] for entry in group)
+            words_of_condition = ", ".join(part for part in (FIXED_CONDITIONS.get(row["name"], ""),
+                                                             condition_words(condition)) if part)
             lines.append([
-                row["name"], condition_words(condition),
+                row["name"], words_of_condition,
                 number(min(figures)) if spread else "",
                 number(typical[0]) if typical else "",
                 number(max(figures)) if spread else "",

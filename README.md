@@ -235,7 +235,9 @@ register keep their state. After EN rises, the bias starts as after a supply ram
 of its tail with the trim held off until a soft-start timer releases both, so that VOUT does not overshoot into
 20 pF. The power-down current, wake-up time and overshoot are in the results below and in the datasheet.
 
-Hold ATB at 0.5 V while you read the bias current. At most one of ATB_VOUT and ATB_IBIAS may be high. Note that
+Hold ATB at 0.5 V while you read the bias current, and read VOUT on the bus with a meter of 10 MOhm or more.
+TG_OUT's on-resistance divides with the meter, so a 100 kOhm input reads VOUT about 2% low, more than the whole
+trim span. At most one of ATB_VOUT and ATB_IBIAS may be high. Note that
 switching VOUT onto a discharged bus pulls VOUT down for a moment, because the output stage sources a fixed
 current, so let the bus settle before you read it.
 
