@@ -358,6 +358,17 @@ The tt column gives the worse of codes 0 and +31 at tt, and the other columns sp
 tt and 1 uA at every corner, VOUT to 10 mV, X1 and Z to -300 mV or above, the wake to 5 us and the overshoot to
 12 mV.
 
+In power-down the folding nodes, the test bus's bias tap and the start-up circuit are held at a rail, so an entry
+and a wake put no more across any transistor than the supply, apart from the short overshoot of switching nodes.
+Through an entry while running, 10 us of power-down and
+a wake, with EN edges of 1 ns or 1 us at trim codes 0 and +31, the largest voltage between two terminals of any
+transistor is at most 1.897 V at tt, 1.771 V at ss_cold and 1.670 V at ss_hot (row pd_device_voltage, stress
+bench of ``signoff run signoff/refbuf.toml``, extracted cells), against the 1.95 V rating of the 1.8 V devices.
+At ff_cold and ff_hot the supply is itself 1.95 V, and the inverter outputs and the bias lines that the switches
+release overshoot a rail by tens of millivolts, for under a nanosecond to tens of nanoseconds, at the edges of
+EN. The figure there is 2.050 V (ff_cold, row pd_device_voltage_ff), which is not met and stands on the pending
+list.
+
 The power-down current is the leakage of the devices that hold the supply across them. It is highest at ff_hot,
 and higher there at trim code +31 than at code 0. With VOUT selected onto a bus held at 0.5 V and EN low, the
 bus draws at most 0.24 nA, at ff_hot (row mixed_pd_bus, mixed-signal bench, every corner). A wake at code +31

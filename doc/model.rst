@@ -100,8 +100,9 @@ Parameters
 ----------
 
 The defaults are the model's own, measured at tt on the core as extracted before the trim DAC was added, and
-LSB is the design target. RPD, T_BIAS and T_SOFT come from the extracted core at tt, in the model bench of
-``signoff run signoff/refbuf.toml`` before the bias was drawn. The command bench ``model`` measures every parameter
+LSB is the design target. RPD, T_BIAS and T_SOFT come from the extracted bias, core and test bus at tt, in the
+model bench of ``signoff sim signoff/refbuf.toml model --corner tt`` on the macro as it stands, with the folding
+pull-ups and the start-up switch MS4. The command bench ``model`` measures every parameter
 again at the corner it runs, from the extracted bias, core and test bus, and passes them to the model as defparams.
 Operating points come from the last 5 us of a 15 us transient after a 1 us supply ramp, never from a bare
 operating point. The AC runs use ngspice's own operating point, which the bench checks against that transient
@@ -134,13 +135,13 @@ RON        2.267 kOhm  VOUT through TG_OUT into a 100 kOhm tester (a bias and te
 IBIAS      4.844 uA    the bias tap into a 100 kOhm tester (another copy in the transient)
 LSB        0.36 mV     a sixteenth of the shift of VOUT - VIN from code 0 to sign 1, magnitude 16, on the whole
                        buffer (two settled transients at VIN 1.2 V)
-RPD        0.770 kOhm  the resistance from OUT to VSS that gives the transistors' fall of VOUT to 1/e of its
+RPD        0.963 kOhm  the resistance from OUT to VSS that gives the transistors' fall of VOUT to 1/e of its
                        value into 20 pF and COUT, through the 10 Ohm line, from EN's falling mid-edge
-T_BIAS     0.504 us    from EN's rising mid-edge, the dead time after which the tail's final soft-start
+T_BIAS     0.208 us    from EN's rising mid-edge, the dead time after which the tail's final soft-start
                        current would have carried the same charge as a copy of the two tail units by the time
                        the copy reaches 90% of that current, in the transistors' wake of the whole macro into
                        20 pF
-T_SOFT     1.327 us    from the same edge until FULL, the soft-start timer's output in the core, rises
+T_SOFT     1.010 us    from the same edge until FULL, the soft-start timer's output in the core, rises
 RTESTER    100 kOhm    tester input resistance
 CL, RLINE  10 pF,      load and line of the benches
            10 Ohm
@@ -227,16 +228,17 @@ model_wake holds it to 20%.
 The figures below come from the model bench at tt, once with every cell as a schematic (``signoff sim
 signoff/refbuf.toml model --corner tt --schematic``) and once in ``signoff run signoff/refbuf.toml``, with the bias,
 core and test bus extracted. The schematic run is older: it had the first soft-start timer, whose capacitor went to
-VDD, and the bias before its tail on VBP was mended.
+VDD, the bias before its tail on VBP was mended, and the start-up circuit before MS4 replaced the switches on
+SENSE.
 
 ==============================  ===========  ==========  ========  ===========  ==========  ========
 Figure                          Schematic    Model       Error     Extracted    Model       Error
 ==============================  ===========  ==========  ========  ===========  ==========  ========
-Pull-down RPD                   0.355 kOhm   (the same)            0.765 kOhm   (the same)
-Bias wake T_BIAS                0.580 us     (the same)            0.458 us     (the same)
-Folding source at 90%           0.851 us                           0.698 us
-End of the soft start T_SOFT    1.227 us     (the same)            1.271 us     (the same)
-Wake into 20 pF                 1.071 us     1.124 us    4.9%      0.965 us     1.006 us    4.2%
+Pull-down RPD                   0.355 kOhm   (the same)            0.963 kOhm   (the same)
+Bias wake T_BIAS                0.580 us     (the same)            0.208 us     (the same)
+Folding source at 90%           0.851 us                           0.436 us
+End of the soft start T_SOFT    1.227 us     (the same)            1.010 us     (the same)
+Wake into 20 pF                 1.071 us     1.124 us    4.9%      0.751 us     0.757 us    0.7%
 ==============================  ===========  ==========  ========  ===========  ==========  ========
 
 A first T_BIAS, taken when the copy of M4 reached 90% of its current (0.851 us), held stage 1 off for 0.27 us too

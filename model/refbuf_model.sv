@@ -28,9 +28,9 @@ module refbuf_model #(
     parameter real RTESTER = 100.0e3,   // tester input resistance on ATB (Ohm)
     parameter real VDD_GOOD = 1.4,      // lowest supply at which the buffer works (V)
     parameter real LSB = 0.36e-3,       // one trim step at VOUT with vin at 1.2 V (V)
-    parameter real RPD = 769.6,         // OUT to VSS in power-down, M8 included (Ohm)
-    parameter real T_BIAS = 0.504e-6,   // wake of the bias, from EN or a good supply (s)
-    parameter real T_SOFT = 1.327e-6    // end of the soft start, from the same moment (s)
+    parameter real RPD = 962.7,         // OUT to VSS in power-down, M8 included (Ohm)
+    parameter real T_BIAS = 0.208e-6,   // wake of the bias, from EN or a good supply (s)
+    parameter real T_SOFT = 1.010e-6    // end of the soft start, from the same moment (s)
 ) (
     input  real  vdd,
     input  real  vin,
