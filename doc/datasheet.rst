@@ -289,10 +289,10 @@ step grows by 8.3% for each 100 mV that VIN rises. Trim the part at the VIN it w
 A trimmed part settles within the same 250 ns as an untrimmed one. The reference current follows each step of
 VIN, and its loop is compensated at the gate of its pass devices, so the DAC current follows the step without
 first jumping past its new value. In ``signoff run signoff/refbuf.toml`` (extracted core) the reference loop
-overshoots a 10 mV step by at most 5.3% (ff_cold, row trim_ref_overshoot), and the units' gate line is within
-0.20% of its change 200 ns after a step (ss_hot, row trim_ref_settle). The rows settle_up_trim and
+overshoots a 10 mV step by at most 5.4% (ff_cold, row trim_ref_overshoot), and the units' gate line is within
+0.21% of its change 200 ns after a step (ss_hot, row trim_ref_settle). The rows settle_up_trim and
 settle_down_trim of the electrical table hold the 0.1% settling time at codes -31, -8, +8 and +31 into 2 pF and
-20 pF at every corner. The slowest is 163 ns (ss_cold, 20 pF, code +31, down step), against 135 ns at code 0
+20 pF at every corner. The slowest is 150.6 ns (ss_hot, 2 pF, code +31, down step), against 140.9 ns at code 0
 there.
 
 .. figure:: trim_histogram.png
@@ -345,13 +345,13 @@ running, and after a 200 ns low pulse. Each wake figure is the worst of the thre
 =======================================  =====  =========  =========  =========  ======  ==========================
 Figure                                   Load   Minimum    tt         Maximum    Unit    Worst at
 =======================================  =====  =========  =========  =========  ======  ==========================
-Supply current, EN low (pd_current)      2 pF   0.0011     0.0024     0.708      uA      ff_hot, code +31
-VOUT 1 us after EN falls (pd_vout)       20 pF  0.00003    0.0001     0.0007     mV      ss_cold, code 0
-Lowest X1 or Z at the entry (pd_entry)   2 pF   -144.5     107.9      116.5      mV      ss_cold, code +31
-Wake-up to 0.1% (wake_up)                2 pF   0.99       1.93       3.16       us      ss_cold, code +31
-Wake-up to 0.1% (wake_up)                20 pF  0.78       1.92       3.15       us      ss_cold, code +31
-Overshoot after a wake (wake_overshoot)  2 pF   0.0007     1.18       1.74       mV      ss_hot, code 0
-Overshoot after a wake (wake_overshoot)  20 pF  0.0004     0.84       1.21       mV      ss_hot, code 0
+Supply current, EN low (pd_current)      2 pF   0.0018     0.0130     0.750      uA      ff_hot, code +31
+VOUT 1 us after EN falls (pd_vout)       20 pF  0.00002    0.0003     0.0005     mV      ss_hot, code +31
+Lowest X1 or Z at the entry (pd_entry)   2 pF   -135.0     126.7      170.7      mV      ss_cold, code +31
+Wake-up to 0.1% (wake_up)                2 pF   0.83       1.67       2.58       us      ss_cold, code +31
+Wake-up to 0.1% (wake_up)                20 pF  0.62       1.66       2.57       us      ss_cold, code +31
+Overshoot after a wake (wake_overshoot)  2 pF   0.001      1.58       2.26       mV      ss_hot, code 0
+Overshoot after a wake (wake_overshoot)  20 pF  0.018      0.82       1.21       mV      ss_hot, code 0
 =======================================  =====  =========  =========  =========  ======  ==========================
 
 The tt column gives the worse of codes 0 and +31 at tt, and the other columns span every corner and both codes. The rows hold the power-down current to 0.1 uA at
@@ -370,9 +370,11 @@ EN. The figure there is 2.050 V (ff_cold, row pd_device_voltage_ff), which is no
 list.
 
 The power-down current is the leakage of the devices that hold the supply across them. It is highest at ff_hot,
-and higher there at trim code +31 than at code 0. With VOUT selected onto a bus held at 0.5 V and EN low, the
-bus draws at most 0.24 nA, at ff_hot (row mixed_pd_bus, mixed-signal bench, every corner). A wake at code +31
-takes 0.6 to 1.2 us longer than at code 0, because the DAC is released only when the soft start ends and its
+and higher there at trim code +31 than at code 0. At code +31 the pull-up holds FB at VDD, and the steering switch
+and the bit switches pass that level on to the DAC's off units, which then leak across most of the supply (13 nA
+at tt, against 4 nA at code 0). With VOUT selected onto a bus held at 0.5 V and EN low, the bus draws at most
+0.24 nA, at ff_hot (row mixed_pd_bus, mixed-signal bench, every corner). A wake at code +31
+takes 0.3 to 1.2 us longer than at code 0, because the DAC is released only when the soft start ends and its
 reference then settles.
 
 .. figure:: wake.png
@@ -456,7 +458,7 @@ value. The figures come from ``signoff sim signoff/refbuf.toml glitch --corner t
 =======  =========  ==============
 Corner   Dip (mV)   Recovery (ns)
 =======  =========  ==============
-tt       507        284
+tt       507        283
 ss_cold  571        396
 ss_hot   323        366
 ff_cold  616        307

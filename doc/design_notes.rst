@@ -747,10 +747,15 @@ the capacitor on VZ with the drawn layouts (2.050 V extracted). Each attempt onl
 node, and a release or a logic edge that never passes its rail is not possible with finite drive, so the row
 is held as pending with its best figure, 2.050 V at ff_cold.
 
-The changes also moved other rows, each in one run of its bench at its worst corner (``signoff sim
-signoff/refbuf.toml BENCH --corner C --samples 0``, extracted cells). With SENSE high in power-down and MS1 always
-on, the start-up after a 1 us ramp at ss_cold fell from 4.60 to 1.26 us (startup) and from 5.85 to 2.51 us at
-code -31 (startup_trim). MS1's current adds 0.7 uA at ff_hot (supply_current_corners, 492.3 to 493.0 uA). The
-power-down current at ff_hot rose from 0.709 to 0.750 uA (pd_current, limit 1 uA), and the slowest wake at
-ss_cold fell from 3.16 to 2.58 us. pm_20p at ff_cold moved from 63.91 to 63.88 deg and atb_isolation at ff_hot
-from 56.66 to 56.62 nA.
+The changes also moved other rows (``signoff run signoff/refbuf.toml`` on a clean clone of commit 05a6352, against
+the run of commit b0c1be1, extracted cells in both). With SENSE high in power-down and MS1 always on, the start-up
+after a 1 us ramp at ss_cold fell from 4.60 to 1.26 us (startup) and from 5.85 to 2.51 us at code -31
+(startup_trim). MS1's current adds 0.7 uA at ff_hot (supply_current_corners, 492.3 to 493.0 uA). The power-down
+current at ff_hot rose from 0.709 to 0.750 uA (pd_current, limit 1 uA), and at tt at code +31 from 2.4 to 13 nA,
+because the pull-up on FB now holds the DAC's off units across most of the supply. The slowest wake at ss_cold fell
+from 3.16 to 2.58 us, and the largest wake overshoot rose from 1.74 to 2.26 mV (ss_hot, 2 pF, code 0). The tail
+on VBP fell from 20.0 to 15.4 uV (vbp_tail, ss_hot, 2 pF), pm_20p at ff_cold moved from 63.91 to 63.88 deg and
+atb_isolation at ff_hot from 56.66 to 56.62 nA. The mismatch rows moved more than the nominal circuit explains.
+mc_offset reads 3.42 mV at worst (ss_cold) against 2.62 mV, and trimmed_offset 0.550 mV against 0.476 mV, both well
+inside their limits of 10 and 1.5 mV. The new devices take mismatch draws of their own from each fixed seed, which
+most likely gives every sample other draws, but this was not traced device by device.

@@ -195,11 +195,11 @@ Figure                          Transistors  Model       Error     Schematic
 LSB                             359.4 uV     (the same)            359.0 uV
 Shift at code -31               -11.168 mV   -11.143 mV  0.026 mV  0.026 mV
 0.1% settling up, 10 pF         65.5 ns      67.3 ns     2.8%      3.7%
-0.1% settling down, 10 pF       77.6 ns      78.6 ns     1.3%      2.2%
+0.1% settling down, 10 pF       77.7 ns      78.6 ns     1.2%      2.2%
 ==============================  ===========  ==========  ========  ==========
 
 The RZ gm8 of the core, from the conductance at X1 with Z at AC ground, is 4.52 against the model's 4.56.
-With the bias drawn, IU at tt is 4.84 uA on the bench's tap and the supply current 333.3 uA.
+With the bias drawn, IU at tt is 4.84 uA on the bench's tap and the supply current 333.8 uA.
 
 The transistors settle as fast as the core did before the DAC was added (66.4 ns and 76.9 ns). A first trim
 reference with a large input pair left a tail of about 165 uV on VOUT after each step, because its gate on INP drew

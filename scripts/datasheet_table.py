@@ -153,6 +153,9 @@ def condition_words(condition):
             words.append(f"VDD {float(value):g} V")
         elif name == "trim":
             words.append(f"code {int(float(value)):+d}")
+        elif name == "en_edge":
+            units = {"n": "ns", "u": "us"}
+            words.append(f"EN edges {value[:-1]} {units[value[-1]]}" if value[-1:] in units else f"EN edges {value}")
         else:
             words.append(item)
     return ", ".join(words)

@@ -35,11 +35,12 @@ FLOW_CORNERS = {"flow_slack_slow": "flow's slow corner", "flow_slack_fast": "flo
 
 
 def row_names():
+    """Name and bench of every row, by its text; rows that share a text are listed in the configuration's order"""
     names = {}
     for path in ("signoff/refbuf.limits.toml", "signoff/refbuf.toml"):
         with open(os.path.join(ROOT, path), "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
-                names[spec["about"]] = (spec["name"], spec["figure"].split(".")[0])
+                names.setdefault(spec["about"], []).append((spec["name"], spec["figure"].split(".")[0]))
     return names
 
 
@@ -104,9 +105,10 @@ def main():
             sys.exit(f"results: unreadable table line: {line.strip()}")
         about, limit, worst, unit, where, _, _, status = cells
         found = names.get(about.replace("\\|", "|"))
-        if found is None:
+        if not found:
             sys.exit(f"results: no row of the configuration reads '{about}'")
-        name, bench = found
+        # the table lists rows in the configuration's order, so rows of one text come in turn
+        name, bench = found.pop(0)
         source, corner = SOURCES.get(bench, ("the extracted cells", None))
         where = FLOW_CORNERS.get(name, corner or where)
         status = " ".join(status.replace("on the schematic", "").replace("configured", "").split())

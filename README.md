@@ -50,7 +50,7 @@ VIN x R1 / R_T and stays nearly flat over temperature like the offset it cancels
 
 <!-- results: written by scripts/results.py from the last signoff run; do not edit -->
 
-From `signoff run signoff/refbuf.toml` (verdict PASS), `signoff run signoff/refbuf_core.toml` (verdict PASS),
+From `signoff run signoff/refbuf.toml` (verdict OPEN), `signoff run signoff/refbuf_core.toml` (verdict PASS),
 `signoff run signoff/refbuf_bias.toml` (verdict PASS), `signoff run signoff/refbuf_atb.toml` (verdict PASS) and
 `signoff run signoff/refbuf_top.toml` (verdict PASS). Every row of the whole buffer simulates the bias, core and
 test-bus cells as extracted from their layouts (capacitance only). The last four rows belong to the drawn cells'
@@ -59,62 +59,64 @@ feedback strap. The rows of the model, the register, its flow and the mixed-sign
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 2 | 0.0047585 | mV | tt | met with the extracted cells |
-| function | at most 2 | 0.028718 | mV | ff_hot | met with the extracted cells |
-| startup | at most 10 | 4.5993 | us | ss_cold tramp=1u | met with the extracted cells |
-| supply_current | at most 500 | 333.31 | uA | tt | met with the extracted cells |
-| gain_dc | at least 60 | 94.651 | dB | ss_hot vin=1.3 | met with the extracted cells |
-| ugf_10p | at least 8 | 9.7863 | MHz | ss_cold cload=10p | met with the extracted cells |
-| pm_2p | at least 55 | 97.761 | deg | ff_cold cload=2p | met with the extracted cells |
-| pm_20p | at least 55 | 63.909 | deg | ff_cold cload=20p | met with the extracted cells |
-| settle_up | at most 250 | 142 | ns | ss_hot cload=2p | met with the extracted cells |
-| settle_down | at most 250 | 140.99 | ns | ss_hot cload=2p | met with the extracted cells |
-| mc_pm_20p | at least 45 | 69.358 | deg | ss_cold cload=20p sample 18 | met with the extracted cells |
-| mc_offset | at most 10 | 2.6204 | mV | ss_cold sample 2 | met with the extracted cells |
-| model_settling | at most 15 | 2.7869 | % | tt | met with the model against the extracted cells |
+| function_tt | at most 2 | 0.0047336 | mV | tt | met with the extracted cells |
+| function | at most 2 | 0.028775 | mV | ff_hot | met with the extracted cells |
+| startup | at most 10 | 1.2604 | us | ss_cold tramp=1u | met with the extracted cells |
+| supply_current | at most 500 | 333.83 | uA | tt | met with the extracted cells |
+| gain_dc | at least 60 | 94.648 | dB | ss_hot vin=1.3 | met with the extracted cells |
+| ugf_10p | at least 8 | 9.7877 | MHz | ss_cold cload=10p | met with the extracted cells |
+| pm_2p | at least 55 | 97.727 | deg | ff_cold cload=2p | met with the extracted cells |
+| pm_20p | at least 55 | 63.878 | deg | ff_cold cload=20p | met with the extracted cells |
+| settle_up | at most 250 | 141.96 | ns | ss_hot cload=2p | met with the extracted cells |
+| settle_down | at most 250 | 140.95 | ns | ss_hot cload=2p | met with the extracted cells |
+| mc_pm_20p | at least 45 | 69.438 | deg | ss_cold cload=20p sample 6 | met with the extracted cells |
+| mc_offset | at most 10 | 3.4217 | mV | ss_cold sample 13 | met with the extracted cells |
+| model_settling | at most 15 | 2.7574 | % | tt | met with the model against the extracted cells |
 | logic_bench | at most 0 | 0 |  | no corner | met with the RTL in Icarus |
 | logic_reset | at most 0 | 0 |  | no corner | met with the RTL in Icarus |
 | flow_violations | at most 0 | 0 |  | flow's slow and fast | met with the routed register |
 | flow_slack_slow | at least 0 | 1.472 | ns | flow's slow corner | met with the routed register |
 | flow_slack_fast | at least 0 | 0.149 | ns | flow's fast corner | met with the routed register |
-| psrr_100k | at least 35 | 70.533 | dB | ss_hot | met with the extracted cells (stretch) |
-| pm_20p_high | at most 180 | 75.653 | deg | ss_hot cload=20p | met with the extracted cells (stretch) |
+| psrr_100k | at least 35 | 70.54 | dB | ss_hot | met with the extracted cells (stretch) |
+| pm_20p_high | at most 180 | 75.626 | deg | ss_hot cload=20p | met with the extracted cells (stretch) |
 | atb_vout | at most 1 | 0.31637 | mV | ss_hot | met with the extracted cells |
 | atb_ibias_min | at least 3 | 3.3245 | uA | ss_cold | met with the extracted cells |
-| atb_ibias_max | at most 8 | 7.0837 | uA | ff_hot | met with the extracted cells |
-| atb_isolation | at most 100 | 56.66 | nA | ff_hot | met with the extracted cells |
-| pm_atb_20p | at least 55 | 68.311 | deg | ff_cold atb_vout=1 cload=20p | met with the extracted cells |
-| supply_current_corners | at most 500 | 492.3 | uA | ff_hot | met with the extracted cells |
+| atb_ibias_max | at most 8 | 7.0937 | uA | ff_hot | met with the extracted cells |
+| atb_isolation | at most 100 | 56.62 | nA | ff_hot | met with the extracted cells |
+| pm_atb_20p | at least 55 | 68.285 | deg | ff_cold atb_vout=1 cload=20p | met with the extracted cells |
+| supply_current_corners | at most 500 | 493.03 | uA | ff_hot | met with the extracted cells |
 | mixed_vout | at most 1 | 0.31456 | mV | ss_hot | met with the extracted cells, register in Icarus |
 | mixed_ibias_min | at least 3 | 3.2745 | uA | ss_cold | met with the extracted cells, register in Icarus |
-| mixed_ibias_max | at most 8 | 7.0337 | uA | ff_hot | met with the extracted cells, register in Icarus |
-| pm_20p_vin | at least 55 | 63.453 | deg | ff_cold cload=20p vin=1.3 | met with the extracted cells |
+| mixed_ibias_max | at most 8 | 7.0437 | uA | ff_hot | met with the extracted cells, register in Icarus |
+| pm_20p_vin | at least 55 | 63.422 | deg | ff_cold cload=20p vin=1.3 | met with the extracted cells |
 | trim_span | at least 10 | 10.884 | mV | ff_cold temp=27 vdd=1.8 | met with the extracted cells |
 | trim_lsb | at most 0.4 | 0.37001 | mV | ss_cold temp=27 vdd=1.8 | met with the extracted cells |
-| trim_dnl | at most 0.5 | 0.035559 | LSB | ss_cold temp=27 vdd=1.8 | met with the extracted cells |
-| trim_residual | at most 0.25 | 0.19219 | mV | ff_cold sample 15 | met with the extracted cells |
-| trimmed_offset | at most 1.5 | 0.47554 | mV | ss_cold sample 2 | met with the extracted cells |
-| startup_trim | at most 10 | 5.8545 | us | ss_cold tramp=1u trim=-31 | met with the extracted cells |
-| pm_20p_trim | at least 55 | 63.691 | deg | ff_cold cload=20p trim=31 | met with the extracted cells |
-| settle_up_trim | at most 250 | 149.11 | ns | ss_hot cload=2p trim=31 | met with the extracted cells |
-| settle_down_trim | at most 250 | 150.66 | ns | ss_hot cload=2p trim=31 | met with the extracted cells |
-| vbp_tail | at most 30 | 20.045 | uV | ss_hot cload=2p | met with the extracted cells |
-| trim_ref_overshoot | at most 10 | 5.3911 | % | ff_cold | met with the extracted cells |
-| trim_ref_settle | at most 3 | 0.21443 | % | ss_hot | met with the extracted cells |
-| mixed_trim | at least 3, at most 9 | 5.3477 | mV | ff_hot | met with the extracted cells, register in Icarus |
-| model_trim | at most 0.3 | 0.025641 | mV | tt | met with the model against the extracted cells |
-| pd_current | at most 0.1 | 0.002408 | uA | tt cload=2p trim=31 | met with the extracted cells |
-| pd_current | at most 1 | 0.70892 | uA | ff_hot cload=20p trim=31 | met with the extracted cells |
-| pd_vout | at most 10 | 0.0013762 | mV | ff_cold cload=2p trim=0 | met with the extracted cells |
-| pd_entry | at least -300 | -144.49 | mV | ss_cold cload=2p trim=31 | met with the extracted cells |
-| wake_up | at most 5 | 3.1567 | us | ss_cold cload=2p trim=31 | met with the extracted cells |
-| wake_overshoot | at most 12 | 1.7423 | mV | ss_hot cload=2p trim=0 | met with the extracted cells |
-| mixed_pd_bus | at most 0.1 | 0.00023755 | uA | ff_hot | met with the extracted cells, register in Icarus |
-| model_wake | at most 20 | 4.2447 | % | tt | met with the model against the extracted cells |
-| pm_core | at least 55 | 63.909 | deg | ff_cold cload=20p | met on the extracted refbuf_core (refbuf_core.toml) |
-| startup_bias | at most 10 | 4.5993 | us | ss_cold tramp=1u | met on the extracted refbuf_bias (refbuf_bias.toml) |
+| trim_dnl | at most 0.5 | 0.035884 | LSB | ss_cold temp=27 vdd=1.8 | met with the extracted cells |
+| trim_residual | at most 0.25 | 0.18993 | mV | ff_cold sample 12 | met with the extracted cells |
+| trimmed_offset | at most 1.5 | 0.55038 | mV | ss_cold sample 26 | met with the extracted cells |
+| startup_trim | at most 10 | 2.5133 | us | ss_cold tramp=1u trim=-31 | met with the extracted cells |
+| pm_20p_trim | at least 55 | 63.656 | deg | ff_cold cload=20p trim=31 | met with the extracted cells |
+| settle_up_trim | at most 250 | 149.2 | ns | ss_hot cload=2p trim=31 | met with the extracted cells |
+| settle_down_trim | at most 250 | 150.58 | ns | ss_hot cload=2p trim=31 | met with the extracted cells |
+| vbp_tail | at most 30 | 15.372 | uV | ss_hot cload=2p | met with the extracted cells |
+| trim_ref_overshoot | at most 10 | 5.3937 | % | ff_cold | met with the extracted cells |
+| trim_ref_settle | at most 3 | 0.21496 | % | ss_hot | met with the extracted cells |
+| mixed_trim | at least 3, at most 9 | 5.3478 | mV | ff_hot | met with the extracted cells, register in Icarus |
+| model_trim | at most 0.3 | 0.025776 | mV | tt | met with the model against the extracted cells |
+| pd_current_tt | at most 0.1 | 0.013077 | uA | tt cload=20p trim=31 | met with the extracted cells |
+| pd_current | at most 1 | 0.74989 | uA | ff_hot cload=20p trim=31 | met with the extracted cells |
+| pd_vout | at most 10 | 0.0022172 | mV | ff_cold cload=2p trim=31 | met with the extracted cells |
+| pd_entry | at least -300 | -135.01 | mV | ss_cold cload=2p trim=31 | met with the extracted cells |
+| wake_up | at most 5 | 2.5751 | us | ss_cold cload=2p trim=31 | met with the extracted cells |
+| wake_overshoot | at most 12 | 2.2565 | mV | ss_hot cload=2p trim=0 | met with the extracted cells |
+| mixed_pd_bus | at most 0.1 | 0.00024209 | uA | ff_hot | met with the extracted cells, register in Icarus |
+| pd_device_voltage | at most 1.95 | 1.8968 | V | tt en_edge=1u trim=0 | met with the extracted cells |
+| pd_device_voltage_ff | at most 1.95 | 2.05 | V | ff_cold en_edge=1n trim=31 | missed with the extracted cells |
+| model_wake | at most 20 | 0.7374 | % | tt | met with the model against the extracted cells |
+| pm_core | at least 55 | 63.878 | deg | ff_cold cload=20p | met on the extracted refbuf_core (refbuf_core.toml) |
+| startup_bias | at most 10 | 1.2604 | us | ss_cold tramp=1u | met on the extracted refbuf_bias (refbuf_bias.toml) |
 | atb_vout | at most 1 | 0.31637 | mV | ss_hot | met on the extracted refbuf_atb (refbuf_atb.toml) |
-| settle_macro | at most 250 | 140.96 | ns | ss_hot cload=2p | met on the extracted refbuf (refbuf_top.toml) |
+| settle_macro | at most 250 | 140.91 | ns | ss_hot cload=2p | met on the extracted refbuf (refbuf_top.toml) |
 
 Drawn areas (the CELL.area_um2 figures of the runs, DRC and LVS clean): refbuf_core 15437 um2, refbuf_bias 1918
 um2, refbuf_atb 350 um2, refbuf 26854 um2. The stretch goal pm_spread_20p_deg (pm_20p_high - pm_20p) is 11.7 deg,
@@ -209,10 +211,10 @@ cell a row is about runs as a bare schematic, and every row of `signoff/refbuf.t
 extracted cells. The pictures are made by `make layout-png` (`layout/png.py`) from the built GDS files.
 
 The crossings of the ranges (fast at 1.6 V, slow at 1.95 V, and passives against transistors) were run once with
-`make crossings`, outside CI, on the whole macro drawn (the bias, core and test bus extracted). The start-up, pd,
-loop, step, trim and test-bus benches run there, the step at code 0 and at both full trim codes. Every row that
-they carry is met at every crossing (the slowest wake 2.53 us at ss_lowrc_cold, the largest wake overshoot
-1.94 mV at ff_highrc_hot), and the figures are in `doc/crossings.rst`. Rows that the sign-off holds at tt only, such as
+`make crossings`, outside CI, on the whole macro drawn (the bias, core and test bus extracted) at commit edd875c,
+whose circuit is the one here. The start-up, pd, loop, step, trim and test-bus benches run there, the step at code
+0 and at both full trim codes. The stress bench does not. Every row that they carry is met at every crossing (the
+slowest wake 1.96 us at ss_lowrc_cold, the largest wake overshoot 2.66 mV at ff_highrc_hot), and the figures are in `doc/crossings.rst`. Rows that the sign-off holds at tt only, such as
 pd_current_tt, are listed there as not judged.
 
 ## Ports
@@ -271,13 +273,14 @@ with pip for `python3` when it is missing and says so.
 | `make results` | copies the results table of the last `make check` into this file |
 | `make pintable` | writes the datasheet's pin table `doc/datasheet_pins.rst` from the LEF |
 
-On a clean clone of commit b0c1be1 with an empty HOME, `.ci/run` (which calls `make check`) took 31 min 1 s of
-wall time on an 8-core machine, about a minute over the 30 minutes aimed at. That covers the four drawn layouts
-and the LEF, the five configurations with their ten planted faults, the flow and the unit tests. `signoff run
-signoff/refbuf.toml` takes about 24 minutes of it: 15 minutes for its rows, of which the trim search (150
-mismatch samples of eight to ten settled 11 us transients each) is the largest, and 8 minutes for its six faults,
-each of which draws the layout again and reruns its row at every corner. The four configurations of the drawn
-cells take about 8 minutes together.
+On a clean clone of commit 05a6352 with an empty HOME, `.ci/run` (which calls `make check`) took 36 min 53 s of
+wall time on an 8-core machine, while a crossings sweep ran beside it at the lowest priority. That covers the four
+drawn layouts and the LEF, the five configurations with their eleven planted faults, the flow and the unit tests.
+`signoff run signoff/refbuf.toml` takes about 28 minutes of it: 18 minutes for its rows, of which the trim search
+(150 mismatch samples of eight to ten settled 11 us transients each) is the largest and the stress bench's 20
+runs of the whole macro add about 3, and 10 minutes for its seven faults, each of which draws the layout again and
+reruns its row at every corner of that row. The four configurations of the drawn cells take about 8 minutes
+together.
 
 ## Layout of the repository
 
