@@ -130,7 +130,8 @@ pd_device_voltage_ff, the largest voltage across any 1.8 V transistor through a 
 and ff_hot, which reads 2.050 V against 1.95 V. The supply at those corners is itself the devices' 1.95 V, so any
 overshoot of a switched node beyond a rail counts there, and three recorded attempts left tens of millivolts
 (design notes, Device voltages through power-down). The same measurement at tt, ss_cold and ss_hot is the row
-pd_device_voltage, which is met. Every row, cell and fault of the specification is built. The rows model_settling, logic_bench,
+pd_device_voltage, which is met. `signoff run signoff/refbuf.toml` therefore ends `SIGNOFF OPEN`, and the four
+configurations of the drawn cells end `SIGNOFF PASS`. Every row, cell and fault of the specification is built. The rows model_settling, logic_bench,
 logic_reset and the flow rows come from command benches: the model bench compares the real-number model with the
 extracted cells at tt, the logic bench runs the register's RTL in Icarus, and the flow bench reads the reports of
 the routed register. The mixed rows run the register's RTL in Icarus through d_cosim beside the transistors at
