@@ -274,12 +274,12 @@ with pip for `python3` when it is missing and says so.
 | `make results` | copies the results table of the last `make check` into this file |
 | `make pintable` | writes the datasheet's pin table `doc/datasheet_pins.rst` from the LEF |
 
-On a clean clone of commit 05a6352 with an empty HOME, `.ci/run` (which calls `make check`) took 36 min 53 s of
-wall time on an 8-core machine, while a crossings sweep ran beside it at the lowest priority. That covers the four
+On a clean clone of commit 5bbf81b beside the shared lock, with an empty HOME, `.ci/run` (which calls `make check`)
+took 33 min 42 s of wall time on an 8-core machine. That covers the four
 drawn layouts and the LEF, the five configurations with their eleven planted faults, the flow and the unit tests.
-`signoff run signoff/refbuf.toml` takes about 28 minutes of it: 18 minutes for its rows, of which the trim search
+`signoff run signoff/refbuf.toml` takes about 27 minutes of it: 17 minutes for its rows, of which the trim search
 (150 mismatch samples of eight to ten settled 11 us transients each) is the largest and the stress bench's 20
-runs of the whole macro add about 3, and 10 minutes for its seven faults, each of which draws the layout again and
+runs of the whole macro add about 3, and 9 minutes for its seven faults, each of which draws the layout again and
 reruns its row at every corner of that row. The four configurations of the drawn cells take about 8 minutes
 together.
 
