@@ -91,16 +91,18 @@ one rectangle that reaches the edge of the block:
 Operating conditions
 --------------------
 
-===================  =================================================================
-Quantity             Range
-===================  =================================================================
-Supply VDD           1.6 to 1.95 V
-Temperature          -40 to 125 C
-Input VIN            1.1 to 1.3 V
-Load                 2 to 20 pF, through the line (10 Ohm in every testbench)
-Source of VIN        the benches drive VIN through 5 kOhm with 1 ns edges
-Register clock sclk  up to 10 MHz
-===================  =================================================================
+====================  ===========================================================================
+Quantity              Range
+====================  ===========================================================================
+Supply VDD            1.6 to 1.95 V
+Supply ramp from 0 V  1 us or longer, as in the start-up rows. A ramp of 10 ns drives the start-up
+                      node SENSE below VSS and puts more than 1.95 V across MS1.
+Temperature           -40 to 125 C
+Input VIN             1.1 to 1.3 V
+Load                  2 to 20 pF, through the line (10 Ohm in every testbench)
+Source of VIN         the benches drive VIN through 5 kOhm with 1 ns edges
+Register clock sclk   up to 10 MHz
+====================  ===========================================================================
 
 The simulations use the five corners below. The tables say where a figure comes from fewer of them.
 
@@ -360,14 +362,15 @@ tt and 1 uA at every corner, VOUT to 10 mV, X1 and Z to -300 mV or above, the wa
 
 In power-down the folding nodes, the test bus's bias tap and the start-up circuit are held at a rail, so an entry
 and a wake put no more across any transistor than the supply, apart from the short overshoot of switching nodes.
-Through an entry while running, 10 us of power-down and
-a wake, with EN edges of 1 ns or 1 us at trim codes 0 and +31, the largest voltage between two terminals of any
-transistor is at most 1.897 V at tt, 1.771 V at ss_cold and 1.670 V at ss_hot (row pd_device_voltage, stress
-bench of ``signoff run signoff/refbuf.toml``, extracted cells), against the 1.95 V rating of the 1.8 V devices.
-At ff_cold and ff_hot the supply is itself 1.95 V, and the inverter outputs and the bias lines that the switches
-release overshoot a rail by tens of millivolts, for under a nanosecond to tens of nanoseconds, at the edges of
-EN. The figure there is 2.050 V (ff_cold, row pd_device_voltage_ff), which is not met and stands on the pending
-list.
+Through an entry while running, 10 us of power-down and a wake, with EN edges of 1 ns or 1 us at trim codes
+0 and +31, the largest voltage between two terminals of any transistor is at most 1.897 V at tt, 1.771 V at ss_cold
+and 1.670 V at ss_hot (row pd_device_voltage, stress bench of ``signoff run signoff/refbuf.toml``, extracted
+cells), against the 1.95 V rating of the 1.8 V devices. At ff_cold and ff_hot the supply is itself 1.95 V, and the
+inverter outputs and the bias lines that the switches release overshoot a rail by tens of millivolts, for under a
+nanosecond to tens of nanoseconds, at the edges of EN. A select cleared while EN is low leaves the inner node of
+TG_OUT's NAND below VSS until the next wake, so the NAND's EN device holds more than the supply for the rest of the
+power-down, and more than 1.95 V at ff_cold. The stress bench's figure at these two corners is 2.050 V (ff_cold,
+row pd_device_voltage_ff), which is not met and stands on the pending list.
 
 The power-down current is the leakage of the devices that hold the supply across them. It is highest at ff_hot,
 and higher there at trim code +31 than at code 0. At code +31 the pull-up holds FB at VDD, and the steering switch

@@ -737,15 +737,17 @@ tt, ss_cold and ss_hot, whose supply leaves 150 to 350 mV of margin. The same me
 is the row pd_device_voltage_ff, which stands pending.
 
 At the fast corners the supply is itself 1.95 V, so any node that overshoots a rail by any amount puts more than
-1.95 V across some device, and the figure cannot be met by mending floating nodes alone. A copy of the stress
-deck that saved every net (ff_cold, 1 ns, code +31, extracted cells) showed what remains. The inverters' outputs
-ENB (bias and core) and FULL overshoot their rails by up to 0.1 V for under a nanosecond at EN's 1 ns edges.
-VBNC and SS sit 30 mV and 19 mV below VSS for tens of nanoseconds at the wake, after the switches that held them
-at VSS let go. FA rises 17 mV above VDD for about 5 ns at the entry. Three attempts are recorded above: the holds
-and pull-ups (worst of ff_cold 2.43 V down to 2.13 V on the schematic), the slow release of GATE (2.00 V), and
-the capacitor on VZ with the drawn layouts (2.050 V extracted). Each attempt only moved the residue to another
-node, and a release or a logic edge that never passes its rail is not possible with finite drive, so the row
-is held as pending with its best figure, 2.050 V at ff_cold.
+1.95 V across some device, and the figure cannot be met by mending floating nodes alone. A copy of the stress deck
+that saved every net (ff_cold, 1 ns, code +31, extracted cells) showed what remains. The inverters' outputs ENB
+(bias and core) and FULL overshoot their rails by up to 0.1 V for under a nanosecond at EN's 1 ns edges. VBNC and
+SS sit 30 mV and 19 mV below VSS for tens of nanoseconds at the wake, after the switches that held them at VSS let
+go. FA rises 17 mV above VDD for about 5 ns at the entry. A select cleared while EN is low leaves the inner node of
+TG_OUT's NAND below VSS until the next wake, so the NAND's EN device holds more than the supply for the rest of the
+power-down, and more than 1.95 V at ff_cold. The stress bench holds the select low throughout. Three attempts are
+recorded above: the holds and pull-ups (worst of ff_cold 2.43 V down to 2.13 V on the schematic), the slow release
+of GATE (2.00 V), and the capacitor on VZ with the drawn layouts (2.050 V extracted). Each attempt only moved the
+residue to another node, and a release or a logic edge that never passes its rail is not possible with finite
+drive, so the row is held as pending with its best figure, 2.050 V at ff_cold.
 
 The changes also moved other rows (``signoff run signoff/refbuf.toml`` on a clean clone of commit 05a6352, against
 the run of commit b0c1be1, extracted cells in both). With SENSE high in power-down and MS1 always on, the start-up
